@@ -1,0 +1,97 @@
+"""The mouse-tuner command."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import design as design_file
+
+
+def _generate(arguments):
+    from . import ideal_switch, layout, netlist
+
+    point = design_file.load(arguments.design)
+
+    # render everything before writing anything
+    outputs = {
+        Path(arguments.cells) / "gilbert_quad.spice": netlist.quad_spice(point),
+        Path(arguments.layout) / "gilbert_quad.tcl": layout.quad_tcl(point),
+        Path(arguments.benches) / "ideal_switch_double.sp": ideal_switch.deck("double"),
+        Path(arguments.benches) / "ideal_switch_single.sp": ideal_switch.deck("single"),
+    }
+    for path, text in outputs.items():
+        design_file.write_atomic(path, text)
+        print(f"wrote {path}")
+
+
+def _ideal_switch(arguments):
+    from . import ideal_switch
+
+    try:
+        figures = ideal_switch.run(Path(arguments.workdir), gm_rd=arguments.gm_rd)
+    except ideal_switch.BenchError as error:
+        raise SystemExit(f"mouse-tuner: {error}") from None
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+
+
+def _time_convert(arguments):
+    from . import timing
+
+    try:
+        result = timing.run(workdir=arguments.workdir, design_path=arguments.design,
+                            repeats=arguments.repeats, corner=arguments.corner, quad=arguments.quad,
+                            split_fingers=arguments.split_fingers)
+    except timing.TimingError as error:
+        raise SystemExit(f"mouse-tuner: {error}") from None
+
+    fingers = "each finger an instance" if result["split_fingers"] else "fingers by nf"
+    print(f"quad {result['quad']}, LNA and RF pair {fingers}, corner {result['corner']}")
+    print(", ".join(f"{count} {kind}" for kind, count in sorted(result["elements"].items())))
+    print(f"{'run':<16}{'wall s':>8}{'cpu s':>8}{'nproc':>7}{'load':>7}")
+    for row in result["rows"]:
+        print(f"{row['kind'] + ' ' + str(row['run']):<16}{row['wall_s']:>8.2f}{row['cpu_s']:>8.2f}"
+              f"{row['nproc']:>7}{row['load_1min']:>7.2f}")
+    plan = result["budget"]
+    print(f"{plan['runs']} runs, {plan['parallel']} at a time, at the slowest convert run: "
+          f"{plan['minutes']:.1f} min (sign-off budget {timing.SIGNOFF_BUDGET_MIN} min, "
+          f"CI limit {timing.CI_LIMIT_MIN} min)")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="mouse-tuner")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    generate = commands.add_parser("generate", help="write the netlists and layout scripts of the design point")
+    generate.add_argument("--design", default="design/frontend.toml")
+    generate.add_argument("--cells", default="cells")
+    generate.add_argument("--layout", default="layout")
+    generate.add_argument("--benches", default="benches")
+    generate.set_defaults(run=_generate)
+
+    switch = commands.add_parser("ideal-switch", help="run the ideal-switch bench in ngspice")
+    switch.add_argument("--workdir", default="build/ideal_switch")
+    switch.add_argument("--gm-rd", type=float, default=1.0)
+    switch.set_defaults(run=_ideal_switch)
+
+    timed = commands.add_parser("time-convert", help="time one convert-length transient at a corner, model load included")
+    timed.add_argument("--design", default="design/frontend.toml")
+    timed.add_argument("--workdir", default="build/timing")
+    timed.add_argument("--repeats", type=int, default=3)
+    timed.add_argument("--corner", default="ss")
+    timed.add_argument("--quad", default="auto", choices=["auto", "extracted", "schematic", "stand-in"])
+    timed.add_argument("--split-fingers", action="store_true",
+                       help="write the LNA and RF pair one instance per finger, as an extraction does")
+    timed.set_defaults(run=_time_convert)
+
+    arguments = parser.parse_args(argv)
+    try:
+        arguments.run(arguments)
+    except design_file.DesignError as error:
+        print(f"mouse-tuner: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
