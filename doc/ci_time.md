@@ -2,7 +2,7 @@
 
 Sign-off is budgeted at 45 minutes on two cores and CI must end within 60 minutes. Sign-off makes about 260 transient runs of convert length, two at a time. We timed one such run at ss (1.14 V, 85 °C, high resistors and capacitors), model load included, on a netlist the size of the front end. This note answers DR-10 of the design review.
 
-The numbers below were measured at `commit <commit>`.
+The numbers below were measured at commit cab6393 with the commands below.
 
 ## Testbench
 
@@ -27,13 +27,13 @@ The last line is what the command runs for each repeat. We time ngspice rather t
 
 ## Results
 
-Every run used one thread on a machine with `nproc` = 8, while other jobs ran on it. The 1-minute load average (`uptime`) before each run was between 1.5 and 1.8. `build/timing/times_*.json` keeps every run with its load.
+Every run used one thread and was pinned with `taskset -c 2-7`, while CI ran on cores 0 and 1 and other jobs shared the machine, so `nproc` read 6. The 1-minute load average (`uptime`) before each run was between 1.05 and 1.45. `build/timing/times_*.json` keeps every run with its load.
 
 | Netlist | Transistors | Other elements | Convert wall (s) | Convert CPU (s) | Model load wall (s) | `signoff sim` wall (s) |
 |---|---|---|---|---|---|---|
-| schematic quad, LNA and RF pair by nf | 9 | 32 | 2.85, 2.81, 2.98 | 2.85, 2.80, 2.97 | 0.17, 0.17, 0.17 | 4.05 |
-| extracted quad, LNA and RF pair by nf | 29 | 53 | 7.90, 8.75, 7.94 | 7.89, 8.74, 7.93 | 0.16, 0.25, 0.22 | 9.06 |
-| extracted quad, LNA and RF pair one instance per finger | 84 | 53 | 24.16, 21.67, 23.27 | 24.14, 21.67, 23.26 | 0.27, 0.26, 0.28 | 22.97 |
+| schematic quad, LNA and RF pair by nf | 9 | 32 | 2.92, 3.80, 3.55 | 2.91, 3.79, 3.55 | 0.25, 0.23, 0.21 | 4.74 |
+| extracted quad, LNA and RF pair by nf | 29 | 53 | 10.21, 7.82, 7.96 | 10.21, 7.80, 7.95 | 0.18, 0.28, 0.25 | 9.71 |
+| extracted quad, LNA and RF pair one instance per finger | 84 | 53 | 23.80, 22.36, 24.64 | 23.80, 22.34, 24.63 | 0.17, 0.26, 0.19 | 23.80 |
 
 The extracted quad has 24 transistors, one for each 2.5 µm finger including 8 dummies, and 21 wiring capacitors. Other elements are the kit's resistors and MIM capacitors, ideal R, C and L, and sources. The second row is the netlist that DR-10 asked for. The third row writes M1, M2, M3, M4 and the tail finger by finger (`--split-fingers`), as the extraction of the whole front end will, but without its dummies and wiring capacitance.
 
@@ -45,10 +45,10 @@ At the slowest of the three runs, 260 runs two at a time take:
 
 | Netlist | Minutes | Within 45 min | Within 60 min |
 |---|---|---|---|
-| schematic quad | 6.5 | yes | yes |
-| extracted quad | 19.0 | yes | yes |
-| extracted quad, every finger an instance | 52.3 | no | yes |
+| schematic quad | 8.2 | yes | yes |
+| extracted quad | 22.1 | yes | yes |
+| extracted quad, every finger an instance | 53.4 | no | yes |
 
-The 60-minute limit holds the whole of CI, and DRC, LVS, extraction and the fault copies were not timed. Two copies of the 84-transistor run, started together from one shell line, took 20.8 s each, so two runs at a time did not slow each other on this machine. A 2-core machine shared with signoff, Magic and KLayout was not measured.
+The 60-minute limit holds the whole of CI, and DRC, LVS, extraction and the fault copies were not timed. Two copies of the 84-transistor run, started together from one shell line on the uncommitted tree just before that commit, took 20.8 s each, so two runs at a time did not slow each other on this machine. A 2-core machine shared with signoff, Magic and KLayout was not measured.
 
-With the extracted quad and the LNA and RF pair by nf, sign-off fits the 45-minute budget with room to spare, and the shorter feedthrough bench is not needed. Once the whole front end is extracted, every finger of M1, M2 and the RF pair becomes a device, and the third row suggests that the budget will then be exceeded. We therefore expect the feedthrough bench to be needed. About 240 of the 260 runs serve `lo_feedthrough` (40 samples at each corner and the quad_narrowed fault's 120). A 0.7 µs run (0.2 µs settling, then 456 LO periods and one IF period) of the 84-transistor netlist took 13.3 s once. It was made from a copy of the timed deck with the stop time changed, which no committed command makes again, and it compares with 21.7 s to 24.2 s for 1.2 µs. With those 240 runs shortened, the estimate falls to about 31 minutes. The decision must be made again on the first timed extraction of the whole front end.
+With the extracted quad and the LNA and RF pair by nf, sign-off fits the 45-minute budget with room to spare, and the shorter feedthrough bench is not needed. Once the whole front end is extracted, every finger of M1, M2 and the RF pair becomes a device, and the third row suggests that the budget will then be exceeded. We therefore expect the feedthrough bench to be needed. About 240 of the 260 runs serve `lo_feedthrough` (40 samples at each corner and the quad_narrowed fault's 120). A 0.7 µs run (0.2 µs settling, then 456 LO periods and one IF period) of the 84-transistor netlist took 13.3 s once, on the uncommitted tree just before that commit. It was made from a copy of the timed deck with the stop time changed, which no committed command makes again, and it compares with 22.4 s to 24.6 s for 1.2 µs. With those 240 runs shortened, the estimate falls to about 31 minutes. The decision must be made again on the first timed extraction of the whole front end.

@@ -33,7 +33,7 @@ The 5 ps edge scales the LO fundamental by sinc(π·913 MHz·5 ps), which is −
 
 ## Results
 
-The figures below come from `.venv/bin/mouse-tuner ideal-switch` and `.venv/bin/mouse-tuner ideal-switch --gm-rd 2` at commit <commit>.
+The figures below come from `.venv/bin/mouse-tuner ideal-switch` and `.venv/bin/mouse-tuner ideal-switch --gm-rd 2` at commit cab6393.
 
 | Figure | gm·RD = 1 | gm·RD = 2 | Hand calculation |
 | --- | --- | --- | --- |
