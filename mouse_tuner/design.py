@@ -25,6 +25,21 @@ class Switch:
     finger_width_um: float
     length_um: float
 
+    def __post_init__(self):
+        if self.device != QUAD_DEVICE:
+            raise DesignError(f"device must be {QUAD_DEVICE}, not {self.device!r}")
+        if isinstance(self.fingers, bool) or not isinstance(self.fingers, int) or self.fingers < 1:
+            raise DesignError(f"fingers must be a whole number of 1 or more, not {self.fingers!r}")
+        if self.fingers % 2:
+            raise DesignError(f"fingers must be even, because each switch is drawn as two halves "
+                              f"of the common-centroid array (got {self.fingers})")
+        if self.finger_width_um < MIN_FINGER_WIDTH_UM:
+            raise DesignError(f"finger_width_um = {self.finger_width_um:g} has no model in the kit; "
+                              f"{self.device} needs {MIN_FINGER_WIDTH_UM} um or more per finger")
+        if self.length_um < MIN_LENGTH_UM:
+            raise DesignError(f"length_um = {self.length_um:g} is under the {MIN_LENGTH_UM} um "
+                              f"that the front end allows for {self.device}")
+
     @property
     def width_um(self):
         return self.fingers * self.finger_width_um
@@ -49,26 +64,12 @@ def _number(table, key, where):
 def _switch(table, where):
     if not isinstance(table, dict):
         raise DesignError(f"{where} must be a table")
-    device = table.get("device")
-    if device != QUAD_DEVICE:
-        raise DesignError(f"{where}: device must be {QUAD_DEVICE}, not {device!r}")
-
-    fingers = table.get("fingers")
-    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
-        raise DesignError(f"{where}: fingers must be a whole number of 1 or more, not {fingers!r}")
-    if fingers % 2:
-        raise DesignError(f"{where}: fingers must be even, because each switch is drawn as two "
-                          f"halves of the common-centroid array (got {fingers})")
-
     width = _number(table, "finger_width_um", where)
     length = _number(table, "length_um", where)
-    if width < MIN_FINGER_WIDTH_UM:
-        raise DesignError(f"{where}: finger_width_um = {width:g} has no model in the kit; "
-                          f"{device} needs {MIN_FINGER_WIDTH_UM} um or more per finger")
-    if length < MIN_LENGTH_UM:
-        raise DesignError(f"{where}: length_um = {length:g} is under the {MIN_LENGTH_UM} um "
-                          f"that the front end allows for {device}")
-    return Switch(device, fingers, width, length)
+    try:
+        return Switch(table.get("device"), table.get("fingers"), width, length)
+    except DesignError as error:
+        raise DesignError(f"{where}: {error}") from None
 
 
 def load(path):

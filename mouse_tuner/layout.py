@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from . import decks
-from .design import MIN_FINGER_WIDTH_UM, MIN_LENGTH_UM, DesignError
+from .design import DesignError
 from .netlist import QUAD_PORTS, QUAD_SWITCHES, quad_sizes
 
 # Coordinates are whole nm on Magic's 5 nm grid. Finger widths and lengths must be whole
@@ -73,14 +73,6 @@ def _um(value_nm):
 
 
 def _unit_size(name, switch):
-    if switch.finger_width_um < MIN_FINGER_WIDTH_UM:
-        raise DesignError(f"{name}: a finger of {switch.finger_width_um:g} um has no model; "
-                          f"{switch.device} needs {MIN_FINGER_WIDTH_UM} um or more")
-    if switch.length_um < MIN_LENGTH_UM:
-        raise DesignError(f"{name}: L = {switch.length_um:g} um is under the {MIN_LENGTH_UM} um "
-                          f"that the quad allows")
-    if switch.fingers % 2:
-        raise DesignError(f"{name}: {switch.fingers} fingers can't be split into two halves")
     sizes = []
     for label, value in (("finger width", switch.finger_width_um), ("length", switch.length_um)):
         size = _nm(value)

@@ -143,11 +143,11 @@ def test_design_file_at_a_limit_is_drawn(case, finger_width, length):
 
 
 @pytest.mark.parametrize("size, message", [
-    ({"finger_width_um": 0.41}, "a finger of 0.41 um has no model"),
-    ({"length_um": 0.34}, "L = 0.34 um is under the 0.35 um"),
+    ({"finger_width_um": 0.41}, "finger_width_um = 0.41 has no model"),
+    ({"length_um": 0.34}, "length_um = 0.34 is under the 0.35 um"),
     ({"finger_width_um": 2.505}, "finger width 2.505 um is not a whole multiple of 0.01 um"),
     ({"length_um": 0.355}, "length 0.355 um is not a whole multiple of 0.01 um"),
-    ({"fingers": 3}, "3 fingers can't be split into two halves"),
+    ({"fingers": 3}, "fingers must be even"),
 ])
 def test_layout_refuses_a_size_it_cannot_draw(size, message):
     with pytest.raises(DesignError, match=re.escape(message)):

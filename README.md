@@ -25,6 +25,7 @@ These must be installed on the machine. None of them comes from a Python registr
 | ngspice 45 | every bench |
 | sky130A in `$PDK_ROOT` (default `/opt/pdk`) | models, device generators and rule decks |
 | Python 3.11 | the package and its tests |
+| GNU time (`/usr/bin/time`) | `mouse-tuner time-convert` only, which CI does not run |
 
 Only a run of `signoff run signoff/frontend.toml` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and the block is not signed off.
 
