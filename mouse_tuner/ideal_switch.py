@@ -1,12 +1,9 @@
 """The ideal-switch bench, which reproduces the 2/pi conversion factor of a commutated mixer."""
 
 import math
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
-from . import decks, spectrum
+from . import decks, ngspice, spectrum
 from .decks import spice_number
 
 FORMS = ("double", "single")
@@ -75,52 +72,20 @@ def deck(form, gm_rd=1.0):
     )
 
 
-def _printed(text):
-    values = {}
-    for name, value in re.findall(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", text, re.MULTILINE):
-        try:
-            values[name] = float(value)
-        except ValueError:
-            pass
-    return values
-
-
-def simulate(text, folder, name="bench.sp"):
-    """Run one deck with ngspice in batch inside folder and return its printed values and waveform."""
+def simulate(text, folder):
+    """Run one deck in folder and return its printed values and waveform."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    deck_path = folder / name
-    log_path = folder / "ngspice.log"
-
-    # a stale waveform must never stand in for this run's
-    for stale in (folder / WAVEFORM, log_path):
-        stale.unlink(missing_ok=True)
-    deck_path.write_text(text)
-
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise BenchError("ngspice is not on PATH")
-    result = subprocess.run([ngspice, "-b", name], cwd=folder, stdin=subprocess.DEVNULL,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    log_path.write_text(result.stdout)
-
-    if result.returncode:
-        raise BenchError(f"{deck_path}: ngspice exited with status {result.returncode}, see {log_path}")
-    errors = [line.strip() for line in result.stdout.splitlines() if line.lstrip().lower().startswith("error")]
-    if errors:
-        raise BenchError(f"{deck_path}: ngspice reported \"{errors[0]}\", see {log_path}")
-
-    printed = _printed(result.stdout)
-    if "samples" not in printed:
-        raise BenchError(f"{deck_path}: ngspice printed no samples value, see {log_path}")
     try:
+        done = ngspice.run(text, folder, outputs=(WAVEFORM,), figures=("samples",))
         wave = spectrum.read_wrdata(folder / WAVEFORM)
+    except ngspice.SimulationError as error:
+        raise BenchError(str(error)) from None
     except spectrum.SpectrumError as error:
         raise BenchError(str(error)) from None
-    if wave.time.size != printed["samples"]:
+    if wave.time.size != done.printed["samples"]:
         raise BenchError(f"{folder / WAVEFORM}: {wave.time.size} samples, but ngspice printed "
-                         f"samples = {printed['samples']:g}")
-    return printed, wave
+                         f"samples = {done.printed['samples']:g}")
+    return done.printed, wave
 
 
 def _tones(wave):
@@ -149,7 +114,7 @@ def run(workdir, gm_rd=1.0):
 
     tones = {}
     for form in FORMS:
-        _, wave = simulate(deck(form, gm_rd), workdir / form, f"ideal_switch_{form}.sp")
+        _, wave = simulate(deck(form, gm_rd), workdir / form)
         try:
             tones[form] = _tones(wave)
         except spectrum.SpectrumError as error:
