@@ -35,6 +35,68 @@ def _ideal_switch(arguments):
         print(f"{name} = {value:.4f}")
 
 
+def _tables(arguments):
+    import time
+
+    from . import tables
+
+    if arguments.slice:
+        command = f"mouse-tuner tables --slice {arguments.slice} --from {arguments.source}"
+    else:
+        command = (f"mouse-tuner tables --out {arguments.out} --devices {' '.join(arguments.devices)} "
+                   f"--corners {' '.join(arguments.corners)}")
+        if arguments.parallel is not None:
+            command += f" --parallel {arguments.parallel}"
+    start = time.monotonic()
+    try:
+        if arguments.slice:
+            for path in tables.cut_slice(arguments.source, arguments.slice, command):
+                print(f"wrote {path} ({path.stat().st_size / 1e3:.0f} kB)")
+            failures = {}
+        else:
+            written, failures = tables.build(arguments.out, arguments.devices, arguments.corners,
+                                             arguments.parallel, command)
+            for path in written:
+                print(f"wrote {path}")
+            runs = len(arguments.devices) * len(arguments.corners) * len(tables.L_UM)
+            print(f"{runs} ngspice runs, {min(runs, arguments.parallel or tables.ngspice.workers())} at a time")
+    except tables.TableError as error:
+        raise SystemExit(f"mouse-tuner: {error}") from None
+    print(f"wall time {time.monotonic() - start:.1f} s")
+    if failures:
+        lines = [f"mouse-tuner: no table for {device} at {corner}: {error}"
+                 for (device, corner), error in failures.items()]
+        raise SystemExit("\n".join(lines))
+
+
+def _lna(arguments):
+    import json
+
+    from . import lna, lna_check, ngspice
+
+    point = design_file.load(arguments.design)
+    if point.lna is None:
+        raise SystemExit(f"mouse-tuner: {arguments.design} has no [lna] table")
+    try:
+        prediction = lna.predict(point.lna, arguments.tables, arguments.workdir)
+        print(lna.report(point.lna, prediction))
+        result = {"prediction": lna.summary(point.lna, prediction)}
+        if arguments.check:
+            results, simulated = lna_check.run(point.lna, prediction, arguments.workdir + "/check")
+            print()
+            print(lna_check.table(results))
+            misses = [item for item in results if not item.held]
+            print(f"{len(results) - len(misses)} comparisons held, {len(misses)} missed")
+            result["comparisons"] = lna_check.as_dicts(results)
+            result["simulated"] = {name: {key: value for key, value in figures.items() if isinstance(value, float)}
+                                   for name, figures in simulated.items() if isinstance(figures, dict)}
+    except (lna.ModelError, lna_check.CheckError, ngspice.SimulationError) as error:
+        raise SystemExit(f"mouse-tuner: {error}") from None
+    path = Path(arguments.workdir) / "lna.json"
+    design_file.write_atomic(path, json.dumps(result, indent=1, default=str) + "\n")
+    print(f"wrote {path}")
+
+
 def _time_convert(arguments):
     from . import timing
 
@@ -83,6 +145,22 @@ def main(argv=None):
     timed.add_argument("--split-fingers", action="store_true",
                        help="write the LNA and RF pair one instance per finger, as an extraction does")
     timed.set_defaults(run=_time_convert)
+
+    lookup = commands.add_parser("tables", help="sweep the gm/ID lookup tables in ngspice")
+    lookup.add_argument("--out", default="build/tables")
+    lookup.add_argument("--devices", nargs="+", default=["nfet_01v8_lvt", "pfet_01v8_lvt"])
+    lookup.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
+    lookup.add_argument("--parallel", type=int, default=None, help="runs at a time, all cores by default")
+    lookup.add_argument("--slice", metavar="OUT", help="cut the test slice from existing tables instead")
+    lookup.add_argument("--from", dest="source", default="build/tables", help="tables to cut the slice from")
+    lookup.set_defaults(run=_tables)
+
+    model = commands.add_parser("lna", help="predict the LNA's match, gain, noise figure and IIP3 from the tables")
+    model.add_argument("--design", default="design/frontend.toml")
+    model.add_argument("--tables", default="build/tables")
+    model.add_argument("--workdir", default="build/lna")
+    model.add_argument("--check", action="store_true", help="hold the prediction against the LNA-only testbench at tt")
+    model.set_defaults(run=_lna)
 
     arguments = parser.parse_args(argv)
     try:

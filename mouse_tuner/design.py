@@ -12,6 +12,7 @@ from pathlib import Path
 MIN_FINGER_WIDTH_UM = 0.42
 MIN_LENGTH_UM = 0.35
 QUAD_DEVICE = "sky130_fd_pr__nfet_01v8_lvt"
+MIN_MIRROR_RATIO = 20  # so that M1's bias branch costs at most a twentieth of its current
 
 
 class DesignError(Exception):
@@ -46,10 +47,70 @@ class Switch:
 
 
 @dataclass(frozen=True)
+class Lna:
+    m1_fingers: int
+    m1_finger_width_um: float
+    m1_length_um: float
+    m1_current_ma: float
+    m2_fingers: int
+    m2_finger_width_um: float
+    m2_length_um: float
+    mirror_fingers: int
+    vcas_v: float
+    rl_ohm: float
+    rl_width_um: float
+    rb_ohm: float
+    rb_width_um: float
+    cmix_ff: float
+    cwire_ff: float
+
+    def __post_init__(self):
+        for name in ("m1_fingers", "m2_fingers", "mirror_fingers"):
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+                raise DesignError(f"{name} must be a whole number of 1 or more, not {value!r}")
+        for prefix in ("m1", "m2"):
+            width = getattr(self, f"{prefix}_finger_width_um")
+            length = getattr(self, f"{prefix}_length_um")
+            if width < MIN_FINGER_WIDTH_UM:
+                raise DesignError(f"{prefix}_finger_width_um = {width:g} has no model in the kit; "
+                                  f"{QUAD_DEVICE} needs {MIN_FINGER_WIDTH_UM} um or more per finger")
+            if length < MIN_LENGTH_UM:
+                raise DesignError(f"{prefix}_length_um = {length:g} is under the {MIN_LENGTH_UM} um "
+                                  f"that the front end allows")
+        for name in ("m1_current_ma", "vcas_v", "rl_ohm", "rl_width_um", "rb_ohm", "rb_width_um"):
+            if getattr(self, name) <= 0:
+                raise DesignError(f"{name} must be positive, not {getattr(self, name):g}")
+        for name in ("cmix_ff", "cwire_ff"):
+            if getattr(self, name) < 0:
+                raise DesignError(f"{name} must be 0 or more, not {getattr(self, name):g}")
+        if self.mirror_ratio < MIN_MIRROR_RATIO:
+            raise DesignError(f"the mirror ratio m1_fingers/mirror_fingers is {self.mirror_ratio:g}, "
+                              f"under {MIN_MIRROR_RATIO}")
+
+    @property
+    def m1_width_um(self):
+        return self.m1_fingers * self.m1_finger_width_um
+
+    @property
+    def m2_width_um(self):
+        return self.m2_fingers * self.m2_finger_width_um
+
+    @property
+    def mirror_width_um(self):
+        return self.mirror_fingers * self.m1_finger_width_um
+
+    @property
+    def mirror_ratio(self):
+        return self.m1_fingers / self.mirror_fingers
+
+
+@dataclass(frozen=True)
 class Design:
     path: Path
     placeholder: bool
     quad: Switch
+    lna: Lna = None
 
 
 def _number(table, key, where):
@@ -72,6 +133,28 @@ def _switch(table, where):
         raise DesignError(f"{where}: {error}") from None
 
 
+def _lna(table, where):
+    if not isinstance(table, dict):
+        raise DesignError(f"{where} must be a table")
+    counts = ("m1_fingers", "m2_fingers", "mirror_fingers")
+    known = {field.name for field in Lna.__dataclass_fields__.values()}
+    unknown = sorted(set(table) - known)
+    if unknown:
+        raise DesignError(f"{where}: unknown key {unknown[0]}")
+    values = {}
+    for name in known:
+        if name in counts:
+            if name not in table:
+                raise DesignError(f"{where}: {name} is missing")
+            values[name] = table[name]
+        else:
+            values[name] = _number(table, name, where)
+    try:
+        return Lna(**values)
+    except DesignError as error:
+        raise DesignError(f"{where}: {error}") from None
+
+
 def load(path):
     path = Path(path)
     try:
@@ -87,7 +170,8 @@ def load(path):
     placeholder = data.get("placeholder", False)
     if not isinstance(placeholder, bool):
         raise DesignError(f"{path}: placeholder must be true or false")
-    return Design(path, placeholder, _switch(data["quad"], f"{path} [quad]"))
+    lna = _lna(data["lna"], f"{path} [lna]") if "lna" in data else None
+    return Design(path, placeholder, _switch(data["quad"], f"{path} [quad]"), lna)
 
 
 def write_atomic(path, text):

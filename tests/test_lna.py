@@ -1,0 +1,230 @@
+import dataclasses
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from mouse_tuner import design, lna
+from mouse_tuner.design import DesignError
+from mouse_tuner.lna import E12, E24, ModelError, Network
+
+K = lna.K_BOLTZMANN
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def transistor(gm, cgs=0.0):
+    """G and C of a device with only gm and Cgs, terminal order d g s b."""
+    conductance = np.zeros((4, 4))
+    conductance[0, 1], conductance[0, 2] = gm, -gm
+    conductance[2, 1], conductance[2, 2] = -gm, gm
+    capacitance = np.zeros((4, 4))
+    capacitance[1, 1], capacitance[1, 2], capacitance[2, 1], capacitance[2, 2] = cgs, -cgs, -cgs, cgs
+    return conductance, capacitance
+
+
+# E SERIES
+
+def test_e24_value_is_its_own_neighbour():
+    assert lna.e_neighbours(27.0, E24, 1.0, 200.0) == (27.0, 27.0)
+    assert lna.e_neighbours(28.0, E24, 1.0, 200.0) == (27.0, 30.0)
+    assert lna.e_neighbours(8.0, E24, 0.5, 100.0) == (7.5, 8.2)
+
+
+def test_nearest_is_taken_in_ratio_both_ways():
+    middle = math.sqrt(27.0 * 30.0)
+    assert lna.e_nearest(middle * 0.999, E24, 1.0, 200.0) == 27.0
+    assert lna.e_nearest(middle * 1.001, E24, 1.0, 200.0) == 30.0
+
+
+@pytest.mark.parametrize("value, good", [(200.0, True), (201.0, False), (1.0, True), (0.99, False)])
+def test_lg_range_edges(value, good):
+    if good:
+        lna.e_neighbours(value, E24, 1.0, lna.LG_MAX_NH)
+    else:
+        with pytest.raises(ModelError, match="outside"):
+            lna.e_neighbours(value, E24, 1.0, lna.LG_MAX_NH)
+
+
+@pytest.mark.parametrize("value, good", [(10.0, True), (9.9, False), (100.0, True), (101.0, False)])
+def test_cb_is_e12_from_10_to_100_pf(value, good):
+    if good:
+        assert lna.e_nearest(value, E12, *lna.CB_RANGE_PF) == value
+    else:
+        with pytest.raises(ModelError, match="outside"):
+            lna.e_nearest(value, E12, *lna.CB_RANGE_PF)
+    assert lna.e_values(E12, *lna.CB_RANGE_PF) == [10, 12, 15, 18, 22, 27, 33, 39, 47, 56, 68, 82, 100]
+
+
+@pytest.mark.parametrize("value", [0.0, -3.0, math.nan, math.inf])
+def test_bad_value_is_not_rounded(value):
+    with pytest.raises(ModelError):
+        lna.e_nearest(value, E24, 1.0, 200.0)
+
+
+# NODAL ANALYSIS AGAINST HAND CALCULATIONS
+
+def test_input_impedance_is_the_textbook_one_without_package():
+    """Zin = jw(Lg + Ls) + 1/(jwCgs) + gm*Ls/Cgs ("LNAs and Mixers", section 5.3)."""
+    gm, cgs, lg, ls = 12e-3, 0.4e-12, 30e-9, 2e-9
+    net = Network()
+    net.inductor("in", "gate", lg)
+    net.inductor("source", "0", ls)
+    net.resistor("drain", "0", 100.0)
+    net.device("drain", "gate", "source", "0", *transistor(gm, cgs))
+    omega = 2 * math.pi * 915e6
+    (voltages,) = net.solve(omega, {"in": 1.0})
+    expected = 1j * omega * (lg + ls) + 1 / (1j * omega * cgs) + gm * ls / cgs
+    assert voltages["in"] == pytest.approx(expected, rel=1e-9)
+    assert expected.real == pytest.approx(60.0)
+
+
+def test_gate_to_ground_capacitance_moves_the_zero_of_reactance_down():
+    gm, cgs, ls = 12e-3, 0.4e-12, 2e-9
+    omega = 2 * math.pi * 915e6
+    lg = 1 / (omega**2 * cgs) - ls
+
+    def reactance(extra, frequency):
+        net = Network()
+        net.inductor("in", "gate", lg)
+        net.inductor("source", "0", ls)
+        net.capacitor("gate", "0", extra)
+        net.resistor("drain", "0", 100.0)
+        net.device("drain", "gate", "source", "0", *transistor(gm, cgs))
+        (voltages,) = net.solve(2 * math.pi * frequency, {"in": 1.0})
+        return voltages["in"].imag
+
+    assert abs(reactance(0.0, 915e6)) < 1e-6
+    assert reactance(0.2e-12, 915e6) > 1.0  # inductive at 915 MHz, so the zero lies lower
+
+
+def test_floating_node_is_refused():
+    net = Network()
+    net.capacitor("a", "b", 1e-12)
+    with pytest.raises(ModelError, match="singular"):
+        net.solve(1.0, {"a": 1.0})
+
+
+@pytest.mark.parametrize("temp_k", [290.0, 358.15])
+def test_noise_figure_of_a_series_resistor(temp_k):
+    """A series resistor R at temperature T adds (T/290)*R/Rs."""
+    series = 25.0
+    net = Network()
+    net.resistor("src", "0", 50.0)
+    net.resistor("src", "out", series, temp_k)
+    net.resistor("out", "0", 1e9)
+    nf, _ = lna.noise_figure_db(net, 1e6, {"src": 1 / 50.0}, ("out", "0"))
+    assert nf == pytest.approx(10 * math.log10(1 + temp_k / 290.0 * series / 50.0), abs=1e-6)
+
+
+def test_noise_figure_needs_a_signal():
+    net = Network()
+    net.resistor("src", "0", 50.0)
+    net.resistor("out", "0", 50.0, 300.0)
+    with pytest.raises(ModelError, match="no signal"):
+        lna.noise_figure_db(net, 1e6, {"src": 1 / 50.0}, ("out", "0"))
+
+
+# THIRD ORDER AGAINST THE CLOSED FORM
+
+def degenerated(gm, resistor):
+    net = Network()
+    net.resistor("gate", "0", 1.0)  # driven by a unit Norton current, so v(gate) equals the drive
+    net.resistor("source", "0", resistor)
+    net.resistor("drain", "0", 100.0)
+    net.device("drain", "gate", "source", "0", *transistor(gm))
+    return net
+
+
+def channel(k2, k3):
+    return [lna.Nonlinear("drain", "source", k2, k3)]
+
+
+CONTROL = {"gate": 1.0, "source": -1.0}
+
+
+@pytest.mark.parametrize("k2", [0.0, 0.02, -0.02])
+@pytest.mark.parametrize("k3", [-0.05, 0.05])
+def test_third_order_matches_series_feedback(k2, k3):
+    """With a resistor R in the source, i = b1 x + b2 x^2 + b3 x^3 where
+    b1 = gm/(1+gm R) and b3 = (k3 (1+gm R) - 2 k2^2 R)/(1+gm R)^5, so IIP3 = sqrt(4/3 |b1/b3|)."""
+    gm, resistor, amplitude = 10e-3, 200.0, 1e-3
+    net = degenerated(gm, resistor)
+    loop = 1 + gm * resistor
+    b1 = gm / loop
+    b3 = (k3 * loop - 2 * k2**2 * resistor) / loop**5
+    expected = math.sqrt(4 / 3 * abs(b1 / b3))
+    for f_main, f_other in ((100e6, 101e6), (101e6, 100e6)):
+        fundamental, product = lna.third_order(net, {"gate": 1.0}, channel(k2, k3), CONTROL, ("drain", "0"),
+                                               f_main, f_other, amplitude)
+        # fundamental/product = (A_iip3/A)^2
+        assert amplitude * math.sqrt(abs(fundamental) / abs(product)) == pytest.approx(expected, rel=1e-6)
+
+
+def test_second_order_feedback_changes_iip3():
+    net = degenerated(10e-3, 200.0)
+    plain = lna.third_order(net, {"gate": 1.0}, channel(0.0, 0.05), CONTROL, ("drain", "0"), 100e6, 101e6, 1e-3)
+    fed = lna.third_order(net, {"gate": 1.0}, channel(0.05, 0.05), CONTROL, ("drain", "0"), 100e6, 101e6, 1e-3)
+    assert abs(fed[1]) != pytest.approx(abs(plain[1]), rel=0.05)
+
+
+@pytest.mark.parametrize("f_main, f_other", [(100e6, 101e6), (101e6, 100e6)])
+def test_nonlinear_charge_is_driven_at_the_product_frequency(f_main, f_other):
+    """A charge k3*v^3 on a stiff node draws j*w3*(3/4)*k3*A^3 at w3 = 2*w_main - w_other."""
+    capacitance, k3, amplitude = 1e-12, 1e-13, 0.01
+    net = Network()
+    net.resistor("gate", "0", 1e-6)
+    net.capacitor("gate", "sense", capacitance)
+    net.resistor("sense", "0", 1e-3)
+    elements = [lna.Nonlinear("gate", "sense", 0.0, k3, charge=True)]
+    fundamental, product = lna.third_order(net, {"gate": 1e6}, elements, {"gate": 1.0, "sense": -1.0},
+                                           ("sense", "0"), f_main, f_other, amplitude)
+    f_product = 2 * f_main - f_other
+    ratio = (f_main * capacitance * amplitude) / (f_product * 0.75 * k3 * amplitude**3)
+    assert abs(fundamental) / abs(product) == pytest.approx(ratio, rel=1e-4)
+
+
+def test_tone_amplitude_is_that_of_available_power():
+    # -35 dBm into 50 ohm is 3.16e-7 W, so the EMF is 2*sqrt(2*50*P)
+    assert lna.tone_amplitude(-35.0) == pytest.approx(11.247e-3, rel=1e-4)
+    assert 20 * math.log10(lna.tone_amplitude(-29.0) / lna.tone_amplitude(-35.0)) == pytest.approx(6.0)
+
+
+def test_s11_of_known_loads():
+    assert lna.s11_db(50.0) < -200
+    assert lna.s11_db(25.0) == pytest.approx(20 * math.log10(1 / 3))
+    assert lna.s11_db(100.0) == pytest.approx(20 * math.log10(1 / 3))
+
+
+# GATE RESISTANCE
+
+def lna_point(**changes):
+    return dataclasses.replace(design.load(CASES / "lna_point.toml").lna, **changes)
+
+
+def test_gate_resistance_of_48_fingers_of_5_um():
+    # 48.2*5/(12*0.35*48) + 152/96 = 1.195 + 1.583 ohm
+    assert lna.gate_resistance(lna_point()) == pytest.approx(2.779, abs=0.001)
+
+
+def test_gate_resistance_halves_with_twice_the_fingers():
+    assert lna.gate_resistance(lna_point(m1_fingers=96)) == pytest.approx(lna.gate_resistance(lna_point()) / 2)
+
+
+@pytest.mark.parametrize("changes, word", [
+    ({"m1_finger_width_um": 0.41}, "m1_finger_width_um"),
+    ({"m2_length_um": 0.34}, "m2_length_um"),
+    ({"mirror_fingers": 3}, "mirror ratio"),
+    ({"m1_fingers": 0}, "m1_fingers"),
+    ({"rl_ohm": 0.0}, "rl_ohm"),
+])
+def test_bad_lna_point_is_refused(changes, word):
+    with pytest.raises(DesignError, match=word):
+        lna_point(**changes)
+
+
+def test_edges_of_the_lna_point_are_accepted():
+    lna_point(m1_finger_width_um=0.42, m2_length_um=0.35, mirror_fingers=2)
+    with pytest.raises(DesignError, match="mirror ratio"):
+        lna_point(m1_fingers=39, mirror_fingers=2)
+    lna_point(m1_fingers=40, mirror_fingers=2)
