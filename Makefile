@@ -9,7 +9,7 @@ GENERATED := cells/gilbert_quad.spice layout/gilbert_quad.tcl \
 	benches/ideal_switch_double.sp benches/ideal_switch_single.sp
 SOURCES := $(wildcard mouse_tuner/*.py mouse_tuner/templates/*) design/frontend.toml
 
-.PHONY: all generate layout signoff test clean
+.PHONY: all generate layout signoff test tables lna clean
 
 all: signoff
 
@@ -36,6 +36,12 @@ signoff: generate layout
 
 test: $(BIN)/mouse-tuner
 	$(BIN)/pytest -q
+
+tables: $(BIN)/mouse-tuner
+	$(BIN)/mouse-tuner tables
+
+lna: $(BIN)/mouse-tuner
+	$(BIN)/mouse-tuner lna --check
 
 clean:
 	rm -rf build
