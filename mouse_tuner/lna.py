@@ -8,14 +8,13 @@ from pathlib import Path
 import numpy as np
 
 from . import decks, lookup, ngspice
+from .network import K_BOLTZMANN, T0_K, Network, NetworkError, Nonlinear, noise_figure_db, third_order
 
 # BAND AND SOURCE
 F0_HZ = 915e6
 BAND_HZ = tuple(902e6 + 1e6 * step for step in range(27))
 EDGES_HZ = (902e6, 915e6, 928e6)
 RS_OHM = 50.0
-T0_K = 290.0
-K_BOLTZMANN = 1.380649e-23
 TONE_DBM = -35.0
 SPACING_HZ = 1e6
 
@@ -112,112 +111,6 @@ def e_neighbours(value, series, low, high):
 def e_nearest(value, series, low, high):
     below, above = e_neighbours(value, series, low, high)
     return below if math.log(value / below) <= math.log(above / value) else above
-
-
-# NODAL ANALYSIS
-
-class Network:
-    """A small linear network solved by nodal analysis. Node "0" is the board ground."""
-
-    def __init__(self):
-        self.names = []
-        self.branches = []  # (a, b, admittance(omega), noise current density or 0)
-        self.devices = []  # (nodes d g s b, G, C, drain noise density)
-
-    def node(self, name):
-        if name == "0":
-            return None
-        if name not in self.names:
-            self.names.append(name)
-        return self.names.index(name)
-
-    def admittance(self, a, b, function, noise=0.0):
-        self.branches.append((self.node(a), self.node(b), function, noise))
-
-    def resistor(self, a, b, ohm, temp_k=None):
-        if ohm <= 0:
-            raise ModelError(f"a resistor of {ohm} ohm between {a} and {b}")
-        noise = 4 * K_BOLTZMANN * temp_k / ohm if temp_k is not None else 0.0
-        self.admittance(a, b, lambda omega, value=1 / ohm: value, noise)
-
-    def capacitor(self, a, b, farad):
-        if farad < 0:
-            raise ModelError(f"a capacitor of {farad} F between {a} and {b}")
-        self.admittance(a, b, lambda omega, value=farad: 1j * omega * value)
-
-    def inductor(self, a, b, henry):
-        if henry <= 0:
-            raise ModelError(f"an inductor of {henry} H between {a} and {b}")
-        self.admittance(a, b, lambda omega, value=henry: 1 / (1j * omega * value))
-
-    def device(self, d, g, s, b, conductance, capacitance, noise=0.0):
-        nodes = tuple(self.node(name) for name in (d, g, s, b))
-        self.devices.append((nodes, np.asarray(conductance), np.asarray(capacitance), noise))
-
-    def matrix(self, omega):
-        size = len(self.names)
-        y = np.zeros((size, size), dtype=complex)
-        for a, b, function, _ in self.branches:
-            value = function(omega)
-            for row, column, sign in ((a, a, 1), (b, b, 1), (a, b, -1), (b, a, -1)):
-                if row is not None and column is not None:
-                    y[row, column] += sign * value
-        for nodes, conductance, capacitance, _ in self.devices:
-            block = conductance + 1j * omega * capacitance
-            for i, row in enumerate(nodes):
-                for j, column in enumerate(nodes):
-                    if row is not None and column is not None:
-                        y[row, column] += block[i, j]
-        return y
-
-    def vector(self, currents):
-        """Injections {node: current into it} as a right-hand side."""
-        rhs = np.zeros(len(self.names), dtype=complex)
-        for name, current in currents.items():
-            index = self.node(name)
-            if index is not None:
-                rhs[index] += current
-        return rhs
-
-    def solve(self, omega, *injections):
-        y = self.matrix(omega)
-        rhs = np.column_stack([self.vector(currents) for currents in injections])
-        try:
-            voltages = np.linalg.solve(y, rhs)
-        except np.linalg.LinAlgError:
-            raise ModelError("the network is singular (a node with no path to ground)") from None
-        return [Voltages(self, voltages[:, column]) for column in range(len(injections))]
-
-    def noise_injections(self):
-        sources = []
-        for a, b, _, noise in self.branches:
-            if noise:
-                sources.append((a, b, noise))
-        for (d, _, s, _), _, _, noise in self.devices:
-            if noise:
-                sources.append((d, s, noise))
-        injections = []
-        for a, b, _ in sources:
-            rhs = {}
-            if a is not None:
-                rhs[self.names[a]] = 1.0
-            if b is not None:
-                rhs[self.names[b]] = rhs.get(self.names[b], 0.0) - 1.0
-            injections.append(rhs)
-        return injections, [noise for _, _, noise in sources]
-
-
-class Voltages:
-    def __init__(self, network, values):
-        self.network = network
-        self.values = values
-
-    def __getitem__(self, name):
-        index = self.network.node(name)
-        return 0j if index is None else complex(self.values[index])
-
-    def across(self, a, b):
-        return self[a] - self[b]
 
 
 # KIT ELEMENTS
@@ -358,10 +251,6 @@ class Bias:
     m2: tuple
     mirror: tuple
     gm1: float
-    d2: float  # d2ID/dVGS2 of M1
-    d3: float
-    c1: float  # dCGG/dVGS of M1
-    c2: float  # d2CGG/dVGS2
     gm_id: float
     ft_hz: float
     cgs1: float
@@ -381,18 +270,6 @@ def _bisect(function, low, high, what, steps=80):
         else:
             low, f_low = middle, f_middle
     return 0.5 * (low + high)
-
-
-def capacitance_slopes(table, length, vgs, vds, points=5):
-    """First and second derivative of CGG along VGS, from a quadratic fitted over +-points steps."""
-    axis = table.axes["VGS"]
-    step = float(axis[1] - axis[0])
-    offsets = step * np.arange(-points, points + 1)
-    if vgs + offsets[0] < axis[0] - 1e-9 or vgs + offsets[-1] > axis[-1] + 1e-9:
-        raise ModelError(f"VGS = {vgs:.3f} V is too near the edge of the table for the slope of CGG")
-    values = [table.at("CGG", length, vgs + offset, vds, 0.0) for offset in offsets]
-    second, first, _ = np.polyfit(offsets, values, 2)
-    return first, 2 * second
 
 
 def _device(table, length, vgs, vds, vsb, width):
@@ -430,19 +307,169 @@ def bias(point, corner, table, kit, id_a, rl_length, package=PACKAGES["nominal"]
     vgs1 = table.vgs(l1, vx, 0.0, id_w=id_a / w1)
     vgs_mirror = vgs1 + v_deg
     iref = wb * table.at("ID", l1, vgs_mirror, vgs_mirror, 0.0)
-    gm1, d2, d3 = (value * w1 for value in table.derivatives(l1, vgs1, vx, 0.0))
-    c1, c2 = (value * w1 for value in capacitance_slopes(table, l1, vgs1, vx))
+    gm1 = table.at("GM", l1, vgs1, vx, 0.0) * w1
     return Bias(
         corner=corner.name, temp_k=corner.temp + 273.15, vdd=corner.vdd, id_a=id_a, vgs1=vgs1, vx=vx, vout=vout,
         v_deg=v_deg, vgs_mirror=vgs_mirror, iref_a=iref, rl_ohm=rl,
         m1=_device(table, l1, vgs1, vx, 0.0, w1),
         m2=_device(table, l2, point.vcas_v - vx, vout - vx, vx, w2),
         mirror=_device(table, l1, vgs_mirror, vgs_mirror, 0.0, wb),
-        gm1=gm1, d2=d2, d3=d3, c1=c1, c2=c2,
+        gm1=gm1,
         gm_id=table.at("GM_ID", l1, vgs1, vx, 0.0), ft_hz=table.at("FT", l1, vgs1, vx, 0.0),
         cgs1=table.at("CGS", l1, vgs1, vx, 0.0) * w1, cgd1=table.at("CGD", l1, vgs1, vx, 0.0) * w1,
         cgb1=table.at("CGB", l1, vgs1, vx, 0.0) * w1,
     )
+
+
+# LOCAL EXPANSION OF A DEVICE
+
+# The tables are too coarse in VDS and VSB, and have no VSB below 0, for the cross terms that
+# IIP3 needs, so each device is swept around its own operating point instead. Steps in V and
+# points on each side of the bias.
+EXPANSION_GRID = {"vgs": (0.01, 4), "vds": (0.02, 3), "vsb": (0.01, 4)}
+EXPANSION_QUANTITIES = ("id", "qg", "qd", "qb")
+EXPANSION_DEGREE = 5
+EXPANSION_RESIDUAL = 1e-3  # of the largest value
+
+
+@dataclass(frozen=True)
+class Fet:
+    fingers: int
+    finger_width_um: float
+    length_um: float
+
+    @property
+    def width_um(self):
+        return self.fingers * self.finger_width_um
+
+
+def _grid(name, centre):
+    step, points = EXPANSION_GRID[name]
+    return centre + step * np.arange(-points, points + 1)
+
+
+def expansion_deck(corner, fet, vgs, vds, vsb):
+    width = fet.width_um
+    gates, drains, sources = _grid("vgs", vgs), _grid("vds", vds), _grid("vsb", vsb)
+    number = decks.spice_number
+
+    def sweep(values, name):
+        # half a step past the last point, so that rounding never drops it
+        step = EXPANSION_GRID[name][0]
+        return (f"{values[0]:.6f}", f"{values[-1] + step / 2:.6f}", number(step))
+
+    return decks.render(
+        "fet_expansion.sp.j2", models=ngspice.model_lines(corner), vgs=number(vgs), vds=number(vds),
+        vsb=number(vsb), width=number(width), length=number(fet.length_um), fingers=fet.fingers,
+        diffusion_area=number(0.145 * width), diffusion_perimeter=number(fet.fingers * (fet.finger_width_um + 0.29)),
+        quantities=EXPANSION_QUANTITIES, drains=[f"{value:.6f}" for value in drains],
+        gates=sweep(gates, "vgs"), sources=sweep(sources, "vsb"), output="sweep{index}.txt")
+
+
+def read_expansion(folder, vgs, vds, vsb):
+    """Orders 0 to 3 of a polynomial fit of each quantity in (vgs, vds, vsb) about the bias."""
+    gates, drains, sources = _grid("vgs", vgs), _grid("vds", vds), _grid("vsb", vsb)
+    count = len(EXPANSION_QUANTITIES)
+    data = np.zeros((len(gates), len(drains), len(sources), count))
+    for index in range(len(drains)):
+        path = Path(folder) / f"sweep{index}.txt"
+        try:
+            columns = np.loadtxt(path, ndmin=2)
+        except (OSError, ValueError) as error:
+            raise ModelError(f"{path}: can't read the sweep ({error})") from None
+        if columns.shape != (len(gates) * len(sources), count + 1):
+            raise ModelError(f"{path}: {columns.shape[0]} rows of {columns.shape[1]} columns, expected "
+                             f"{len(gates) * len(sources)} of {count + 1}")
+        # VG is the inner sweep and VS the outer one
+        data[:, index, :, :] = columns[:, 1:].reshape(len(sources), len(gates), count).transpose(1, 0, 2)
+    if not np.all(np.isfinite(data)):
+        raise ModelError(f"{folder}: the sweep holds a value that is not finite")
+
+    x, y, z = (axis.ravel() for axis in np.meshgrid(gates - vgs, drains - vds, sources - vsb, indexing="ij"))
+    exponents = [(i, j, k) for i in range(EXPANSION_DEGREE + 1) for j in range(EXPANSION_DEGREE + 1)
+                 for k in range(EXPANSION_DEGREE + 1) if i + j + k <= EXPANSION_DEGREE]
+    matrix = np.column_stack([x**i * y**j * z**k for i, j, k in exponents])
+    terms = {}
+    for position, name in enumerate(EXPANSION_QUANTITIES):
+        values = data[..., position].ravel()
+        coefficients = np.linalg.lstsq(matrix, values, rcond=None)[0]
+        residual = np.max(np.abs(matrix @ coefficients - values)) / np.max(np.abs(values))
+        if residual > EXPANSION_RESIDUAL:
+            raise ModelError(f"{folder}: the fit of {name} leaves {residual:.1e} of its largest value")
+        terms[name] = {power: float(value) for power, value in zip(exponents, coefficients) if sum(power) <= 3}
+    return terms
+
+
+def _sweep_all(point, corners, biases, workdir, round_name):
+    fets = {"m1": Fet(point.m1_fingers, point.m1_finger_width_um, point.m1_length_um),
+            "m2": Fet(point.m2_fingers, point.m2_finger_width_um, point.m2_length_um)}
+    outputs = tuple(f"sweep{index}.txt" for index in range(len(_grid("vds", 0.0))))
+    jobs, keys = [], []
+    for (name, device), bias_point in biases.items():
+        folder = Path(workdir) / f"expansion_{round_name}_{name}_{device}"
+        jobs.append((expansion_deck(corners[name], fets[device], *bias_point), folder, outputs, ("points",)))
+        keys.append(((name, device), folder, bias_point))
+    ngspice.run_all(jobs)
+    return {key: read_expansion(folder, *bias_point) for key, folder, bias_point in keys}
+
+
+def measure_expansions(point, corners, states, workdir):
+    """The expansions of M1 and M2 at every corner about the operating point that ngspice gives.
+
+    The first sweeps are centred on the tables' bias. Their linear terms then move M1's gate
+    and the cascode node so that both devices carry M1's current, and the devices are swept
+    again there. IIP3 is a difference of M1's and M2's products, and a few mV of cascode node
+    from the tables' interpolation in VSB moved it by 2 dB.
+    """
+    first = {}
+    for name, state in states.items():
+        b = state["bias"]
+        first[(name, "m1")] = (b.vgs1, b.vx - b.v_deg, b.v_deg)
+        first[(name, "m2")] = (point.vcas_v - b.vx, b.vout - b.vx, b.vx)
+    fits = _sweep_all(point, corners, first, workdir, "first")
+
+    second, shifts = {}, {}
+    limit = min(step * points for step, points in EXPANSION_GRID.values()) / 2
+    for name, state in states.items():
+        target = state["bias"].id_a
+        m1, m2 = fits[(name, "m1")]["id"], fits[(name, "m2")]["id"]
+        # M2: vgs and vds fall and vsb rises with the cascode node
+        slope = -m2[(1, 0, 0)] - m2[(0, 1, 0)] + m2[(0, 0, 1)]
+        node = (target - m2[(0, 0, 0)]) / slope
+        gate = (target - m1[(0, 0, 0)] - m1[(0, 1, 0)] * node) / m1[(1, 0, 0)]
+        if max(abs(node), abs(gate)) > limit:
+            raise ModelError(f"at {name} the tables' bias is {1e3 * node:.1f} mV off at the cascode node and "
+                             f"{1e3 * gate:.1f} mV at M1's gate, beyond the sweep")
+        vgs1, vds1, vsb1 = first[(name, "m1")]
+        vgs2, vds2, vsb2 = first[(name, "m2")]
+        second[(name, "m1")] = (vgs1 + gate, vds1 + node, vsb1)
+        second[(name, "m2")] = (vgs2 - node, vds2 - node, vsb2 + node)
+        shifts[name] = {"gate_mv": 1e3 * gate, "cascode_mv": 1e3 * node}
+    fits = _sweep_all(point, corners, second, workdir, "second")
+
+    found = {}
+    for (name, device), terms in fits.items():
+        found.setdefault(name, {"shift": shifts[name]})[device] = terms
+    return found
+
+
+def sweep_conductance(terms):
+    """Terminal conductance (d, g, s, b) of the linear terms of a drain current in (vgs, vds, vsb)."""
+    gm, gds, body = terms[(1, 0, 0)], terms[(0, 1, 0)], terms[(0, 0, 1)]
+    conductance = np.zeros((4, 4))
+    conductance[0] = [gds, gm, -gm - gds + body, -body]
+    conductance[2] = -conductance[0]
+    return conductance
+
+
+def fet_elements(terms, drain, gate, source, bulk):
+    """The drain current and the gate, drain and bulk charges of one device as nonlinear elements.
+    Each charge returns through the source."""
+    controls = ({gate: 1.0, source: -1.0}, {drain: 1.0, source: -1.0}, {source: 1.0, bulk: -1.0})
+    return [Nonlinear(drain, source, controls, terms["id"]),
+            Nonlinear(gate, source, controls, terms["qg"], charge=True),
+            Nonlinear(drain, source, controls, terms["qd"], charge=True),
+            Nonlinear(bulk, source, controls, terms["qb"], charge=True)]
 
 
 # THE NETWORK
@@ -545,20 +572,6 @@ def match_figures(point, state, match, case="nominal"):
             "zin": {int(round(frequency / 1e6)): values[frequency] for frequency in EDGES_HZ}}
 
 
-def noise_figure_db(net, omega, drive, output, source_ohm=RS_OHM):
-    """Noise figure against a source at 290 K, whose own resistor is noiseless in the network.
-
-    drive is the injection of a unit EMF (its Norton current), output a pair of nodes.
-    """
-    injections, densities = net.noise_injections()
-    solved = net.solve(omega, drive, *injections)
-    gain = solved[0].across(*output)
-    if gain == 0:
-        raise ModelError("no signal reaches the output")
-    added = sum(abs(v.across(*output)) ** 2 * density for v, density in zip(solved[1:], densities))
-    return 10 * math.log10(1 + added / (abs(gain) ** 2 * 4 * K_BOLTZMANN * T0_K * source_ohm)), solved[0]
-
-
 def response(point, state, match, frequency, case="nominal", rg_ohm=0.0):
     """Output per unit EMF, the gate-source voltage per unit EMF, and the noise figure."""
     net, gate = build(point, state, match, case, rg_ohm)
@@ -573,72 +586,29 @@ def tone_amplitude(dbm):
     return 2 * math.sqrt(2 * RS_OHM * 1e-3 * 10 ** (dbm / 10))
 
 
-@dataclass(frozen=True)
-class Nonlinear:
-    """A current (or, with charge, a charge) from node pos to node neg of k2*u**2 + k3*u**3."""
-    pos: str
-    neg: str
-    k2: float
-    k3: float
-    charge: bool = False
+def iip3(point, state, match, expansion, case="nominal"):
+    """IIP3 of M1 and of the cascode M2, each with its drain current and intrinsic charges in vgs,
+    vds and vsb. M2's products largely cancel M1's, so neither may be left out. The mirror and
+    the passives are linear.
 
-    def scale(self, frequency):
-        return 2j * math.pi * frequency if self.charge else 1.0
-
-
-def third_order(net, drive, elements, control, output, f_main, f_other, amplitude):
-    """Fundamental at f_main and the product at 2*f_main - f_other at the output, as phasors.
-
-    Each element adds k2*u**2 + k3*u**3 to a current or a charge, in one controlling voltage u
-    (control weighs node voltages into it), on top of the linear network. The second-order
-    terms at 2*f_main and at f_main - f_other are fed back through the network and mix again
-    with the fundamental (a Volterra series to third order). Negative frequencies are solved as
-    they are, since every admittance of the network is written for any real omega.
+    The cancellation turns a few per cent in M2's gm into dB, and the tables interpolate M2
+    across VSB, so the conductances of M1 and M2 are taken from the same sweeps as their
+    expansions. Their capacitances stay those of the tables, which hold the overlap terms.
     """
-    def controlling(voltages):
-        return sum(weight * voltages[node] for node, weight in control.items())
-
-    def solve(frequency):
-        injections = [{element.pos: -1.0, element.neg: 1.0} for element in elements]
-        return net.solve(2 * math.pi * frequency, drive, *injections)
-
-    main, other = solve(f_main)[0], solve(f_other)[0]
-    va = controlling(main) * amplitude
-    vb = controlling(other) * amplitude
-    def second_order(frequency, product):
-        responses = solve(frequency)[1:]
-        return sum(controlling(response) * element.scale(frequency) * element.k2 * product
-                   for element, response in zip(elements, responses))
-
-    second_sum = second_order(2 * f_main, va**2 / 2)
-    second_difference = second_order(f_main - f_other, va * vb.conjugate())
-    f_product = 2 * f_main - f_other
-    responses = solve(f_product)[1:]
-    output_product = 0j
-    for element, response in zip(elements, responses):
-        current = element.scale(f_product) * (
-            0.75 * element.k3 * va**2 * vb.conjugate()
-            + element.k2 * (second_sum * vb.conjugate() + second_difference * va))
-        output_product += response.across(*output) * current
-    return main.across(*output) * amplitude, output_product
-
-
-def iip3(point, state, match, case="nominal"):
-    """IIP3 of M1's own third-order terms: its drain current and its gate charge, both expanded in
-    the gate-source voltage. M2, the mirror and the passives are taken as linear."""
     b = state["bias"]
-    net, gate = build(point, state, match, case)
+    swept = replace(b, m1=(sweep_conductance(expansion["m1"]["id"]),) + b.m1[1:],
+                    m2=(sweep_conductance(expansion["m2"]["id"]),) + b.m2[1:])
+    net, gate = build(point, dict(state, bias=swept), match, case)
+    elements = (fet_elements(expansion["m1"], "cascode", gate, "rf_deg", "vss")
+                + fet_elements(expansion["m2"], "lna_out", "vss", "cascode", "vss"))
     amplitude = tone_amplitude(TONE_DBM)
-    elements = [Nonlinear("cascode", "rf_deg", b.d2 / 2, b.d3 / 6),
-                Nonlinear(gate, "rf_deg", b.c1 / 2, b.c2 / 6, charge=True)]
-    control = {gate: 1.0, "rf_deg": -1.0}
     f1, f2 = F0_HZ, F0_HZ + SPACING_HZ
     sides = {}
     for name, (f_main, f_other) in {"low": (f1, f2), "high": (f2, f1)}.items():
-        fundamental, product = third_order(net, {"rf_src": 1 / RS_OHM}, elements, control, ("lna_out", "vss"),
+        fundamental, product = third_order(net, {"rf_src": 1 / RS_OHM}, elements, ("lna_out", "vss"),
                                            f_main, f_other, amplitude)
         if product == 0:
-            raise ModelError("M1 has no third-order term at this bias")
+            raise ModelError("the LNA has no third-order product at this bias")
         sides[name] = TONE_DBM + 10 * math.log10(abs(fundamental) / abs(product))
     sides["worse"] = min(sides["low"], sides["high"])
     return sides
@@ -874,6 +844,7 @@ def predict(point, tables_folder="build/tables", workdir="build/lna", limits_pat
     search = choose(point, states, limits)
     match = search["chosen"]["match"]
     states = states_for(point, corners, tables, kits, drawn, currents, match)
+    expansions = measure_expansions(point, corners, states, workdir)
     rg = gate_resistance(point)
     figures = {}
     for name, state in states.items():
@@ -888,12 +859,13 @@ def predict(point, tables_folder="build/tables", workdir="build/lna", limits_pat
             "nf_rg_db": with_rg["nf_db"],
             "rg_term_db": with_rg["nf_db"] - at_f0["nf_db"],
             "rg_weight": (cgs / ct) ** 2,
-            "iip3": iip3(point, state, match),
+            "iip3": iip3(point, state, match, expansions[name]),
             "pole_hz": _pole(point, state, match),
             "bias": state["bias"],
         }
     return {"match": match, "search": search, "drawn": drawn, "rg_ohm": rg, "figures": figures,
-            "limits": limits, "corners": corners, "states": states, "kits": kits}
+            "limits": limits, "corners": corners, "states": states, "kits": kits, "tables": tables,
+            "expansions": expansions}
 
 
 def _pole(point, state, match):

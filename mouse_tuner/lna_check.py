@@ -66,6 +66,9 @@ def run(point, prediction, workdir="build/lna_check"):
                                 workdir / "tt_rg", analyses=("noise",))
         stack = lna_bench.run(lna.bench_values(point, prediction, "ss", stacked), corners["ss"],
                               workdir / f"ss_{stacked}", analyses=("match",))
+        twotone = {name: lna_bench.run(lna.bench_values(point, prediction, name), corners[name],
+                                       workdir / f"{name}_twotone", analyses=("twotone",))
+                   for name in ("ss", "ff")}
     except (lna_bench.BenchError, ngspice.SimulationError) as error:
         raise CheckError(str(error)) from None
 
@@ -85,6 +88,9 @@ def run(point, prediction, workdir="build/lna_check"):
         results.append(compare(f"iip3_{side}_dbm", "tt", tt["iip3"][side], plain[f"iip3_{side}_dbm"],
                                TOLERANCES["iip3_dbm"]))
     results.append(compare("iip3_dbm", "tt", tt["iip3"]["worse"], plain["iip3_dbm"], TOLERANCES["iip3_dbm"]))
+    for name, figures in twotone.items():
+        results.append(compare("iip3_dbm", name, prediction["figures"][name]["iip3"]["worse"], figures["iip3_dbm"],
+                               TOLERANCES["iip3_dbm"]))
     results.append(compare("id_m1_ma", "tt", tt["bias"].id_a * 1e3, plain["id_m1_ua"] / 1e3, TOLERANCES["id_ma"],
                            relative=True))
 
@@ -97,7 +103,8 @@ def run(point, prediction, workdir="build/lna_check"):
     results.append(compare(f"s11_band_db {stacked}", "ss", rows["s11_band_db"], stack["s11_band_db"],
                            TOLERANCES["s11_db"]))
     zin = {frequency: complex(plain[f"zin_re_{frequency}"], plain[f"zin_im_{frequency}"]) for frequency in (902, 915, 928)}
-    return results, {"tt": plain, "tt_rg": with_rg, f"ss_{stacked}": stack, "zin_tt": zin}
+    return results, {"tt": plain, "tt_rg": with_rg, f"ss_{stacked}": stack, "ss_twotone": twotone["ss"],
+                     "ff_twotone": twotone["ff"], "zin_tt": zin}
 
 
 def table(results):

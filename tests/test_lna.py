@@ -7,7 +7,8 @@ import pytest
 
 from mouse_tuner import design, lna
 from mouse_tuner.design import DesignError
-from mouse_tuner.lna import E12, E24, ModelError, Network
+from mouse_tuner.lna import E12, E24, ModelError
+from mouse_tuner.network import Network, NetworkError, Nonlinear
 
 K = lna.K_BOLTZMANN
 CASES = Path(__file__).resolve().parent / "cases"
@@ -101,7 +102,7 @@ def test_gate_to_ground_capacitance_moves_the_zero_of_reactance_down():
 def test_floating_node_is_refused():
     net = Network()
     net.capacitor("a", "b", 1e-12)
-    with pytest.raises(ModelError, match="singular"):
+    with pytest.raises(NetworkError, match="singular"):
         net.solve(1.0, {"a": 1.0})
 
 
@@ -121,7 +122,7 @@ def test_noise_figure_needs_a_signal():
     net = Network()
     net.resistor("src", "0", 50.0)
     net.resistor("out", "0", 50.0, 300.0)
-    with pytest.raises(ModelError, match="no signal"):
+    with pytest.raises(NetworkError, match="no signal"):
         lna.noise_figure_db(net, 1e6, {"src": 1 / 50.0}, ("out", "0"))
 
 
@@ -136,11 +137,17 @@ def degenerated(gm, resistor):
     return net
 
 
-def channel(k2, k3):
-    return [lna.Nonlinear("drain", "source", k2, k3)]
-
-
 CONTROL = {"gate": 1.0, "source": -1.0}
+
+
+def channel(k2, k3):
+    return [Nonlinear("drain", "source", (CONTROL,), {(2,): k2, (3,): k3})]
+
+
+def iip3_amplitude(net, elements, f_main, f_other, amplitude=1e-3):
+    fundamental, product = lna.third_order(net, {"gate": 1.0}, elements, ("drain", "0"), f_main, f_other, amplitude)
+    # fundamental/product = (A_iip3/A)^2
+    return amplitude * math.sqrt(abs(fundamental) / abs(product))
 
 
 @pytest.mark.parametrize("k2", [0.0, 0.02, -0.02])
@@ -148,24 +155,29 @@ CONTROL = {"gate": 1.0, "source": -1.0}
 def test_third_order_matches_series_feedback(k2, k3):
     """With a resistor R in the source, i = b1 x + b2 x^2 + b3 x^3 where
     b1 = gm/(1+gm R) and b3 = (k3 (1+gm R) - 2 k2^2 R)/(1+gm R)^5, so IIP3 = sqrt(4/3 |b1/b3|)."""
-    gm, resistor, amplitude = 10e-3, 200.0, 1e-3
+    gm, resistor = 10e-3, 200.0
     net = degenerated(gm, resistor)
     loop = 1 + gm * resistor
     b1 = gm / loop
     b3 = (k3 * loop - 2 * k2**2 * resistor) / loop**5
     expected = math.sqrt(4 / 3 * abs(b1 / b3))
     for f_main, f_other in ((100e6, 101e6), (101e6, 100e6)):
-        fundamental, product = lna.third_order(net, {"gate": 1.0}, channel(k2, k3), CONTROL, ("drain", "0"),
-                                               f_main, f_other, amplitude)
-        # fundamental/product = (A_iip3/A)^2
-        assert amplitude * math.sqrt(abs(fundamental) / abs(product)) == pytest.approx(expected, rel=1e-6)
+        assert iip3_amplitude(net, channel(k2, k3), f_main, f_other) == pytest.approx(expected, rel=1e-6)
+
+
+def test_terms_split_over_two_controls_add_up():
+    """x*y and x^2*y with y = x are the same polynomial as x^2 and x^3."""
+    net = degenerated(10e-3, 200.0)
+    split = [Nonlinear("drain", "source", (CONTROL, CONTROL), {(1, 1): 0.02, (2, 1): 0.05})]
+    assert iip3_amplitude(net, split, 100e6, 101e6) == pytest.approx(
+        iip3_amplitude(net, channel(0.02, 0.05), 100e6, 101e6), rel=1e-9)
 
 
 def test_second_order_feedback_changes_iip3():
     net = degenerated(10e-3, 200.0)
-    plain = lna.third_order(net, {"gate": 1.0}, channel(0.0, 0.05), CONTROL, ("drain", "0"), 100e6, 101e6, 1e-3)
-    fed = lna.third_order(net, {"gate": 1.0}, channel(0.05, 0.05), CONTROL, ("drain", "0"), 100e6, 101e6, 1e-3)
-    assert abs(fed[1]) != pytest.approx(abs(plain[1]), rel=0.05)
+    plain = iip3_amplitude(net, channel(0.0, 0.05), 100e6, 101e6)
+    fed = iip3_amplitude(net, channel(0.05, 0.05), 100e6, 101e6)
+    assert fed != pytest.approx(plain, rel=0.05)
 
 
 @pytest.mark.parametrize("f_main, f_other", [(100e6, 101e6), (101e6, 100e6)])
@@ -176,12 +188,68 @@ def test_nonlinear_charge_is_driven_at_the_product_frequency(f_main, f_other):
     net.resistor("gate", "0", 1e-6)
     net.capacitor("gate", "sense", capacitance)
     net.resistor("sense", "0", 1e-3)
-    elements = [lna.Nonlinear("gate", "sense", 0.0, k3, charge=True)]
-    fundamental, product = lna.third_order(net, {"gate": 1e6}, elements, {"gate": 1.0, "sense": -1.0},
-                                           ("sense", "0"), f_main, f_other, amplitude)
+    elements = [Nonlinear("gate", "sense", ({"gate": 1.0, "sense": -1.0},), {(3,): k3}, charge=True)]
+    fundamental, product = lna.third_order(net, {"gate": 1e6}, elements, ("sense", "0"), f_main, f_other, amplitude)
     f_product = 2 * f_main - f_other
     ratio = (f_main * capacitance * amplitude) / (f_product * 0.75 * k3 * amplitude**3)
     assert abs(fundamental) / abs(product) == pytest.approx(ratio, rel=1e-4)
+
+
+# LOCAL EXPANSION
+
+def write_sweeps(folder, function, vgs=0.6, vds=0.3, vsb=0.0, rows=None):
+    """Sweep files as ngspice writes them: VG inner, VS outer, one file per drain voltage."""
+    gates, drains, sources = (lna._grid(name, centre) for name, centre in (("vgs", vgs), ("vds", vds), ("vsb", vsb)))
+    folder.mkdir(parents=True, exist_ok=True)
+    for index, drain in enumerate(drains):
+        lines = []
+        for source in sources:
+            for gate in gates:
+                values = function(gate - vgs, drain - vds, source - vsb)
+                lines.append(" ".join(f"{value:.15e}" for value in (gate, *values)))
+        (folder / f"sweep{index}.txt").write_text("\n".join(lines[:rows]) + "\n")
+
+
+def test_expansion_reads_back_a_known_polynomial(tmp_path):
+    def function(x, y, z):
+        current = 1e-4 + 5e-3 * x + 0.07 * x**2 + 0.2 * x**3 - 0.02 * x * z + 0.01 * x * y**2
+        return current, 1e-13 + 3e-13 * x + 2e-13 * x**2, -1e-14 * y**2, 4e-14 * z**3 - 1e-14 * x * z
+    write_sweeps(tmp_path, function)
+    terms = lna.read_expansion(tmp_path, 0.6, 0.3, 0.0)
+    assert terms["id"][(2, 0, 0)] == pytest.approx(0.07, rel=1e-6)
+    assert terms["id"][(3, 0, 0)] == pytest.approx(0.2, rel=1e-6)
+    assert terms["id"][(1, 0, 1)] == pytest.approx(-0.02, rel=1e-6)
+    assert terms["id"][(1, 2, 0)] == pytest.approx(0.01, rel=1e-6)
+    assert terms["qb"][(0, 0, 3)] == pytest.approx(4e-14, rel=1e-6)
+    assert terms["qd"][(0, 2, 0)] == pytest.approx(-1e-14, rel=1e-6)
+    assert terms["id"][(1, 0, 0)] == pytest.approx(5e-3, rel=1e-9)
+
+
+def test_expansion_with_a_missing_row_is_refused(tmp_path):
+    write_sweeps(tmp_path, lambda x, y, z: (x, x, x, x), rows=-1)
+    with pytest.raises(ModelError, match="sweep0.txt: 80 rows"):
+        lna.read_expansion(tmp_path, 0.6, 0.3, 0.0)
+
+
+def test_expansion_with_a_missing_file_is_refused(tmp_path):
+    write_sweeps(tmp_path, lambda x, y, z: (x, x, x, x))
+    (tmp_path / "sweep3.txt").unlink()
+    with pytest.raises(ModelError, match="sweep3.txt: can't read"):
+        lna.read_expansion(tmp_path, 0.6, 0.3, 0.0)
+
+
+def test_expansion_with_a_garbled_value_is_refused(tmp_path):
+    write_sweeps(tmp_path, lambda x, y, z: (1 + x, x, x, x))
+    path = tmp_path / "sweep2.txt"
+    path.write_text(path.read_text().replace("e-0", "q-0", 1))
+    with pytest.raises(ModelError, match="sweep2.txt: can't read"):
+        lna.read_expansion(tmp_path, 0.6, 0.3, 0.0)
+
+
+def test_expansion_that_no_quartic_fits_is_refused(tmp_path):
+    write_sweeps(tmp_path, lambda x, y, z: (1e-4 * math.exp(x / 0.005), x, x, x))
+    with pytest.raises(ModelError, match="the fit of id leaves"):
+        lna.read_expansion(tmp_path, 0.6, 0.3, 0.0)
 
 
 def test_tone_amplitude_is_that_of_available_power():

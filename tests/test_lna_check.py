@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from mouse_tuner import design, lna, lna_check
+from mouse_tuner import design, lna, lna_bench, lna_check
 from mouse_tuner.lna_check import CheckError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -128,32 +128,80 @@ def test_kit_that_is_not_there(monkeypatch):
         lna.predict(lna_point(), CASES, BUILD / "nokit", pattern=SLICE)
 
 
+@pytest.mark.ngspice
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_expansion_agrees_with_the_tables(prediction, corner):
+    """The local sweep and the tables are two ways to the same curvature of ID in vgs."""
+    point, b = lna_point(), prediction["states"][corner]["bias"]
+    _, d2, d3 = prediction["tables"][corner].derivatives(point.m1_length_um, b.vgs1, b.vx, 0.0)
+    terms = prediction["expansions"][corner]["m1"]["id"]
+    assert 2 * terms[(2, 0, 0)] == pytest.approx(d2 * point.m1_width_um, rel=0.03)
+    assert 6 * terms[(3, 0, 0)] == pytest.approx(d3 * point.m1_width_um, rel=0.05)
+
+
 # MODEL AGAINST THE TESTBENCH
 
 @pytest.fixture(scope="module")
 def comparisons(prediction):
     results, _ = lna_check.run(lna_point(), prediction, BUILD / "check")
-    return {item.name: item for item in results}
+    return {(item.name, item.corner): item for item in results}
 
 
-IIP3_MISS = ("listed miss: the model expands M1's current and gate charge in vgs alone; with M1's bulk on "
-             "its source the two agree within 0.8 dB, so the body's part is missing (doc/lna_model.md)")
-
-
+IIP3_SS_MISS = ("listed miss: at ss the model gives -1.9 dBm and the bench +1.9 dBm (full tables, 3.8 dB); "
+                "the LNA's IIP3 is what is left where M1's and M2's products cancel (doc/lna_model.md)")
 S11_NULL_MISS = ("listed miss: on the slice the match puts 915 MHz in a null (model -48.6 dB, bench -41.0 dB, "
                  "|S11| 0.004 against 0.009), where 1 dB is a difference of a fraction of an ohm; Zin holds")
 
 
 @pytest.mark.ngspice
-@pytest.mark.parametrize("name", [
-    "s11_902_db", pytest.param("s11_915_db", marks=pytest.mark.xfail(strict=False, reason=S11_NULL_MISS)),
-    "s11_928_db", "zin_re_902_ohm", "zin_im_902_ohm", "zin_re_915_ohm", "zin_im_915_ohm", "zin_re_928_ohm",
-    "zin_im_928_ohm", "s11_band_db", "gain_db", "nf_db", "id_m1_ma", "rg_term_db",
-    "s11_915_db stack_high", "s11_band_db stack_high",
-    pytest.param("iip3_low_dbm", marks=pytest.mark.xfail(strict=True, reason=IIP3_MISS)),
-    pytest.param("iip3_high_dbm", marks=pytest.mark.xfail(strict=True, reason=IIP3_MISS)),
-    pytest.param("iip3_dbm", marks=pytest.mark.xfail(strict=True, reason=IIP3_MISS)),
+@pytest.mark.parametrize("name, corner", [
+    ("s11_902_db", "tt"),
+    pytest.param("s11_915_db", "tt", marks=pytest.mark.xfail(strict=False, reason=S11_NULL_MISS)),
+    ("s11_928_db", "tt"), ("zin_re_902_ohm", "tt"), ("zin_im_902_ohm", "tt"), ("zin_re_915_ohm", "tt"),
+    ("zin_im_915_ohm", "tt"), ("zin_re_928_ohm", "tt"), ("zin_im_928_ohm", "tt"), ("s11_band_db", "tt"),
+    ("gain_db", "tt"), ("nf_db", "tt"), ("id_m1_ma", "tt"), ("rg_term_db", "tt"),
+    ("iip3_low_dbm", "tt"), ("iip3_high_dbm", "tt"), ("iip3_dbm", "tt"),
+    pytest.param("iip3_dbm", "ss", marks=pytest.mark.xfail(strict=True, reason=IIP3_SS_MISS)), ("iip3_dbm", "ff"),
+    ("s11_915_db stack_high", "ss"), ("s11_band_db stack_high", "ss"),
 ])
-def test_prediction_holds_against_the_bench(comparisons, name):
-    item = comparisons[name]
-    assert item.held, f"{name}: model {item.predicted:.3f}, bench {item.simulated:.3f}"
+def test_prediction_holds_against_the_bench(comparisons, name, corner):
+    item = comparisons[(name, corner)]
+    assert item.held, f"{name} at {corner}: model {item.predicted:.3f}, bench {item.simulated:.3f}"
+
+
+SECOND_POINT_MISS = ("listed miss: at the second point (M1 40 fingers at 0.55 mA, RL 500 ohm), which was not "
+                     "used to choose the terms of the IIP3 model, ss misses by 2.0 dB and ff by 1.5 dB on the "
+                     "full tables and 2.0 dB on the slice")
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("corner", [
+    "tt", pytest.param("ss", marks=pytest.mark.xfail(strict=True, reason=SECOND_POINT_MISS)),
+    pytest.param("ff", marks=pytest.mark.xfail(strict=False, reason=SECOND_POINT_MISS))])
+def test_iip3_at_a_second_point(corner):
+    point = lna_point(m1_fingers=40, m1_current_ma=0.55, rl_ohm=500.0)
+    prediction = lna.predict(point, CASES, BUILD / "second", pattern=SLICE)
+    values = lna.bench_values(point, prediction, corner)
+    bench = lna_bench.run(values, prediction["corners"][corner], BUILD / "second" / corner, analyses=("twotone",))
+    item = lna_check.compare("iip3_dbm", corner, prediction["figures"][corner]["iip3"]["worse"], bench["iip3_dbm"],
+                             lna_check.TOLERANCES["iip3_dbm"])
+    assert item.held, f"model {item.predicted:.3f}, bench {item.simulated:.3f}"
+
+
+# COMMAND
+
+def test_command_names_a_missing_table(tmp_path, monkeypatch):
+    from mouse_tuner import cli
+
+    monkeypatch.chdir(ROOT)
+    with pytest.raises(SystemExit, match="mouse-tuner: .*nfet_01v8_lvt_tt.npz.*mouse-tuner tables"):
+        cli.main(["lna", "--design", str(CASES / "lna_point.toml"), "--tables", str(tmp_path),
+                  "--workdir", str(BUILD / "command")])
+
+
+def test_command_needs_an_lna_table(tmp_path, monkeypatch):
+    from mouse_tuner import cli
+
+    monkeypatch.chdir(ROOT)
+    with pytest.raises(SystemExit, match="has no \\[lna\\] table"):
+        cli.main(["lna", "--design", str(CASES / "quad_six_fingers.toml"), "--workdir", str(BUILD / "no_lna")])
