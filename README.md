@@ -16,7 +16,7 @@ Both create a Python 3.11 virtual environment in `.venv` on first use and instal
 The sizer's tables and the LNA model are made outside CI:
 
 ```
-make tables   # mouse-tuner tables: 24 ngspice runs into build/tables, about 10 minutes on 8 cores
+make tables   # mouse-tuner tables: 24 ngspice runs into build/tables, about 12 minutes with 6 runs at a time
 make lna      # mouse-tuner lna --check: the LNA model at every corner, held against its testbench at tt
 ```
 

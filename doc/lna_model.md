@@ -22,7 +22,7 @@ The pfet's axes are magnitudes. The layout follows pygmid's (upper-case arrays o
 
 The lookup (`mouse_tuner/lookup.py`) interpolates linearly in L, VDS and VSB and with a local cubic along VGS. It inverts at a gm/ID on the branch above the gm/ID peak, or at a current density. A point outside any axis is refused with its range. gm2 and gm3 are derivatives of a quartic fitted to GM over ±3 points, and agree with fourth-order differences of ID within 0.1 % on the real tables.
 
-The full sweep took 607 s of wall time (`mouse-tuner tables` on 8 cores, with other ngspice jobs running, sweep code of commit 90396c7). A small slice of the nfet tables at L = 0.35 µm (`mouse-tuner tables --slice`, 1.4 MB for the three corners) is committed in `tests/cases/` for the tests.
+The full sweep took 740 s of wall time and 279 MB at most (`/usr/bin/time -v mouse-tuner tables --out build/tables_timed --parallel 6` at commit c812666, whose sweep code is that of 90396c7, on an 8-core machine with a load average near 5 from other ngspice jobs). Each of the 24 runs takes about 3 minutes, most of it in the 55 `.noise` analyses per VGS step. A small slice of the nfet tables at L = 0.35 µm (`mouse-tuner tables --slice`, 1.4 MB for the three corners) is committed in `tests/cases/` for the tests.
 
 At tt, L = 0.35 µm, VDS = 0.6 V and VSB = 0 the nfet gives:
 
@@ -74,13 +74,17 @@ The chosen network holds both S11 rows at every corner with 1 dB to spare and ha
 - The gain is the voltage between `lna_out` and die VSS over the available amplitude EMF/2. The pole at `lna_out` is RL against the node's capacitance (M2's drain, RL's body and the mixer input).
 - The noise figure is 10·log10(1 + Nadded/(|H|²·4kT0·Rs)) with T0 = 290 K. Nadded sums every noise current of the network through its transfer to the output: the drain noise of M1, M2 and the mirror device from STH, and the thermal noise of RLg, RLs, both bond wires, the down-bond, RL and RB, all at the corner's temperature.
 - M1's gate resistance is Rg = R□·Wf/(12·L·nf) + Rcon/(2·nf) with R□ = 48.2 Ω and Rcon = 152 Ω, which is 2.78 Ω for 48 fingers of 5 µm at 0.35 µm. It is placed between RF_IN, where Cex joins, and M1's gate, and the noise figure is reported with and without it. The weight (Cgs/Ct)² is printed beside it.
-- IIP3 is a Volterra series to third order. M1's drain current and its gate charge are expanded in vgs, with gm2 and gm3 from the tables and the slopes of CGG along VGS, and the second-order products at 2·f and at the 1 MHz difference are fed back through the network. M2, the mirror and the passives are linear. The figure is IIP3 = P + (Pfund − PIM3)/2 at −35 dBm per tone on each side, and the worse side is reported.
+- IIP3 is a Volterra series to third order (`mouse_tuner/network.py`). The nonlinear elements are M1 and the cascode M2, each with its drain current and its intrinsic gate, drain and bulk charges expanded to third order in vgs, vds and vsb. The second-order products at 2·f and at the 1 MHz difference are fed back through the network and mix again with the fundamentals. The mirror and the passives are linear. The figure is IIP3 = P + (Pfund − PIM3)/2 at −35 dBm per tone on each side, and the worse side is reported.
 
-A test holds the nodal solver against the textbook Zin = jω(Lg + Ls) + 1/(jωCgs) + gm·Ls/Cgs ("LNAs and Mixers", section 5.3), the noise machinery against a series resistor at 290 K and at 85 °C, and the Volterra routine against the closed form of a resistively degenerated device for both signs of gm2 and gm3.
+The expansions can't come from the tables, whose VDS and VSB steps are too coarse for cross terms and whose VSB stops at 0 where M1's source swings both ways. Each device is therefore swept by ngspice about its bias (±40 mV in vgs and vsb in 10 mV steps, ±60 mV in vds in 20 mV steps, `templates/fet_expansion.sp.j2`) and fitted with a polynomial of degree 5 in the three voltages. Degrees 5 and 6 gave the same IIP3 within 0.1 dB, while degree 4 was 2 dB off. The linear terms of the same fits move M1's gate and the cascode node to the point where both devices carry M1's current (1.7 mV at the cascode node at tt), and the devices are swept again there.
+
+At this point M2's third-order products largely cancel M1's, so the LNA's IIP3 is what is left of two terms of about the same size and opposite phase. A few per cent in M2's gm then moves it by dB, and the tables interpolate M2 linearly across VSB (its source sits near 0.28 V, between the 0.2 V and 0.4 V points). The IIP3 network therefore takes the conductances of M1 and M2 from the sweeps too. Their capacitances stay those of the tables, which hold the overlap terms that the intrinsic charges leave out. The match, the gain and the noise figure use the tables alone, as the sizer will.
+
+A test holds the nodal solver against the textbook Zin = jω(Lg + Ls) + 1/(jωCgs) + gm·Ls/Cgs ("LNAs and Mixers", section 5.3), the noise machinery against a series resistor at 290 K and at 85 °C, and the Volterra routine against the closed form of a resistively degenerated device for both signs of gm2 and gm3 and against a cubic charge on a stiff node. The fit reads back a known polynomial, and at each corner the swept curvature of M1's current agrees with the tables' within 3 % (second order) and 5 % (third order).
 
 ## Predictions
 
-The figures below come from `.venv/bin/mouse-tuner lna --check` at commit c812666 with the full tables. The design point is the `[lna]` table of `design/frontend.toml`: M1 and M2 of 48 fingers of 5 µm at 0.35 µm, M1 at 0.48 mA at tt, a mirror of 2 fingers (N = 24), M2's gate at 0.9 V, RL of 400 Ω and RB of 30 kΩ (res_high_po), and the 40 fF mixer stand-in. These sizes are placeholders until the sizer chooses them.
+The figures below come from `.venv/bin/mouse-tuner lna --check` at commit 2c29fa1 with the full tables. The design point is the `[lna]` table of `design/frontend.toml`: M1 and M2 of 48 fingers of 5 µm at 0.35 µm, M1 at 0.48 mA at tt, a mirror of 2 fingers (N = 24), M2's gate at 0.9 V, RL of 400 Ω and RB of 30 kΩ (res_high_po), and the 40 fF mixer stand-in. These sizes are placeholders until the sizer chooses them.
 
 The solved network is Lg = 36 nH, Ls = 5.1 nH, Cb = 82 pF and no Cex. RL is 5.775 µm long at 5.73 µm wide, RB 29.185 µm at 0.35 µm, and the ESD squares are 6.215 µm (RF_IN) and 5.82 µm (RF_DEG). The best-noise network also holds both stacks, so the lower-Q match costs nothing here.
 
@@ -98,13 +102,13 @@ The solved network is Lg = 36 nH, Ls = 5.1 nH, Cb = 82 pF and no Cex. RL is 5.77
 | Pole at `lna_out` (MHz) | 2374 | 1938 | 2981 |
 | Noise figure without Rg (dB) | 2.23 | 2.80 | 1.69 |
 | Noise figure with Rg (dB) | 2.34 | 2.91 | 1.78 |
-| IIP3, worse side (dBm) | −8.58 | −8.18 | −10.07 |
+| IIP3, worse side (dBm) | −3.74 | −1.92 | −7.87 |
 
 The noise figure at ss is 2.91 dB with Rg against the 3.5 dB row, before the reference's noise and extraction.
 
 ## Against the testbench
 
-`mouse-tuner lna --check` renders the LNA-only testbench (`templates/lna_bench.sp.j2`, with the package from `templates/package.sp.j2`) from the model's values and runs its match, noise and two-tone analyses at tt, the noise run again with an explicit resistor Rg between RF_IN and M1's gate, and the match at ss in the stacked case whose band S11 is worse. Same run, commit c812666:
+`mouse-tuner lna --check` renders the LNA-only testbench (`templates/lna_bench.sp.j2`, with the package from `templates/package.sp.j2`) from the model's values and runs its match, noise and two-tone analyses at tt, the noise run again with an explicit resistor Rg between RF_IN and M1's gate, the match at ss in the stacked case whose band S11 is worse, and the two-tone run at ss and ff. Same run, commit 2c29fa1:
 
 | Figure | Corner | Model | Bench | Allowed | Result |
 |---|---|---|---|---|---|
@@ -117,8 +121,10 @@ The noise figure at ss is 2.91 dB with Rg against the 3.5 dB row, before the ref
 | S11 over the band (dB) | tt | −24.47 | −24.27 | 1 | held |
 | Gain (dB) | tt | 22.71 | 22.69 | 0.5 | held |
 | Noise figure (dB) | tt | 2.228 | 2.245 | 0.3 | held |
-| IIP3, 914 MHz side (dBm) | tt | −8.56 | −2.84 | 1.5 | missed |
-| IIP3, 917 MHz side (dBm) | tt | −8.58 | −3.10 | 1.5 | missed |
+| IIP3, 914 MHz side (dBm) | tt | −3.49 | −2.84 | 1.5 | held |
+| IIP3, 917 MHz side (dBm) | tt | −3.74 | −3.10 | 1.5 | held |
+| IIP3, worse side (dBm) | ss | −1.92 | +1.85 | 1.5 | missed |
+| IIP3, worse side (dBm) | ff | −7.87 | −8.11 | 1.5 | held |
 | M1 current (mA) | tt | 0.480 | 0.479 | 5 % | held |
 | Rg term (dB) | tt | 0.111 | 0.111 | 0.028 | held |
 | S11 at 915 MHz, stack_high (dB) | ss | −15.56 | −15.76 | 1 | held |
@@ -130,10 +136,22 @@ The testbench's two-tone deck sets reltol to 1e-6, because at the default of 1e-
 
 The model and the explicit-resistor run agree to the third decimal, 0.111 dB for 2.78 Ω with no Cex. The hand figure of the plan, (Cgs/Ct)² times 10·log10(1 + Rg/50 Ω), gives 0.235 dB here, twice as much. The plan's per-ohm cost assumes that the gate branch sees the 50 Ω source directly. With the package the device branch's real part is larger than 50 Ω before the shunt at RF_IN transforms it down, so each ohm in that branch costs less. The model's network figure is the one carried into the noise figure.
 
+### IIP3 at a second point
+
+The terms of the IIP3 model were chosen after seeing the bench at tt, ss and ff at the point above and at two nearby points (M1 at 0.4 mA, RL of 300 Ω), so those comparisons are not independent of the choice. A second point that played no part in it (M1 of 40 fingers at 0.55 mA and RL of 500 Ω, the rest as above) was run once with the same command and commit (`--design` on a copy of the design file with those three values):
+
+| Corner | Model (dBm) | Bench (dBm) | Result |
+|---|---|---|---|
+| tt | −6.94 | −7.95 | held |
+| ss | −8.74 | −10.91 | missed by 2.2 dB |
+| ff | −5.76 | −3.88 | missed by 1.9 dB |
+
+At that point the LNA's IIP3 falls from ff to ss while at the first point it rises, and the model follows the sense but not the size of the swing. We take the model as good to about 2 dB away from tt. The first version of the model, with M1's current and gate charge in vgs alone, was 5.5 dB pessimistic at tt. With M1's bulk tied to its source in both model and bench it agreed within 0.75 dB, but the full model shows that this was a coincidence of phase, not the missing term.
+
 ### Listed misses
 
-- IIP3 misses by 5.5 dB to 5.7 dB, and the model is the pessimistic side. M1 driven alone by two ideal tones gives exactly the table's sqrt(4/3·gm/(gm3/6)) = 0.259 V, so the table's third derivative is right. With M1's bulk tied to its source in both the model and the bench they agree within 0.75 dB (−8.76 dBm against −8.0 dBm), and with the bulk on VSS the bench's IM3 falls by 11 dB while the model hardly moves. The term that the model leaves out therefore comes from the source swinging against the bulk. It is neither the vsb dependence of the drain current (a two-variable fit with cross terms gave −8.7 dBm) nor the junction diodes (the bench without them gave −3.7 dBm). The tables have no VSB below 0, so a charge expansion around VSB = 0 can't be taken from them yet.
-- On the slice of the tables that the tests use, the match puts 915 MHz in a deeper null (−48.6 dB against −41.0 dB on the bench, |S11| of 0.004 against 0.009), so that one dB comparison misses while Zin agrees within 0.4 Ω. With the full tables it holds.
+- IIP3 at ss at the first point (3.8 dB), and at ss and ff at the second point (2.2 dB and 1.9 dB). The bench at ss moved by 2.2 dB between −45 dBm and −35 dBm tones in a run made during the investigation (before commit 2c29fa1, not repeated at it), so part of that miss is the bench leaving the third-order regime that the model computes.
+- The 915 MHz S11 in a null. On the slice of the tables that the tests use, the match puts 915 MHz at −48.6 dB against −41.0 dB on the bench (|S11| of 0.004 against 0.009), so that one dB comparison misses while Zin agrees within 0.4 Ω. With the full tables it holds at −44.4 dB against −43.5 dB.
 
 ## What the model leaves out
 
