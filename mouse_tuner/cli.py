@@ -72,7 +72,7 @@ def _tables(arguments):
 def _lna(arguments):
     import json
 
-    from . import lna, lna_check, ngspice
+    from . import lna, lna_check, network, ngspice
 
     point = design_file.load(arguments.design)
     if point.lna is None:
@@ -88,9 +88,8 @@ def _lna(arguments):
             misses = [item for item in results if not item.held]
             print(f"{len(results) - len(misses)} comparisons held, {len(misses)} missed")
             result["comparisons"] = lna_check.as_dicts(results)
-            result["simulated"] = {name: {key: value for key, value in figures.items() if isinstance(value, float)}
-                                   for name, figures in simulated.items() if isinstance(figures, dict)}
-    except (lna.ModelError, lna_check.CheckError, ngspice.SimulationError) as error:
+            result["simulated"] = simulated
+    except (lna.ModelError, lna_check.CheckError, network.NetworkError, ngspice.SimulationError) as error:
         raise SystemExit(f"mouse-tuner: {error}") from None
     path = Path(arguments.workdir) / "lna.json"
     design_file.write_atomic(path, json.dumps(result, indent=1, default=str) + "\n")

@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 
 from . import decks, lookup, ngspice
-from .network import K_BOLTZMANN, T0_K, Network, NetworkError, Nonlinear, noise_figure_db, third_order
+from .network import Network, Nonlinear, noise_figure_db, third_order
+from .spectrum import emf_amplitude, s11_db
 
 # BAND AND SOURCE
 F0_HZ = 915e6
@@ -36,6 +37,7 @@ ESD_TARGET_PF = 0.1  # both diodes of a pin together, at its DC voltage at tt
 ESD_SIDES_UM = (5.0, 10.0)
 ESD_VOLTAGES = tuple(round(0.05 * step, 2) for step in range(19))
 MIM_SIDES_UM = (10.0, 20.0)
+RESISTOR_LENGTHS_UM = {"rl": (2.0, 10.0), "rb": (20.0, 100.0)}  # two of each, for R and C against length
 GRID_UM = 0.005
 
 # Candidate values of Cex for the match search, in pF. A larger Cex lowers the Q of the input
@@ -130,9 +132,6 @@ def _elements_deck(corner, point):
     )
 
 
-RESISTOR_LENGTHS_UM = {"rl": (2.0, 10.0), "rb": (20.0, 100.0)}
-
-
 @dataclass(frozen=True)
 class Kit:
     """Kit passives at one corner, measured by ngspice."""
@@ -153,15 +152,17 @@ class Kit:
         per_area, dw = self.mim
         return per_area * (width_um + dw) * (length_um + dw)
 
-    def esd_pair(self, side_um, volts):
-        """Capacitance and conductance of the two diodes of a pin, interpolated in the pin voltage."""
+    def esd_unit(self, volts):
+        """F per um2, F per um of perimeter and S per um2 of a pin's two diodes, interpolated in its voltage."""
         voltages = np.array(sorted(self.esd))
         if not voltages[0] - 1e-9 <= volts <= voltages[-1] + 1e-9:
             raise ModelError(f"a pin at {volts:.3f} V is outside the ESD characterisation, "
                              f"{voltages[0]:g} V to {voltages[-1]:g} V")
-        area = np.interp(volts, voltages, [self.esd[v][0] for v in voltages])
-        perimeter = np.interp(volts, voltages, [self.esd[v][1] for v in voltages])
-        conductance = np.interp(volts, voltages, [self.esd[v][2] for v in voltages])
+        return tuple(float(np.interp(volts, voltages, [self.esd[v][index] for v in voltages])) for index in range(3))
+
+    def esd_pair(self, side_um, volts):
+        """Capacitance and conductance of the two diodes of a pin."""
+        area, perimeter, conductance = self.esd_unit(volts)
         return area * side_um**2 + perimeter * 4 * side_um, conductance * side_um**2
 
 
@@ -220,8 +221,7 @@ def resistor_length(kit, name, ohm):
 
 
 def esd_side(kit, volts):
-    area, perimeter = (np.interp(volts, sorted(kit.esd), [kit.esd[v][index] for v in sorted(kit.esd)])
-                       for index in (0, 1))
+    area, perimeter, _ = kit.esd_unit(volts)
     target = ESD_TARGET_PF * 1e-12
     side = (-4 * perimeter + math.sqrt((4 * perimeter) ** 2 + 4 * area * target)) / (2 * area)
     return round(side / GRID_UM) * GRID_UM
@@ -428,7 +428,7 @@ def measure_expansions(point, corners, states, workdir):
         first[(name, "m2")] = (point.vcas_v - b.vx, b.vout - b.vx, b.vx)
     fits = _sweep_all(point, corners, first, workdir, "first")
 
-    second, shifts = {}, {}
+    second = {}
     limit = min(step * points for step, points in EXPANSION_GRID.values()) / 2
     for name, state in states.items():
         target = state["bias"].id_a
@@ -444,12 +444,11 @@ def measure_expansions(point, corners, states, workdir):
         vgs2, vds2, vsb2 = first[(name, "m2")]
         second[(name, "m1")] = (vgs1 + gate, vds1 + node, vsb1)
         second[(name, "m2")] = (vgs2 - node, vds2 - node, vsb2 + node)
-        shifts[name] = {"gate_mv": 1e3 * gate, "cascode_mv": 1e3 * node}
     fits = _sweep_all(point, corners, second, workdir, "second")
 
     found = {}
     for (name, device), terms in fits.items():
-        found.setdefault(name, {"shift": shifts[name]})[device] = terms
+        found.setdefault(name, {})[device] = terms
     return found
 
 
@@ -554,11 +553,6 @@ def build(point, state, match, case="nominal", rg_ohm=0.0, source=True):
 
 # FIGURES
 
-def s11_db(zin):
-    gamma = abs((zin - RS_OHM) / (zin + RS_OHM))
-    return 20 * math.log10(max(gamma, 1e-15))
-
-
 def zin(point, state, match, frequency, case="nominal", rg_ohm=0.0):
     net, _ = build(point, state, match, case, rg_ohm, source=False)
     (voltages,) = net.solve(2 * math.pi * frequency, {"rf_src": 1.0})
@@ -581,11 +575,6 @@ def response(point, state, match, frequency, case="nominal", rg_ohm=0.0):
             "gain_db": 20 * math.log10(abs(gain) / 0.5)}
 
 
-def tone_amplitude(dbm):
-    """EMF amplitude of a tone of that available power from the 50 ohm source."""
-    return 2 * math.sqrt(2 * RS_OHM * 1e-3 * 10 ** (dbm / 10))
-
-
 def iip3(point, state, match, expansion, case="nominal"):
     """IIP3 of M1 and of the cascode M2, each with its drain current and intrinsic charges in vgs,
     vds and vsb. M2's products largely cancel M1's, so neither may be left out. The mirror and
@@ -601,7 +590,7 @@ def iip3(point, state, match, expansion, case="nominal"):
     net, gate = build(point, dict(state, bias=swept), match, case)
     elements = (fet_elements(expansion["m1"], "cascode", gate, "rf_deg", "vss")
                 + fet_elements(expansion["m2"], "lna_out", "vss", "cascode", "vss"))
-    amplitude = tone_amplitude(TONE_DBM)
+    amplitude = emf_amplitude(TONE_DBM, RS_OHM)
     f1, f2 = F0_HZ, F0_HZ + SPACING_HZ
     sides = {}
     for name, (f_main, f_other) in {"low": (f1, f2), "high": (f2, f1)}.items():

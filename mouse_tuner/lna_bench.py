@@ -13,8 +13,6 @@ from .design import MIN_FINGER_WIDTH_UM, MIN_LENGTH_UM
 ANALYSES = ("op", "match", "noise", "twotone")
 TEMPLATE = "lna_bench.sp.j2"
 OUTPUT = "bench.txt"
-BOLTZMANN = 1.380649e-23
-Z0_OHM = 50.0
 
 # MATCH
 CENTRE_HZ = 915e6  # also where the inductor Q is stated
@@ -180,11 +178,6 @@ def _mega(hertz):
     return spice_number(hertz / 1e6) + "meg"
 
 
-def tone_amplitude_v(p_dbm=TONE_DBM):
-    """EMF amplitude of a 50 ohm source whose available power is p_dbm."""
-    return 2 * math.sqrt(2 * Z0_OHM * 1e-3 * 10 ** (p_dbm / 10))
-
-
 def deck(values, analysis, corner):
     if analysis not in ANALYSES:
         raise BenchError(f"the LNA bench has the analyses {', '.join(ANALYSES)}, not {analysis!r}")
@@ -225,7 +218,7 @@ def deck(values, analysis, corner):
         band={"points": BAND_POINTS, "start": _mega(BAND_START_HZ), "stop": _mega(BAND_STOP_HZ)},
         frequency=_mega(CENTRE_HZ),
         tones=[_mega(tone) for tone in TONES_HZ],
-        tone_amplitude=f"{tone_amplitude_v():.9g}",
+        tone_amplitude=f"{spectrum.emf_amplitude(TONE_DBM):.9g}",
         step=spice_number(STEP_S / 1e-12) + "p",
         stop=spice_number((SETTLE_S + WINDOW_S) / 1e-6) + "u",
         output=OUTPUT,
@@ -233,17 +226,6 @@ def deck(values, analysis, corner):
 
 
 # ARITHMETIC
-
-def s11_db(zin, z0=Z0_OHM):
-    """Return loss of zin against z0 as S11 in dB, -inf for an exact match."""
-    zin = complex(zin)
-    if not (math.isfinite(zin.real) and math.isfinite(zin.imag)):
-        raise BenchError(f"Zin must be finite, not {zin}")
-    if zin + z0 == 0:
-        raise BenchError(f"Zin = {zin} is the negative of the {z0:g} ohm reference")
-    gamma = abs((zin - z0) / (zin + z0))
-    return -math.inf if gamma == 0 else 20 * math.log10(gamma)
-
 
 def iip3_dbm(p_dbm, fund, im3):
     """IIP3 of one side from the tone power and the amplitudes of its fundamental and IM3 product."""
@@ -264,17 +246,6 @@ def worse_iip3(low, high):
         return spectrum.worse((low, high), "min")
     except spectrum.SpectrumError as error:
         raise BenchError(f"IIP3 of the two sides: {error}") from None
-
-
-def noise_figure_db(onoise, h, rs=Z0_OHM, t0=290.0):
-    """Noise figure from the output noise density (V/sqrt(Hz)) and the gain h from the source EMF."""
-    gain = abs(h)
-    if not math.isfinite(onoise) or onoise < 0:
-        raise BenchError(f"the output noise must be finite and not negative, not {onoise}")
-    if not math.isfinite(gain) or gain <= 0:
-        raise BenchError(f"the gain from the source must be positive, not {gain}")
-    source = 4 * BOLTZMANN * t0 * rs
-    return 10 * math.log10(1 + onoise**2 / (gain**2 * source))
 
 
 # FIGURES OF EACH ANALYSIS
@@ -317,7 +288,7 @@ def _match_figures(folder, printed):
 
     resistance, reactance, gain = wave.columns
     zin = resistance + 1j * reactance
-    s11 = [s11_db(value) for value in zin]
+    s11 = [spectrum.s11_db(value) for value in zin]
     figures = {}
     for mhz in SPOT_MHZ:
         index = int(np.argmin(np.abs(wave.time - mhz * 1e6)))
@@ -355,12 +326,12 @@ def figures(analysis, folder, printed):
             return _match_figures(folder, printed)
         if analysis == "noise":
             return {"h_915": printed["h"], "onoise_915": printed["onoise"],
-                    "nf_db": noise_figure_db(printed["onoise"], printed["h"])}
+                    "nf_db": spectrum.noise_figure_db(printed["onoise"], printed["h"])}
         if analysis == "twotone":
             return _twotone_figures(folder, printed)
     except KeyError as error:
         raise BenchError(f"{folder}: ngspice printed no {error.args[0]} value") from None
-    except BenchError as error:
+    except (BenchError, spectrum.SpectrumError) as error:
         message = str(error)
         raise BenchError(message if str(folder) in message else f"{folder}: {message}") from None
     raise BenchError(f"the LNA bench has the analyses {', '.join(ANALYSES)}, not {analysis!r}")

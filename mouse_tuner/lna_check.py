@@ -4,7 +4,7 @@ import math
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from . import lna, lna_bench, ngspice
+from . import lna, lna_bench, ngspice, spectrum
 
 TOLERANCES = {"s11_db": 1.0, "zin_ohm": 2.0, "gain_db": 0.5, "nf_db": 0.3, "iip3_dbm": 1.5, "id_ma": 0.05}
 RG_TOLERANCE = (0.01, 0.25)  # dB, or that fraction of the term, whichever is larger
@@ -75,7 +75,7 @@ def run(point, prediction, workdir="build/lna_check"):
     results = []
     nominal = tt["match"]["nominal"]
     for frequency in (902, 915, 928):
-        results.append(compare(f"s11_{frequency}_db", "tt", lna.s11_db(nominal["zin"][frequency]),
+        results.append(compare(f"s11_{frequency}_db", "tt", spectrum.s11_db(nominal["zin"][frequency]),
                                plain[f"s11_db_{frequency}"], TOLERANCES["s11_db"]))
         for part in ("re", "im"):
             predicted = getattr(nominal["zin"][frequency], "real" if part == "re" else "imag")
@@ -102,9 +102,8 @@ def run(point, prediction, workdir="build/lna_check"):
                            TOLERANCES["s11_db"]))
     results.append(compare(f"s11_band_db {stacked}", "ss", rows["s11_band_db"], stack["s11_band_db"],
                            TOLERANCES["s11_db"]))
-    zin = {frequency: complex(plain[f"zin_re_{frequency}"], plain[f"zin_im_{frequency}"]) for frequency in (902, 915, 928)}
     return results, {"tt": plain, "tt_rg": with_rg, f"ss_{stacked}": stack, "ss_twotone": twotone["ss"],
-                     "ff_twotone": twotone["ff"], "zin_tt": zin}
+                     "ff_twotone": twotone["ff"]}
 
 
 def table(results):

@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .spectrum import BOLTZMANN
+
 AXES = ("L", "VGS", "VDS", "VSB")
 UNITS = {"L": "um", "VGS": "V", "VDS": "V", "VSB": "V"}
 QUANTITIES = ("ID", "GM", "GDS", "GMB", "CGG", "CGS", "CGD", "CGB", "CDD", "STH")
@@ -27,7 +29,6 @@ FIT_DEGREE = 4
 SOLVER_STEPS = 100
 SOLVER_TOLERANCE = 1e-13  # of the target
 
-BOLTZMANN = 1.380649e-23
 ZERO_CELSIUS = 273.15
 
 

@@ -6,8 +6,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-K_BOLTZMANN = 1.380649e-23
-T0_K = 290.0
+from .spectrum import BOLTZMANN, noise_figure_db as _figure
 
 
 class NetworkError(Exception):
@@ -35,7 +34,7 @@ class Network:
     def resistor(self, a, b, ohm, temp_k=None):
         if ohm <= 0:
             raise NetworkError(f"a resistor of {ohm} ohm between {a} and {b}")
-        noise = 4 * K_BOLTZMANN * temp_k / ohm if temp_k is not None else 0.0
+        noise = 4 * BOLTZMANN * temp_k / ohm if temp_k is not None else 0.0
         self.admittance(a, b, lambda omega, value=1 / ohm: value, noise)
 
     def capacitor(self, a, b, farad):
@@ -130,7 +129,7 @@ def noise_figure_db(net, omega, drive, output, source_ohm=50.0):
     if gain == 0:
         raise NetworkError("no signal reaches the output")
     added = sum(abs(v.across(*output)) ** 2 * density for v, density in zip(solved[1:], densities))
-    return 10 * math.log10(1 + added / (abs(gain) ** 2 * 4 * K_BOLTZMANN * T0_K * source_ohm)), solved[0]
+    return _figure(math.sqrt(added), gain, source_ohm), solved[0]
 
 
 # THIRD ORDER

@@ -1,4 +1,4 @@
-"""Coherent single-bin DFT and the dB arithmetic used by the benches."""
+"""Coherent single-bin DFT and the dB, S11 and noise-figure arithmetic used by the benches and the model."""
 
 import math
 import warnings
@@ -11,6 +11,9 @@ STEP_TOLERANCE = 1e-6  # of the mean step
 GRID_TOLERANCE = 1e-6  # of one step, for the window's start and length
 CYCLE_TOLERANCE = 1e-6  # of one period of the tone, over the window
 BOUNDS = ("min", "max")
+BOLTZMANN = 1.380649e-23
+T0_K = 290.0  # of the source in a noise figure
+Z0_OHM = 50.0
 
 
 class SpectrumError(Exception):
@@ -160,3 +163,33 @@ def worse(values, bound):
         if math.isnan(value):
             raise SpectrumError("can't pick the worse of values that include NaN")
     return min(values) if bound == "min" else max(values)
+
+
+# PORT ARITHMETIC
+
+def s11_db(zin, z0=Z0_OHM):
+    """S11 of zin against z0 in dB, -inf for an exact match."""
+    zin = complex(zin)
+    if not (math.isfinite(zin.real) and math.isfinite(zin.imag)):
+        raise SpectrumError(f"Zin must be finite, not {zin}")
+    if zin + z0 == 0:
+        raise SpectrumError(f"Zin = {zin} is the negative of the {z0:g} ohm reference")
+    gamma = abs((zin - z0) / (zin + z0))
+    return -math.inf if gamma == 0 else 20 * math.log10(gamma)
+
+
+def emf_amplitude(dbm, source_ohm=Z0_OHM):
+    """EMF amplitude of a source whose available power is dbm."""
+    if not math.isfinite(dbm):
+        raise SpectrumError(f"the available power must be finite, not {dbm}")
+    return 2 * math.sqrt(2 * source_ohm * 1e-3 * 10 ** (dbm / 10))
+
+
+def noise_figure_db(onoise, gain, source_ohm=Z0_OHM, t0=T0_K):
+    """Noise figure from the added output noise density (V/sqrt(Hz)) and the gain from the source EMF."""
+    gain = abs(gain)
+    if not math.isfinite(onoise) or onoise < 0:
+        raise SpectrumError(f"the output noise must be finite and not negative, not {onoise}")
+    if not math.isfinite(gain) or gain <= 0:
+        raise SpectrumError(f"the gain from the source must be positive, not {gain}")
+    return 10 * math.log10(1 + onoise**2 / (gain**2 * 4 * BOLTZMANN * t0 * source_ohm))

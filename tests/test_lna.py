@@ -10,7 +10,6 @@ from mouse_tuner.design import DesignError
 from mouse_tuner.lna import E12, E24, ModelError
 from mouse_tuner.network import Network, NetworkError, Nonlinear
 
-K = lna.K_BOLTZMANN
 CASES = Path(__file__).resolve().parent / "cases"
 
 
@@ -250,18 +249,6 @@ def test_expansion_that_no_quartic_fits_is_refused(tmp_path):
     write_sweeps(tmp_path, lambda x, y, z: (1e-4 * math.exp(x / 0.005), x, x, x))
     with pytest.raises(ModelError, match="the fit of id leaves"):
         lna.read_expansion(tmp_path, 0.6, 0.3, 0.0)
-
-
-def test_tone_amplitude_is_that_of_available_power():
-    # -35 dBm into 50 ohm is 3.16e-7 W, so the EMF is 2*sqrt(2*50*P)
-    assert lna.tone_amplitude(-35.0) == pytest.approx(11.247e-3, rel=1e-4)
-    assert 20 * math.log10(lna.tone_amplitude(-29.0) / lna.tone_amplitude(-35.0)) == pytest.approx(6.0)
-
-
-def test_s11_of_known_loads():
-    assert lna.s11_db(50.0) < -200
-    assert lna.s11_db(25.0) == pytest.approx(20 * math.log10(1 / 3))
-    assert lna.s11_db(100.0) == pytest.approx(20 * math.log10(1 / 3))
 
 
 # GATE RESISTANCE

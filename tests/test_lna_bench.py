@@ -14,8 +14,6 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 BUILD = ROOT / "build" / "lna_bench_tests"
 
-BOLTZMANN = 1.380649e-23
-
 
 def plausible():
     with open(CASES / "lna_values.toml", "rb") as stream:
@@ -229,28 +227,6 @@ def test_values_are_not_changed(tt):
     assert values == before
 
 
-# S11
-
-def test_s11_of_a_match_is_very_low():
-    assert lna_bench.s11_db(50) < -200
-    assert lna_bench.s11_db(50 + 1e-9j) < -150
-
-
-@pytest.mark.parametrize("zin", [25, 100])
-def test_s11_of_a_third_mismatch(zin):
-    assert lna_bench.s11_db(zin) == pytest.approx(20 * math.log10(1 / 3), abs=1e-12)
-
-
-def test_s11_of_a_reactive_load():
-    assert lna_bench.s11_db(50 + 50j) == pytest.approx(20 * math.log10(abs(50j / (100 + 50j))), abs=1e-12)
-
-
-@pytest.mark.parametrize("zin", [complex(math.nan, 0), complex(50, math.inf), -50])
-def test_s11_refuses_bad_zin(zin):
-    with pytest.raises(BenchError, match="Zin"):
-        lna_bench.s11_db(zin)
-
-
 # IIP3
 
 def test_iip3_of_a_hand_case():
@@ -340,29 +316,6 @@ def test_window_off_the_grid_is_refused():
         lna_bench.twotone_figures(wave, length=lna_bench.WINDOW_S - 0.5e-9)
 
 
-# NOISE FIGURE
-
-def thermal(resistance, kelvin):
-    return math.sqrt(4 * BOLTZMANN * kelvin * resistance)
-
-
-@pytest.mark.parametrize("resistance", [10.0, 50.0, 1e3])
-def test_noise_figure_of_a_series_resistor(resistance):
-    nf = lna_bench.noise_figure_db(thermal(resistance, 300.15), 1.0)
-    assert nf == pytest.approx(10 * math.log10(1 + (300.15 / 290) * resistance / 50), abs=1e-9)
-
-
-def test_noise_figure_of_the_source_alone():
-    assert lna_bench.noise_figure_db(0.0, 3.0) == 0.0
-    assert lna_bench.noise_figure_db(thermal(50, 290) * 4, 4j) == pytest.approx(10 * math.log10(2), abs=1e-12)
-
-
-@pytest.mark.parametrize("onoise, h", [(1e-9, 0.0), (1e-9, math.nan), (-1e-9, 1.0), (math.inf, 1.0)])
-def test_noise_figure_refuses_bad_input(onoise, h):
-    with pytest.raises(BenchError, match="must be"):
-        lna_bench.noise_figure_db(onoise, h)
-
-
 # FAILURES OF A RUN
 
 def test_missing_waveform_names_the_folder(tmp_path):
@@ -429,7 +382,7 @@ def test_full_bench_agrees_with_itself(bench):
 
     # the same gain at 915 MHz from the match, noise and two-tone runs
     assert 20 * math.log10(2 * bench["h_915"]) == pytest.approx(bench["gain_db"], abs=1e-6)
-    available = lna_bench.tone_amplitude_v() / 2
+    available = spectrum.emf_amplitude(lna_bench.TONE_DBM) / 2
     assert 20 * math.log10(bench["fund_915_mv"] * 1e-3 / available) == pytest.approx(bench["gain_db"], abs=0.1)
 
     assert bench["s11_band_db"] >= max(bench[f"s11_db_{mhz}"] for mhz in (902, 915, 928))

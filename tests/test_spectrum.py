@@ -243,3 +243,57 @@ def test_worse_of_several():
 def test_worse_refuses_bad_input(values, bound, message):
     with pytest.raises(SpectrumError, match=message):
         spectrum.worse(values, bound)
+
+
+# PORT ARITHMETIC
+
+def test_s11_of_a_match_is_very_low():
+    assert spectrum.s11_db(50) < -200
+    assert spectrum.s11_db(50 + 1e-9j) < -150
+
+
+@pytest.mark.parametrize("zin", [25, 100])
+def test_s11_of_a_third_mismatch(zin):
+    assert spectrum.s11_db(zin) == pytest.approx(20 * math.log10(1 / 3), abs=1e-12)
+
+
+def test_s11_of_a_reactive_load():
+    assert spectrum.s11_db(50 + 50j) == pytest.approx(20 * math.log10(abs(50j / (100 + 50j))), abs=1e-12)
+
+
+@pytest.mark.parametrize("zin", [complex(math.nan, 0), complex(50, math.inf), -50])
+def test_s11_refuses_bad_zin(zin):
+    with pytest.raises(SpectrumError, match="Zin"):
+        spectrum.s11_db(zin)
+
+
+def thermal(resistance, kelvin):
+    return math.sqrt(4 * spectrum.BOLTZMANN * kelvin * resistance)
+
+
+@pytest.mark.parametrize("resistance", [10.0, 50.0, 1e3])
+def test_noise_figure_of_a_series_resistor(resistance):
+    nf = spectrum.noise_figure_db(thermal(resistance, 300.15), 1.0)
+    assert nf == pytest.approx(10 * math.log10(1 + (300.15 / 290) * resistance / 50), abs=1e-9)
+
+
+def test_noise_figure_of_the_source_alone():
+    assert spectrum.noise_figure_db(0.0, 3.0) == 0.0
+    assert spectrum.noise_figure_db(thermal(50, 290) * 4, 4j) == pytest.approx(10 * math.log10(2), abs=1e-12)
+
+
+@pytest.mark.parametrize("onoise, h", [(1e-9, 0.0), (1e-9, math.nan), (-1e-9, 1.0), (math.inf, 1.0)])
+def test_noise_figure_refuses_bad_input(onoise, h):
+    with pytest.raises(SpectrumError, match="must be"):
+        spectrum.noise_figure_db(onoise, h)
+
+
+def test_emf_of_available_power():
+    # -35 dBm into 50 ohm is 3.16e-7 W, so the EMF is 2*sqrt(2*50*P)
+    assert spectrum.emf_amplitude(-35.0) == pytest.approx(11.247e-3, rel=1e-4)
+    assert 20 * math.log10(spectrum.emf_amplitude(-29.0) / spectrum.emf_amplitude(-35.0)) == pytest.approx(6.0)
+
+
+def test_emf_refuses_a_power_that_is_not_finite():
+    with pytest.raises(SpectrumError, match="finite"):
+        spectrum.emf_amplitude(math.nan)
