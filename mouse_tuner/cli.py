@@ -58,7 +58,7 @@ def _tables(arguments):
                                              arguments.parallel, command)
             for path in written:
                 print(f"wrote {path}")
-            runs = len(arguments.devices) * len(arguments.corners) * len(tables.L_UM)
+            runs = len(arguments.devices) * len(arguments.corners) * len(tables.L_UM) * len(tables.Axes().points())
             print(f"{runs} ngspice runs, {min(runs, arguments.parallel or tables.ngspice.workers())} at a time")
     except tables.TableError as error:
         raise SystemExit(f"mouse-tuner: {error}") from None

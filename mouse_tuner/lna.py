@@ -117,14 +117,17 @@ def e_nearest(value, series, low, high):
 
 # KIT ELEMENTS
 
-def _elements_deck(corner, point):
+def resistors_of(point):
+    """The LNA's res_high_po resistors by name: (width, the two test lengths)."""
+    return {"rl": (point.rl_width_um, RESISTOR_LENGTHS_UM["rl"]),
+            "rb": (point.rb_width_um, RESISTOR_LENGTHS_UM["rb"])}
+
+
+def _elements_deck(corner, resistors):
     return decks.render(
         "lna_elements.sp.j2",
         models=ngspice.model_lines(corner),
-        rl_width=decks.spice_number(point.rl_width_um),
-        rb_width=decks.spice_number(point.rb_width_um),
-        rl_lengths=RESISTOR_LENGTHS_UM["rl"],
-        rb_lengths=RESISTOR_LENGTHS_UM["rb"],
+        resistors=[(name, decks.spice_number(width), lengths) for name, (width, lengths) in resistors.items()],
         mim_sides=MIM_SIDES_UM,
         esd_sides=ESD_SIDES_UM,
         voltages=ESD_VOLTAGES,
@@ -166,12 +169,14 @@ class Kit:
         return area * side_um**2 + perimeter * 4 * side_um, conductance * side_um**2
 
 
-def measure_kit(corners, point, workdir):
-    """One ngspice run per corner of RL, RB, MIM and ESD test structures."""
-    jobs = [(_elements_deck(corner, point), Path(workdir) / f"elements_{corner.name}", (), ())
+def measure_kit(corners, point, workdir, resistors=None):
+    """One ngspice run per corner of resistor, MIM and ESD test structures. The resistors are
+    RL and RB of the LNA unless others are named, each as width and two lengths."""
+    resistors = resistors or resistors_of(point)
+    jobs = [(_elements_deck(corner, resistors), Path(workdir) / f"elements_{corner.name}", (), ())
             for corner in corners]
     runs = ngspice.run_all(jobs)
-    return {corner.name: _read_kit(corner.name, run) for corner, run in zip(corners, runs)}
+    return {corner.name: _read_kit(corner.name, run, resistors) for corner, run in zip(corners, runs)}
 
 
 def _figure(run, name):
@@ -181,10 +186,10 @@ def _figure(run, name):
     return value
 
 
-def _read_kit(corner, run):
+def _read_kit(corner, run, resistors):
     omega = 2 * math.pi * F0_HZ
     resistor = {}
-    for name, (short, long) in RESISTOR_LENGTHS_UM.items():
+    for name, (_, (short, long)) in resistors.items():
         r = [0.1 / _figure(run, f"{name}_{index}_idc") for index in (0, 1)]
         c = [_figure(run, f"{name}_{index}_bac") / omega for index in (0, 1)]
         slope = (r[1] - r[0]) / (long - short)

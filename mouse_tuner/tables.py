@@ -97,7 +97,8 @@ def table_path(folder, device, corner):
 
 # DECK
 
-def deck(device, length, corner, axes=Axes()):
+def deck(device, length, corner, axes=Axes(), indices=None):
+    """The sweep of one length, over every (VDS, VSB) point or only those in indices."""
     name = full_name(device)
     steps = len(axes.vgs)
     step = axes.vgs[1] - axes.vgs[0] if steps > 1 else 0.01
@@ -107,6 +108,8 @@ def deck(device, length, corner, axes=Axes()):
     polarity = POLARITY[device]
     points = []
     for index, vds, vsb in axes.points():
+        if indices is not None and index not in indices:
+            continue
         source = polarity * vsb
         points.append({
             "index": index,
@@ -166,7 +169,8 @@ def _store(array, filled, key, value, what, where):
 
 
 def parse(log, axes, where="log"):
-    """The currents, admittances and noise printed by one sweep, checked complete."""
+    """The currents, admittances and noise printed by one sweep, checked complete. A sweep run
+    as several decks is given as the list of their logs."""
     shape = axes.shape
     pairs = len(axes.vds) * len(axes.vsb)
     current = np.zeros(shape)
@@ -181,9 +185,15 @@ def parse(log, axes, where="log"):
             raise TableError(f"{line}: point {pair} is beyond the {pairs} (VDS, VSB) points of the sweep")
         return divmod(pair, len(axes.vsb))
 
+    lines = []
+    for part, text in enumerate([log] if isinstance(log, str) else log):
+        name = where if isinstance(log, str) else f"{where} deck {part}"
+        lines += [(f"{name} line {number}", text, number == 1) for number, text in enumerate(text.splitlines(), 1)]
+
     section = None
-    for number, text in enumerate(log.splitlines(), 1):
-        line = f"{where} line {number}"
+    for line, text, first in lines:
+        if first:
+            section = None
         text = text.strip()
         marker = _MARKER.match(text)
         if marker:
@@ -332,8 +342,9 @@ def _corners(names):
     return [known[name] for name in names]
 
 
-def run_folder(out, device, corner, length):
-    return Path(out) / "runs" / f"{device}_{corner}_L{spice_number(length)}"
+def run_folder(out, device, corner, length, index=None):
+    folder = Path(out) / "runs" / f"{device}_{corner}_L{spice_number(length)}"
+    return folder if index is None else folder / f"point{index}"
 
 
 def _reported(folder):
@@ -387,15 +398,21 @@ def build(out, devices=DEVICES, corners=CORNERS, parallel=None, command="mouse-t
         full_name(device)
     chosen = _corners(corners)
 
+    # One deck per (VDS, VSB) point: every .noise analysis solves the whole circuit, so a deck
+    # of all 55 points took 205 s where 55 decks of one point take 19 s in all.
     groups = [(device, corner) for device in devices for corner in chosen]
+    points = [index for index, _, _ in axes.points()]
     jobs = []
     try:
         for device, corner in groups:
             for length in axes.lengths:
-                jobs.append((deck(device, length, corner, axes), run_folder(out, device, corner.name, length)))
+                for index in points:
+                    jobs.append((deck(device, length, corner, axes, {index}),
+                                 run_folder(out, device, corner.name, length, index)))
     except ngspice.SimulationError as error:
         raise TableError(str(error)) from None
-    logs = simulate(jobs, parallel)
+    point_logs = simulate(jobs, parallel)
+    logs = [point_logs[start:start + len(points)] for start in range(0, len(point_logs), len(points))]
 
     written, failures = [], {}
     count = len(axes.lengths)

@@ -291,7 +291,7 @@ def test_unknown_device_or_corner_is_refused(tmp_path, devices, corners, message
 @pytest.mark.ngspice
 def test_length_without_a_model_fails_and_writes_nothing(tmp_path):
     axes = Axes((0.1,), (0.5,), (0.6,), (0.0,))
-    with pytest.raises(TableError, match="L0.1: .*could not find a valid modelname"):
+    with pytest.raises(TableError, match="L0.1/point0: .*could not find a valid modelname"):
         tables.build(tmp_path, ["nfet_01v8_lvt"], ["tt"], axes=axes)
     assert list(tmp_path.rglob("*.npz")) == []
 

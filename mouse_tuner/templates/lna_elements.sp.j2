@@ -1,9 +1,9 @@
-Kit passives of the LNA, one structure of each at one corner
+Kit passives of the front end, one structure of each at one corner
 {{ models }}
 VDDN vddn 0 {vdd}
 
 * RESISTORS
-{% for name, width, lengths in [("rl", rl_width, rl_lengths), ("rb", rb_width, rb_lengths)] %}
+{% for name, width, lengths in resistors %}
 {% for length in lengths %}
 V{{ name }}{{ loop.index0 }}H {{ name }}{{ loop.index0 }}_head 0 0
 V{{ name }}{{ loop.index0 }} {{ name }}{{ loop.index0 }}_end 0 dc 0.1 ac 1
@@ -30,14 +30,14 @@ XESDP{{ step }}_{{ loop.index0 }} esd{{ step }}_{{ loop.index0 }} vddn sky130_fd
 .control
 set num_threads=1
 op
-{% for name in ["rl", "rb"] %}
+{% for name, _, _ in resistors %}
 {% for index in [0, 1] %}
 let {{ name }}_{{ index }}_idc = -i(V{{ name }}{{ index }})
 echo "{{ name }}_{{ index }}_idc = $&{{ name }}_{{ index }}_idc"
 {% endfor %}
 {% endfor %}
 ac lin 1 {{ frequency }} {{ frequency }}
-{% for name in ["rl", "rb"] %}
+{% for name, _, _ in resistors %}
 {% for index in [0, 1] %}
 let {{ name }}_{{ index }}_bac = imag(-i(V{{ name }}{{ index }}))
 echo "{{ name }}_{{ index }}_bac = $&{{ name }}_{{ index }}_bac"
