@@ -93,8 +93,8 @@ def kit_folder():
     return folder
 
 
-def model_lines(corner, seed=1):
-    """The lines with which signoff loads the combined library at a corner."""
+def model_lines(corner, seed=1, mismatch=False):
+    """The lines with which signoff loads the combined library at a corner, and with mismatch those of its samples."""
     kit = kit_folder()
     process = corner.process
     res = {"nom": "typical", "high": "high", "low": "low"}
@@ -121,7 +121,7 @@ def model_lines(corner, seed=1):
         if not (kit / name).is_file():
             raise SimulationError(f"corner {corner.name}: the kit has no {kit / name}")
     lines = [f"* models at {corner.name}, {corner.vdd:g} V, {corner.temp:g} C"]
-    lines += [f".param {name}=0" for name in ("MC_MM_SWITCH", "MC_PR_SWITCH")]
+    lines += [f".param MC_MM_SWITCH={int(bool(mismatch))}", ".param MC_PR_SWITCH=0"]
     lines += [f".param {name}=1" for name in ("corner_factor", "process_mc_factor", "mismatch_factor")]
     lines += [f".include {kit / name}" for name in files]
     lines += [f".option seed={seed}", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
