@@ -1,0 +1,5 @@
+# SPECIFICATION
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = "one point two
