@@ -16,6 +16,10 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 DESIGN = Path("design/frontend.toml")
 DEVICE = "sky130_fd_pr__nfet_01v8_lvt"
+# ends of the range that the sizer chooses from, and widths whose halves are odd
+RANGE_CASES = ["quad_2x1p0_0p35.toml", "quad_8x5p0_0p5.toml", "quad_2x5p0_0p5.toml",
+               "quad_8x1p0_0p35.toml", "quad_6x3p33_0p5.toml", "quad_2x2p37_0p35.toml"]
+DRAWN = [ROOT / DESIGN] + [CASES / case for case in RANGE_CASES]
 
 GENCELL = re.compile(r"^box values (\S+)um (\S+)um \S+ \S+\n"
                      r"magic::gencell sky130::(\S+) (\S+) (.*)$", re.MULTILINE)
@@ -42,7 +46,7 @@ def root(monkeypatch):
 
 # DEVICES
 
-@pytest.mark.parametrize("path", [ROOT / DESIGN, CASES / "quad_six_fingers.toml"])
+@pytest.mark.parametrize("path", DRAWN + [CASES / "quad_six_fingers.toml"], ids=lambda path: path.stem)
 def test_devices_are_those_of_the_design_file(path):
     quad = design.load(path).quad
     devices = gencells(layout.quad_tcl(design.load(path)))
@@ -64,8 +68,9 @@ def test_devices_are_those_of_the_design_file(path):
         assert sum(int(device["nf"]) for device in halves) == quad.fingers
 
 
-def test_every_switch_has_its_centroid_at_the_centre_of_the_array():
-    devices = gencells(layout.quad_tcl(design.load(ROOT / DESIGN)))
+@pytest.mark.parametrize("path", DRAWN, ids=lambda path: path.stem)
+def test_every_switch_has_its_centroid_at_the_centre_of_the_array(path):
+    devices = gencells(layout.quad_tcl(design.load(path)))
     centre = [sum(device[axis] for device in devices) / len(devices) for axis in ("x", "y")]
     for name, *_ in netlist.QUAD_SWITCHES:
         halves = [device for device in devices if device["name"].split("_")[0] == name.lower()]
@@ -84,8 +89,9 @@ def test_drain_tracks_clear_the_widest_unit_whichever_switch_is_narrow(narrow):
     assert {unit.finger_width for row in rows for unit in row.units if unit.switch == narrow} == {630}
 
 
-def test_ports_are_labelled_on_metal_at_the_cell_edge():
-    tcl = layout.quad_tcl(design.load(ROOT / DESIGN))
+@pytest.mark.parametrize("path", DRAWN, ids=lambda path: path.stem)
+def test_ports_are_labelled_on_metal_at_the_cell_edge(path):
+    tcl = layout.quad_tcl(design.load(path))
     width, height = (float(value) for value in re.search(r"The cell is (\S+)um by (\S+)um", tcl).groups())
     labels = re.findall(r"^box values (\S+)um (\S+)um (\S+)um (\S+)um\nlabel (\S+) c (\S+)$", tcl, re.MULTILINE)
     assert [label[4] for label in labels] == list(netlist.QUAD_PORTS)
@@ -148,13 +154,16 @@ def test_design_file_at_a_limit_is_drawn(case, finger_width, length):
     ({"finger_width_um": 2.505}, "finger width 2.505 um is not a whole multiple of 0.01 um"),
     ({"length_um": 0.355}, "length 0.355 um is not a whole multiple of 0.01 um"),
     ({"fingers": 3}, "fingers must be even"),
+    ({"fingers": 1}, "fingers must be even"),
+    ({"fingers": 0}, "fingers must be a whole number of 1 or more"),
 ])
 def test_layout_refuses_a_size_it_cannot_draw(size, message):
     with pytest.raises(DesignError, match=re.escape(message)):
         layout.quad_tcl(point(**size))
 
 
-@pytest.mark.parametrize("size", [{"finger_width_um": 0.42}, {"length_um": 0.35}, {"length_um": 0.36}])
+@pytest.mark.parametrize("size", [{"finger_width_um": 0.42}, {"length_um": 0.35}, {"length_um": 0.36},
+                                  {"fingers": 2}])
 def test_layout_draws_a_size_at_the_limit(size):
     assert len(gencells(layout.quad_tcl(point(**size)))) == 12
 
@@ -200,7 +209,9 @@ print(json.dumps({"top": [cell.name for cell in top], "labels": sorted(texts),
 
 
 @pytest.mark.magic
-def test_magic_writes_the_cell_with_its_devices_and_ports(tmp_path):
+@pytest.mark.parametrize("path", [ROOT / DESIGN, CASES / "quad_2x1p0_0p35.toml", CASES / "quad_8x5p0_0p5.toml"],
+                         ids=lambda path: path.stem)
+def test_magic_writes_the_cell_with_its_devices_and_ports(tmp_path, path):
     magic = shutil.which("magic")
     assert magic, "magic is not on PATH"
     reader = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
@@ -210,7 +221,7 @@ def test_magic_writes_the_cell_with_its_devices_and_ports(tmp_path):
 
     script = tmp_path / "layout" / "gilbert_quad.tcl"
     script.parent.mkdir()
-    script.write_text(layout.quad_tcl(design.load(ROOT / DESIGN)))
+    script.write_text(layout.quad_tcl(design.load(path)))
     subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rcfile), "layout/gilbert_quad.tcl"],
                    cwd=tmp_path, stdin=subprocess.DEVNULL, capture_output=True, timeout=300, check=True)
     gds = tmp_path / "build" / "gds" / "gilbert_quad.gds"
