@@ -96,6 +96,28 @@ def _lna(arguments):
     print(f"wrote {path}")
 
 
+def _size(arguments):
+    from . import lna, lookup, network, ngspice, reference, sizer
+
+    command = "mouse-tuner size" + (" --best" if arguments.best else "")
+    if arguments.total_ma != sizer.TOTAL_MA:
+        command += f" --total-ma {arguments.total_ma:g}"
+    try:
+        text, data = sizer.size(arguments.tables, arguments.limits, arguments.overrides, arguments.workdir,
+                                arguments.total_ma, arguments.best, command)
+    except (sizer.SizingError, lna.ModelError, reference.ModelError, lookup.TableError, network.NetworkError,
+            ngspice.SimulationError) as error:
+        raise SystemExit(f"mouse-tuner: {error}") from None
+    summary = sizer.report(data)
+    print()
+    print(summary)
+    design_file.write_atomic(Path(arguments.workdir) / "report.txt", summary + "\n")
+    design_file.write_atomic(arguments.out, text)
+    print(f"wrote {arguments.out}")
+    if data["misses"]:
+        print(f"{len(data['misses'])} row and corner pairs are missed; they are listed in {arguments.out}")
+
+
 def _time_convert(arguments):
     from . import timing
 
@@ -160,6 +182,16 @@ def main(argv=None):
     model.add_argument("--workdir", default="build/lna")
     model.add_argument("--check", action="store_true", help="hold the prediction against the LNA-only testbench at tt")
     model.set_defaults(run=_lna)
+
+    sizing = commands.add_parser("size", help="size the front end from the tables and write the design file")
+    sizing.add_argument("--tables", default="build/tables")
+    sizing.add_argument("--limits", default="signoff/frontend.limits.toml")
+    sizing.add_argument("--overrides", default="design/overrides.toml")
+    sizing.add_argument("--out", default="design/frontend.toml")
+    sizing.add_argument("--workdir", default="build/sizing")
+    sizing.add_argument("--total-ma", type=float, default=0.72, help="supply budget at tt")
+    sizing.add_argument("--best", action="store_true", help="write the best point even where it misses a row")
+    sizing.set_defaults(run=_size)
 
     arguments = parser.parse_args(argv)
     try:
