@@ -8,10 +8,11 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 GENERATED := cells/gilbert_quad.spice layout/gilbert_quad.tcl \
 	benches/ideal_switch_double.sp benches/ideal_switch_single.sp
 SOURCES := $(wildcard mouse_tuner/*.py mouse_tuner/templates/*) design/frontend.toml
+TABLES := $(foreach device,nfet_01v8_lvt pfet_01v8_lvt,$(foreach corner,tt ss ff,build/tables/$(device)_$(corner).npz))
 
-.PHONY: all generate layout signoff test tables lna clean
+.PHONY: all size generate layout signoff test tables lna clean
 
-all: signoff
+all: size signoff
 
 $(BIN)/mouse-tuner: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -34,11 +35,19 @@ build/gds/gilbert_quad.gds: layout/gilbert_quad.tcl
 signoff: generate layout
 	signoff run signoff/frontend.toml
 
-test: $(BIN)/mouse-tuner
+# The model tests run on the full tables.
+test: $(BIN)/mouse-tuner $(TABLES)
 	$(BIN)/pytest -q
 
-tables: $(BIN)/mouse-tuner
+tables: $(TABLES)
+
+$(TABLES) &: mouse_tuner/tables.py mouse_tuner/templates/tables.sp.j2 | $(BIN)/mouse-tuner
 	$(BIN)/mouse-tuner tables
+
+# design/frontend.toml is committed, and its date says nothing about its sources, so the sizer
+# always runs.
+size: $(BIN)/mouse-tuner $(TABLES)
+	$(BIN)/mouse-tuner size
 
 lna: $(BIN)/mouse-tuner
 	$(BIN)/mouse-tuner lna --check

@@ -118,6 +118,35 @@ def _size(arguments):
         print(f"{len(data['misses'])} row and corner pairs are missed; they are listed in {arguments.out}")
 
 
+def _trade(arguments):
+    import json
+    import tomllib
+
+    from . import lna, lookup, network, ngspice, reference, sizer
+
+    command = "mouse-tuner trade"
+    try:
+        sections = tomllib.loads(Path(arguments.design).read_text())
+        ctx = sizer.context(arguments.tables, arguments.limits, arguments.workdir)
+        point = sizer.point_of(ctx, sections)
+        rows = sizer.trade(ctx, point)
+        first, second = sizer.trade_plots(rows, command)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SystemExit(f"mouse-tuner: {arguments.design}: {error}") from None
+    except (sizer.SizingError, lna.ModelError, reference.ModelError, lookup.TableError, network.NetworkError,
+            ngspice.SimulationError) as error:
+        raise SystemExit(f"mouse-tuner: {error}") from None
+    folder = Path(arguments.plots)
+    design_file.write_atomic(folder / "sizing_rl.svg", first)
+    design_file.write_atomic(folder / "sizing_degeneration.svg", second)
+    design_file.write_atomic(Path(arguments.workdir) / "trade.json", json.dumps(rows, indent=1) + "\n")
+    keys = list(rows[0])
+    print("".join(f"{key:>16}" for key in keys))
+    for row in rows:
+        print("".join(f"{value:>16.2f}" if isinstance(value, float) else f"{value:>16}" for value in row.values()))
+    print(f"wrote {folder / 'sizing_rl.svg'} and {folder / 'sizing_degeneration.svg'}; {ctx.runs} ngspice runs")
+
+
 def _time_convert(arguments):
     from . import timing
 
@@ -192,6 +221,14 @@ def main(argv=None):
     sizing.add_argument("--total-ma", type=float, default=0.72, help="supply budget at tt")
     sizing.add_argument("--best", action="store_true", help="write the best point even where it misses a row")
     sizing.set_defaults(run=_size)
+
+    traded = commands.add_parser("trade", help="move RL, the pair's degeneration and area, and the twin about the point")
+    traded.add_argument("--design", default="design/frontend.toml")
+    traded.add_argument("--tables", default="build/tables")
+    traded.add_argument("--limits", default="signoff/frontend.limits.toml")
+    traded.add_argument("--workdir", default="build/trade")
+    traded.add_argument("--plots", default="doc")
+    traded.set_defaults(run=_trade)
 
     arguments = parser.parse_args(argv)
     try:

@@ -6,7 +6,7 @@ import tomllib
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from . import design, lna, lookup, mismatch, mixer, ngspice, reference
+from . import design, lna, lookup, mismatch, mixer, ngspice, plot, reference
 from .design import Lna, Mixer, Switch
 from .lna import ModelError
 
@@ -365,7 +365,7 @@ def supply_ma(ctx, point):
     return {name: tt * factor[name] for name in ctx.corners}, tt
 
 
-def evaluate(ctx, point, lna_iip3=None, tail_scale=1.0, m1_scale=1.0, detail=True):
+def evaluate(ctx, point, lna_iip3=None, tail_scale=1.0, m1_scale=1.0, detail=True, twin=True):
     """Every row of the specification predicted at tt, ss and ff."""
     rows, extra = {}, {}
     lna_point = point.lna
@@ -378,14 +378,15 @@ def evaluate(ctx, point, lna_iip3=None, tail_scale=1.0, m1_scale=1.0, detail=Tru
         lna_response = lna.response(lna_point, state, point.match, lna.F0_HZ, rg_ohm=rg)
         mixer_state = _state(ctx, point.mixer, point.quad, name, tail_scale)
         margin, full, low = mixer.lo_margin(mixer_state)
-        response = mixer.rf_response(lna_point, state, point.match, mixer_state, full, mixer.F_RF_HZ)
+        response = mixer.rf_response(lna_point, state, point.match, mixer_state, full, mixer.F_RF_HZ, twin=twin)
         gain = mixer.conversion_gain_db(mixer_state, full, response, mixer.F_IF_HZ)
-        high = mixer.rf_response(lna_point, state, point.match, mixer_state, full, mixer.F_RF_HIGH_HZ)
+        high = mixer.rf_response(lna_point, state, point.match, mixer_state, full, mixer.F_RF_HIGH_HZ, twin=twin)
         droop = mixer.conversion_gain_db(mixer_state, full, high, mixer.F_IF_HIGH_HZ) - gain
         pair_iip3 = mixer.pair_iip3_dbm(mixer_state, response)
         lna_term = lna_iip3[name] if lna_iip3 else math.inf
         iip3 = mixer.combined_iip3_dbm(lna_term, pair_iip3) if lna_iip3 else pair_iip3
-        ft = mixer.feedthrough(lna_point, state, point.match, mixer_state, full, response["current"]) if detail else None
+        ft = (mixer.feedthrough(lna_point, state, point.match, mixer_state, full, response["current"], twin)
+              if detail else None)
         rows[name] = {
             "s11_915": match_rows["nominal"]["s11_915_db"],
             "s11_band": match_rows["nominal"]["s11_band_db"],
@@ -740,3 +741,73 @@ def report(data):
                   for miss in data["misses"]]
     lines += ["", f"{data['runs']} ngspice runs, {data['seconds']:.0f} s"]
     return "\n".join(lines)
+
+
+# TRADE STUDY
+
+TRADE_RL_OHM = (250.0, 300.0, 350.0, 400.0, 450.0, 500.0, 600.0)
+TRADE_GM_RDEG = (0.5, 1.0, 1.5, 2.0, 2.5, 3.0)
+
+
+def _trade_row(ctx, point, iip3, label, value, twin=True):
+    rows, extra = evaluate(ctx, point, iip3, twin=twin)
+    return {
+        "sweep": label, "value": value,
+        "lna_gain_ss_db": extra["ss"]["lna_gain_db"],
+        "nf_ss_db": rows["ss"]["noise_figure"],
+        "cascade_nf_ss_db": extra["ss"]["cascade_nf_db"],
+        "iip3_worst_dbm": min(rows[name]["iip3"] for name in CORNERS),
+        "gain_least_db": min(rows[name]["conversion_gain"] for name in CORNERS),
+        "feedthrough_worst_dbc": max(rows[name]["lo_feedthrough"] for name in CORNERS),
+        "feedthrough_nominal_ff_dbc": extra["ff"]["feedthrough"].nominal_dbc,
+    }
+
+
+def trade(ctx, point, log=print):
+    """RL, the pair's degeneration, its area and the twin, each moved alone about the point."""
+    found = []
+    for rl in TRADE_RL_OHM:
+        lna_point = replace(point.lna, rl_ohm=rl)
+        moved = replace(point, lna=lna_point, drawn=lna_drawn(ctx, lna_point))
+        iip3 = lna_iip3(ctx, lna_point, point.match, moved.drawn)
+        found.append(_trade_row(ctx, moved, iip3, "rl_ohm", rl))
+        log(f"  RL {rl:g} ohm: {found[-1]}")
+    iip3 = lna_iip3(ctx, point.lna, point.match, point.drawn)
+    gm = _state(ctx, point.mixer, point.quad, "tt").bias.gm_pair
+    for gm_rdeg in TRADE_GM_RDEG:
+        moved = replace(point, mixer=replace(point.mixer, rdeg_ohm=round(gm_rdeg / gm, -1)))
+        found.append(_trade_row(ctx, moved, iip3, "gm_rdeg", gm_rdeg))
+        log(f"  gm*Rdeg {gm_rdeg:g}: {found[-1]}")
+    for fingers, width, length in PAIR_OPTIONS:
+        moved = replace(point, mixer=replace(point.mixer, pair_fingers=fingers, pair_finger_width_um=width,
+                                             pair_length_um=length))
+        try:
+            found.append(_trade_row(ctx, moved, iip3, "pair_area_um2", fingers * width * length))
+        except (ModelError, lookup.TableError) as error:
+            log(f"  pair {fingers} x {width:g} / {length:g}: {error}")
+    found.append(_trade_row(ctx, point, iip3, "twin", 1.0))
+    found.append(_trade_row(ctx, point, iip3, "twin", 0.0, twin=False))
+    return found
+
+
+def trade_plots(rows, command):
+    """Two SVG plots: the rows' margins against the LNA's gain as RL moves, and the pair's
+    degeneration against noise figure, IIP3, gain and feedthrough."""
+    header = f"<!-- Generated by `{command}`; do not edit. -->\n"
+    rl = [row for row in rows if row["sweep"] == "rl_ohm"]
+    gain = [row["lna_gain_ss_db"] for row in rl]
+    first = plot.lines(
+        "RL: LNA gain traded against IIP3 and feedthrough", "LNA gain at ss (dB), RL 250 to 600 ohm",
+        "margin to the limit, worst corner (dB)",
+        {"IIP3": (gain, [row["iip3_worst_dbm"] + 20 for row in rl]),
+         "LO feedthrough": (gain, [-40 - row["feedthrough_worst_dbc"] for row in rl]),
+         "conversion gain": (gain, [row["gain_least_db"] - 15 for row in rl])}, zero=True)
+    degeneration = [row for row in rows if row["sweep"] == "gm_rdeg"]
+    x = [row["value"] for row in degeneration]
+    second = plot.lines(
+        "Pair degeneration", "gm*Rdeg of the RF pair at tt", "margin to the limit, worst corner (dB)",
+        {"IIP3": (x, [row["iip3_worst_dbm"] + 20 for row in degeneration]),
+         "LO feedthrough": (x, [-40 - row["feedthrough_worst_dbc"] for row in degeneration]),
+         "conversion gain": (x, [row["gain_least_db"] - 15 for row in degeneration]),
+         "NF with mixer, ss": (x, [3.5 - row["cascade_nf_ss_db"] for row in degeneration])}, zero=True)
+    return header + first, header + second
