@@ -36,10 +36,12 @@ def test_largest_of_forty_half_normal_draws():
 
 
 # The plan's table of worst and median feedthrough over 40 samples at ff, with about 15 mV at the
-# pair's gate, no degeneration and the quad's part left out.
+# pair's gate and no degeneration. The hand form leaves the quad out, because its offset moves the
+# fundamental only in second order, and the table's fourth quad area changed little.
 PLAN_ROWS = [
     ((40.0, 0.35), 26e6, -36.0, -49.3),
     ((56.0, 0.5), 26e6, -38.3, -51.6),
+    ((56.0, 0.5), 26e6, -38.0, -51.2),  # quad of 14 um^2 instead of 3.5 um^2
     ((56.0, 0.5), 16e6, -42.7, -56.0),
 ]
 
@@ -51,9 +53,20 @@ def test_random_part_worst_against_the_plans_table(pair, pole, worst, median):
     assert found_worst == pytest.approx(worst, abs=3.0)
 
 
-@pytest.mark.xfail(strict=False, reason="the median sample comes out 3.1 to 3.8 dB above the plan's table "
-                   "(-45.5 against -49.3, -48.5 against -51.6, -52.7 against -56.0 dBc); the worst holds")
-@pytest.mark.parametrize("pair, pole, worst, median", PLAN_ROWS)
+def _median_miss(found):
+    return pytest.mark.xfail(strict=False, reason=f"the median sample comes out {found} dBc, over 3 dB above "
+                             "the plan's table; the worst sample holds")
+
+
+MEDIAN_ROWS = [
+    pytest.param(*PLAN_ROWS[0], marks=_median_miss(-45.5)),
+    pytest.param(*PLAN_ROWS[1], marks=_median_miss(-48.5)),
+    PLAN_ROWS[2],
+    pytest.param(*PLAN_ROWS[3], marks=_median_miss(-52.7)),
+]
+
+
+@pytest.mark.parametrize("pair, pole, worst, median", MEDIAN_ROWS)
 def test_random_part_median_against_the_plans_table(pair, pole, worst, median):
     sigma = math.sqrt(2) * mismatch.threshold_sigma_v(*pair)
     _, found_median = mixer.random_part_dbc(0.015, sigma, pole)

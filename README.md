@@ -2,25 +2,25 @@
 
 `mouse_tuner` sizes RF receiver front ends on sky130. We prove it on a 915 MHz wake-up receiver front end for battery tags: a cascode LNA with inductive source degeneration and a mirror bias, and a doubly balanced Gilbert-cell mixer to a 2 MHz IF, at 1.2 V. Every width it returns is drawn by its own layout writer and signed off after extraction at tt, ss and ff and over mismatch.
 
-The work so far covers the mixer quad (`gilbert_quad`) from the design file to a signed-off layout, the ideal-switch testbench that checks the spectrum code against the 2/π switching gain, the gm/ID tables of the two lvt devices with their lookup, and the LNA model, which predicts the match, gain, noise figure and IIP3 at every corner and is held against an LNA-only testbench (doc/lna_model.md). What is still open is listed in `signoff/pending`.
+The work so far covers the mixer quad (`gilbert_quad`) from the design file to a signed-off layout, the ideal-switch testbench that checks the spectrum code against the 2/π switching gain, the gm/ID tables of the two lvt devices with their lookup, the LNA model (doc/lna_model.md), the mixer model, the constant-gm reference and the sizer that makes the first design point from them (doc/sizing.md). What is still open is listed in `signoff/pending`.
 
 ## On a fresh machine
 
 ```
-make          # builds every netlist and layout from source, then runs signoff run signoff/frontend.toml
-make test     # runs the tests
+make          # sweeps the tables, sizes the design, builds every netlist and layout, then runs signoff run signoff/frontend.toml
+make test     # sweeps the tables if they are missing, then runs the tests
 ```
 
-Both create a Python 3.11 virtual environment in `.venv` on first use and install the project into it. `.ci/run` runs both, checks that the committed generated files equal what the sources make, and prints the open items.
+Both create a Python 3.11 virtual environment in `.venv` on first use and install the project into it. `.ci/run` runs the tests, sizes the design again, checks that the committed generated files (design/frontend.toml among them) equal what the sources make, signs off and prints the open items.
 
-The sizer's tables and the LNA model are made outside CI:
+| Command | Does |
+|---|---|
+| `make tables` (`mouse-tuner tables`) | 1320 ngspice runs of one bias point each into build/tables; the model tests need them |
+| `make size` (`mouse-tuner size`) | searches the budgets and writes design/frontend.toml, then applies design/overrides.toml; `--best` writes the best point even where it misses a row, with its misses listed in the file |
+| `mouse-tuner trade` | moves RL, the pair's degeneration and area and the twin about the point and writes the two plots of doc/sizing.md; not run in CI |
+| `make lna` (`mouse-tuner lna --check`) | the LNA model at every corner, held against its testbench at tt |
 
-```
-make tables   # mouse-tuner tables: 24 ngspice runs into build/tables, about 12 minutes with 6 runs at a time
-make lna      # mouse-tuner lna --check: the LNA model at every corner, held against its testbench at tt
-```
-
-The tests run the LNA model on a slice of the tables in `tests/cases/`, which `mouse-tuner tables --slice` cuts from them.
+A value refined by simulation goes in design/overrides.toml with the run that justifies it, never in design/frontend.toml, which the sizer writes.
 
 ## Tools the project needs
 
@@ -45,7 +45,8 @@ Only a run of `signoff run signoff/frontend.toml` whose last line is `SIGNOFF PA
 | `mouse_tuner/` | the package and its command `mouse-tuner` |
 | `mouse_tuner/templates/` | Jinja2 templates of the netlists and testbenches |
 | `mouse_tuner/ngspice.py` | the one runner of ngspice, with signoff's model lines for each corner |
-| `design/frontend.toml` | the design point (placeholder sizes until the sizer exists) |
+| `design/frontend.toml` | the design point, written by `mouse-tuner size` with its predicted rows |
+| `design/overrides.toml` | values refined by simulation, each with its run |
 | `cells/`, `benches/`, `layout/` | generated netlists, decks and Magic Tcl, committed |
 | `signoff/` | the sign-off configuration, the specification's limits (a copy of the locked file) and the pending list |
 | `tests/` | pytest; `tests/cases/` holds inputs we wrote, `tests/fixtures/` files from elsewhere |
