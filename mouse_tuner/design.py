@@ -257,7 +257,12 @@ def _value(value):
             raise DesignError(f"can't write {value} to a design file")
         return repr(round(value, 6))
     if isinstance(value, str):
-        return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
+        escaped = value.replace("\\", "\\\\").replace('"', '\\"')
+        for character, escape in (("\n", "\\n"), ("\r", "\\r"), ("\t", "\\t")):
+            escaped = escaped.replace(character, escape)
+        if any(ord(character) < 32 or ord(character) == 127 for character in escaped):
+            raise DesignError(f"can't write the control character in {value!r} to a design file")
+        return '"' + escaped + '"'
     raise DesignError(f"can't write {value!r} to a design file")
 
 
@@ -274,7 +279,10 @@ def dump(sections, lists=None, header=GENERATED_HEADER, top=None):
             lines += ["", f"[[{name}]]"]
             lines += [f"{key} = {_value(value)}" for key, value in entry.items()]
     text = "\n".join(lines) + "\n"
-    tomllib.loads(text)
+    try:
+        tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"the design file would not read back ({error})") from None
     return text
 
 

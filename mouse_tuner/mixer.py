@@ -6,7 +6,7 @@ from dataclasses import dataclass, replace
 
 import numpy as np
 
-from . import lna
+from . import lna, roots
 from .lna import ModelError
 from .network import noise_figure_db
 from .spectrum import emf_amplitude
@@ -58,32 +58,8 @@ class Bias:
     gm_id_tail: float
 
 
-def _solve(function, low, high, what, steps=60):
-    """A root of function between low and high by Illinois false position."""
-    f_low, f_high = function(low), function(high)
-    if f_low == 0:
-        return low
-    if f_high == 0:
-        return high
-    if (f_low > 0) == (f_high > 0):
-        raise ModelError(f"no {what} between {low:.4g} and {high:.4g}")
-    side = 0
-    for _ in range(steps):
-        middle = (low * f_high - high * f_low) / (f_high - f_low)
-        f_middle = function(middle)
-        if f_middle == 0 or abs(high - low) < 1e-9:
-            return middle
-        if (f_middle > 0) == (f_low > 0):
-            low, f_low = middle, f_middle
-            if side == -1:
-                f_high /= 2
-            side = -1
-        else:
-            high, f_high = middle, f_middle
-            if side == 1:
-                f_low /= 2
-            side = 1
-    return 0.5 * (low + high)
+def _solve(function, low, high, what):
+    return roots.crossing(function, low, high, what, ModelError)
 
 
 # OPERATING POINT

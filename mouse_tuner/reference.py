@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import decks, lookup, ngspice, tables
+from . import decks, lookup, ngspice, roots, tables
 
 # DEVICES
 NFET = "nfet_01v8_lvt"
@@ -257,33 +257,7 @@ def _current(table, length, vgs, vds, vsb):
 
 
 def _root(function, low, high, what, tolerance=1e-9):
-    """Where function crosses zero between low and high, by Illinois false position."""
-    f_low, f_high = function(low), function(high)
-    if f_low == 0:
-        return low
-    if f_high == 0:
-        return high
-    if (f_low > 0) == (f_high > 0):
-        raise ModelError(f"no {what} between {low:.6g} and {high:.6g}")
-    side = 0
-    for _ in range(200):
-        middle = (low * f_high - high * f_low) / (f_high - f_low)
-        if not low < middle < high:
-            middle = 0.5 * (low + high)
-        f_middle = function(middle)
-        if f_middle == 0 or high - low < tolerance:
-            return middle
-        if (f_middle > 0) == (f_low > 0):
-            low, f_low = middle, f_middle
-            if side == -1:
-                f_high /= 2
-            side = -1
-        else:
-            high, f_high = middle, f_middle
-            if side == 1:
-                f_low /= 2
-            side = 1
-    return 0.5 * (low + high)
+    return roots.crossing(function, low, high, what, ModelError, tolerance)
 
 
 def _gate_voltage(table, length, current_per_um, vds, vsb):

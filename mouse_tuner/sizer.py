@@ -411,7 +411,8 @@ def evaluate(ctx, point, lna_iip3=None, tail_scale=1.0, m1_scale=1.0, detail=Tru
             "low_gate_amplitude_v": low.gate_amplitude,
             "switching_b1": full.harmonics[0],
             "if_pole_mhz": mixer.if_pole_hz(mixer_state, full) / 1e6,
-            "headroom": mixer.headroom(point.mixer, mixer_state.bias, ctx.corners[name].vdd),
+            "headroom": {**mixer.headroom(point.mixer, mixer_state.bias, ctx.corners[name].vdd),
+                         "reference": ctx.bias[name].headroom_v - reference.MIN_HEADROOM_V},
             "bias": mixer_state.bias,
             "lna_bias": state["bias"],
             "gm_rdeg": mixer_state.bias.gm_pair * mixer_state.bias.rdeg,
@@ -477,10 +478,10 @@ class Candidate:
 
 def _score(ctx, rows, extra):
     budget = budget_margins(ctx, rows, extra)
-    headroom = min(min(extra[name]["headroom"].values()) for name in CORNERS if name != "ff")
+    headroom = min(min(extra[name]["headroom"].values()) for name in CORNERS)
     limit = min(margins(ctx, rows).values())
     switching = min(quad_check(rows[name]["lo_margin"]) for name in CORNERS)
-    # a point that misses a limit, has no headroom at tt or ss, or whose quad is rejected ranks
+    # a point that misses a limit, has no headroom at a corner, or whose quad is rejected ranks
     # below every point that does not
     penalty = 0.0 if min(limit, headroom, switching) >= 0 else -100.0 + min(limit, 100 * headroom, switching)
     return min(budget.values()) + penalty
@@ -529,7 +530,8 @@ def search(ctx, total_ma=TOTAL_MA, log=print):
         iip3 = lna_iip3(ctx, lna_point, match, entry["drawn"])
         log(f"mixer candidates behind M1 {lna_point.m1_fingers} fingers, RL {lna_point.rl_ohm:g} ohm "
             f"(LNA IIP3 {', '.join(f'{value:.1f}' for value in iip3.values())} dBm)")
-        found = [_candidate(ctx, entry, twin, iip3, pair, gm_rdeg, QUAD_GM_ID[1], tail_ma, log)
+        first_quad = QUAD_GM_ID[(len(QUAD_GM_ID) - 1) // 2]
+        found = [_candidate(ctx, entry, twin, iip3, pair, gm_rdeg, first_quad, tail_ma, log)
                  for pair in PAIR_OPTIONS for gm_rdeg in GM_RDEG]
         found = [item for item in found if item]
         if not found:
@@ -539,7 +541,7 @@ def search(ctx, total_ma=TOTAL_MA, log=print):
                 leader.point.mixer.pair_length_um)
         gm_rdeg = float(leader.label.split("gm*Rdeg ")[1].split(",")[0])
         for quad_gm_id in QUAD_GM_ID:
-            if quad_gm_id != QUAD_GM_ID[1]:
+            if quad_gm_id != first_quad:
                 item = _candidate(ctx, entry, twin, iip3, pair, gm_rdeg, quad_gm_id, tail_ma, log)
                 if item:
                     found.append(item)
@@ -725,7 +727,7 @@ def report(data):
     lines.append(f"{'feedthrough median (dBc)':<28}" + "".join(f"{extra[name]['feedthrough'].median_dbc:>10.1f}" for name in CORNERS))
     for case in ("stack_high", "stack_low"):
         lines.append(f"{'S11 band ' + case + ' (dB)':<28}" + "".join(f"{extra[name]['stacked'][case][1]:>10.2f}" for name in CORNERS))
-    for part in ("tail", "pair", "quad", "pair_gate_bias", "quad_gate_bias"):
+    for part in ("tail", "pair", "quad", "pair_gate_bias", "quad_gate_bias", "reference"):
         lines.append(f"{'headroom ' + part + ' (V)':<28}" + "".join(f"{extra[name]['headroom'][part]:>10.3f}" for name in CORNERS))
     lines += ["", "SUPPLY AT TT (mA)"]
     lines += [f"  {name:<24}{value:>8.4f}" for name, value in data["supply_parts"].items()]

@@ -143,15 +143,15 @@ def test_fundamental_grows_with_the_lo(sized):
     assert values[0] < values[1] < values[2] < 4 / math.pi
 
 
-def test_gate_amplitude_is_the_divider_by_hand(sized):
+def test_gate_amplitude_is_the_closed_form_divider(sized):
     state = sized.mixer["tt"]
     found = mixer.gate_amplitude(state, mixer.LO_V)
     omega = 2 * math.pi * mixer.F_LO_HZ
     gate_c = 2 * found.cgg + state.mixer.cwire_lo_ff * 1e-15
     coupling = state.mim(state.mixer.clo_ff)
     # the bias resistor is far above the gate's reactance, so a capacitive divider behind 100 ohm
-    hand = mixer.LO_V * coupling / abs(coupling + gate_c + 1j * omega * coupling * gate_c * mixer.LO_SOURCE_OHM)
-    assert found.gate_amplitude == pytest.approx(hand, rel=0.02)
+    divider = mixer.LO_V * coupling / abs(coupling + gate_c + 1j * omega * coupling * gate_c * mixer.LO_SOURCE_OHM)
+    assert found.gate_amplitude == pytest.approx(divider, rel=0.02)
 
 
 def _quad_at(sized, gm_id, clo_ff, mixer_point=None):

@@ -1,0 +1,4 @@
+[[override]]
+name = "mixer.cif_ff
+value = 5600.0
+run = "convert at ss"

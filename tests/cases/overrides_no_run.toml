@@ -1,0 +1,3 @@
+[[override]]
+name = "mixer.cif_ff"
+value = 5600.0

@@ -1,0 +1,9 @@
+[[override]]
+name = "mixer.cif_ff"
+value = 5600.0
+run = "convert at ss: if_droop -2.6 dB"
+
+[[override]]
+name = "mixer.cif_ff"
+value = 5800.0
+run = "convert at ss: if_droop -2.4 dB"

@@ -1,0 +1,4 @@
+[[override]]
+name = "baseband.cif_ff"
+value = 5600.0
+run = "convert at ss: if_droop -2.6 dB"

@@ -101,7 +101,7 @@ These were run in `tests/test_mixer.py` and `tests/test_reference.py`, and by th
 |---|---|---|
 | Pair IIP3 | 4·n·UT of a weak-inversion pair with an exponential device | within 3 % |
 | Switching | a large LO against 4/π and 4/(3π) | within 2 % and 10 % |
-| Gate amplitude | the capacitive divider behind 100 Ω by hand | within 2 % |
+| Gate amplitude | the closed-form capacitive divider behind 100 Ω | within 2 % |
 | Conversion gain | (b1/2)·gm/(1 + gm·Rdeg)·RD with the LNA's output and the quad's loss | within 1.5 dB |
 | Random feedthrough, worst of 40 | the plan's table (three rows, 15 mV at the pair's gate) | within 3 dB |
 | Random feedthrough, median | the same table | missed by 3.1 dB to 3.8 dB, listed |
@@ -112,7 +112,15 @@ These were run in `tests/test_mixer.py` and `tests/test_reference.py`, and by th
 
 ## Cost
 
-One sizing run makes 32 ngspice runs (4 kit runs, 4 runs of the reference's resistor and 24 sweeps of M1 and M2 for the LNA's IIP3) and took 155 s here. Most of the time is the Python search over 8 LNA candidates and 12 mixer candidates. The tables take 1320 runs of one (VDS, VSB) point each, which CI makes before its tests. The trade study makes 104 runs in about 160 s and is not run in CI.
+One sizing run makes 32 ngspice runs (4 kit runs, 4 runs of the reference's resistor and 24 sweeps of M1 and M2 for the LNA's IIP3). Most of its time is the Python search over 8 LNA candidates and 12 mixer candidates. The tables take 1320 runs of one (VDS, VSB) point each, which CI makes before its tests. The trade study makes 104 runs in about 160 s on this machine and is not run in CI.
+
+| Step | ngspice runs | Time on two cores (`.ci/run` on a clean clone at 9938283, `taskset -c 0,1`) |
+|---|---|---|
+| `mouse-tuner tables` | 1320 | 253 s |
+| `mouse-tuner size` | 32 | 173 s |
+| the whole of `.ci/run` | | 9 min 38 s |
+
+A table sweep of all 55 (VDS, VSB) points in one deck took 205 s for a single length, because every `.noise` analysis solves the whole deck, so the tables are now swept one point per deck.
 
 ## Open
 
