@@ -46,6 +46,29 @@ class Switch:
         return self.fingers * self.finger_width_um
 
 
+def _check(record, counts, devices, positive, not_negative):
+    """Finger counts, kit limits of each device's finger width and length, and signs."""
+    for name in counts:
+        value = getattr(record, name)
+        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+            raise DesignError(f"{name} must be a whole number of 1 or more, not {value!r}")
+    for prefix in devices:
+        width = getattr(record, f"{prefix}_finger_width_um")
+        length = getattr(record, f"{prefix}_length_um")
+        if width < MIN_FINGER_WIDTH_UM:
+            raise DesignError(f"{prefix}_finger_width_um = {width:g} has no model in the kit; "
+                              f"{QUAD_DEVICE} needs {MIN_FINGER_WIDTH_UM} um or more per finger")
+        if length < MIN_LENGTH_UM:
+            raise DesignError(f"{prefix}_length_um = {length:g} is under the {MIN_LENGTH_UM} um "
+                              f"that the front end allows")
+    for name in positive:
+        if getattr(record, name) <= 0:
+            raise DesignError(f"{name} must be positive, not {getattr(record, name):g}")
+    for name in not_negative:
+        if getattr(record, name) < 0:
+            raise DesignError(f"{name} must be 0 or more, not {getattr(record, name):g}")
+
+
 @dataclass(frozen=True)
 class Lna:
     m1_fingers: int
@@ -65,25 +88,9 @@ class Lna:
     cwire_ff: float
 
     def __post_init__(self):
-        for name in ("m1_fingers", "m2_fingers", "mirror_fingers"):
-            value = getattr(self, name)
-            if isinstance(value, bool) or not isinstance(value, int) or value < 1:
-                raise DesignError(f"{name} must be a whole number of 1 or more, not {value!r}")
-        for prefix in ("m1", "m2"):
-            width = getattr(self, f"{prefix}_finger_width_um")
-            length = getattr(self, f"{prefix}_length_um")
-            if width < MIN_FINGER_WIDTH_UM:
-                raise DesignError(f"{prefix}_finger_width_um = {width:g} has no model in the kit; "
-                                  f"{QUAD_DEVICE} needs {MIN_FINGER_WIDTH_UM} um or more per finger")
-            if length < MIN_LENGTH_UM:
-                raise DesignError(f"{prefix}_length_um = {length:g} is under the {MIN_LENGTH_UM} um "
-                                  f"that the front end allows")
-        for name in ("m1_current_ma", "vcas_v", "rl_ohm", "rl_width_um", "rb_ohm", "rb_width_um"):
-            if getattr(self, name) <= 0:
-                raise DesignError(f"{name} must be positive, not {getattr(self, name):g}")
-        for name in ("cmix_ff", "cwire_ff"):
-            if getattr(self, name) < 0:
-                raise DesignError(f"{name} must be 0 or more, not {getattr(self, name):g}")
+        _check(self, ("m1_fingers", "m2_fingers", "mirror_fingers"), ("m1", "m2"),
+               ("m1_current_ma", "vcas_v", "rl_ohm", "rl_width_um", "rb_ohm", "rb_width_um"),
+               ("cmix_ff", "cwire_ff"))
         if self.mirror_ratio < MIN_MIRROR_RATIO:
             raise DesignError(f"the mirror ratio m1_fingers/mirror_fingers is {self.mirror_ratio:g}, "
                               f"under {MIN_MIRROR_RATIO}")
@@ -132,27 +139,11 @@ class Mixer:
     cwire_lo_ff: float  # wiring at each LO gate net
 
     def __post_init__(self):
-        for name in ("pair_fingers", "tail_fingers"):
-            value = getattr(self, name)
-            if isinstance(value, bool) or not isinstance(value, int) or value < 1:
-                raise DesignError(f"{name} must be a whole number of 1 or more, not {value!r}")
-        for prefix in ("pair", "tail"):
-            width = getattr(self, f"{prefix}_finger_width_um")
-            length = getattr(self, f"{prefix}_length_um")
-            if width < MIN_FINGER_WIDTH_UM:
-                raise DesignError(f"{prefix}_finger_width_um = {width:g} has no model in the kit; "
-                                  f"{QUAD_DEVICE} needs {MIN_FINGER_WIDTH_UM} um or more per finger")
-            if length < MIN_LENGTH_UM:
-                raise DesignError(f"{prefix}_length_um = {length:g} is under the {MIN_LENGTH_UM} um "
-                                  f"that the front end allows")
-        for name in ("pair_vds_v", "tail_current_ma", "tail_vds_v", "rdeg_ohm", "rdeg_width_um", "rd_ohm",
-                     "rd_width_um", "cif_ff", "cc_ff", "rgate_ohm", "rgate_width_um", "twin_ff", "clo_ff",
-                     "rlo_ohm", "rlo_width_um"):
-            if getattr(self, name) <= 0:
-                raise DesignError(f"{name} must be positive, not {getattr(self, name):g}")
-        for name in ("cwire_x_ff", "cwire_lo_ff"):
-            if getattr(self, name) < 0:
-                raise DesignError(f"{name} must be 0 or more, not {getattr(self, name):g}")
+        _check(self, ("pair_fingers", "tail_fingers"), ("pair", "tail"),
+               ("pair_vds_v", "tail_current_ma", "tail_vds_v", "rdeg_ohm", "rdeg_width_um", "rd_ohm",
+                "rd_width_um", "cif_ff", "cc_ff", "rgate_ohm", "rgate_width_um", "twin_ff", "clo_ff",
+                "rlo_ohm", "rlo_width_um"),
+               ("cwire_x_ff", "cwire_lo_ff"))
 
     @property
     def pair_width_um(self):

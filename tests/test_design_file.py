@@ -151,3 +151,33 @@ def test_a_name_the_design_has_not_is_refused(table, key):
     with pytest.raises(DesignError, match=f"the design has no {table}.{key} to override") as caught:
         design.apply_overrides(sections(), [Override(table, key, 1.0, "convert at ss")], where)
     assert str(caught.value).startswith(where)
+
+
+# MIXER TABLE
+
+def _mixer_table():
+    return dict(tomllib.loads((CASES / "mixer_point.toml").read_text())["mixer"])
+
+
+@pytest.mark.parametrize("key, value, good", [
+    ("pair_finger_width_um", 0.42, True), ("pair_finger_width_um", 0.41, False),
+    ("tail_length_um", 0.35, True), ("tail_length_um", 0.34, False),
+    ("cwire_x_ff", 0.0, True), ("cwire_x_ff", -1.0, False),
+    ("cif_ff", 1.0, True), ("cif_ff", 0.0, False),
+    ("pair_fingers", 1, True), ("pair_fingers", 0, False),
+])
+def test_mixer_limits(key, value, good):
+    table = _mixer_table()
+    table[key] = value
+    if good:
+        assert getattr(design._mixer(table, "case"), key) == value
+    else:
+        with pytest.raises(DesignError, match=key):
+            design._mixer(table, "case")
+
+
+def test_mixer_with_an_unknown_key_is_refused():
+    table = _mixer_table()
+    table["pair_area_um2"] = 60.0
+    with pytest.raises(DesignError, match="unknown key pair_area_um2"):
+        design._mixer(table, "case")
