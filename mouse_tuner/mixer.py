@@ -441,6 +441,14 @@ def systematic_current(lna_point, lna_state, match, state, quad_state, twin=True
     return total
 
 
+def gate_impedances(lna_point, lna_state, match, state, quad_state, order, twin=True):
+    """The impedances from M3's and M4's gates to VSS at a harmonic of the LO, the pair in place."""
+    net, _ = build(lna_point, lna_state, match, state, quad_state, twin=twin)
+    omega = 2 * math.pi * order * F_LO_HZ
+    at_p, at_n = net.solve(omega, {"g_p": 1.0, "vss": -1.0}, {"g_n": 1.0, "vss": -1.0})
+    return at_p.across("g_p", "vss"), at_n.across("g_n", "vss")
+
+
 def quad_offset_curve(state, quad_state, sigma):
     """The fundamental of the commutating function against a threshold offset between the two
     switches of a pair, as an even polynomial fitted over +-3 sigma."""

@@ -417,6 +417,8 @@ def evaluate(ctx, point, lna_iip3=None, tail_scale=1.0, m1_scale=1.0, detail=Tru
             "lna_bias": state["bias"],
             "gm_rdeg": mixer_state.bias.gm_pair * mixer_state.bias.rdeg,
             "cmix_ff": mixer.input_capacitance(mixer_state, full, state) * 1e15,
+            "gate_impedances": {order: mixer.gate_impedances(lna_point, state, point.match, mixer_state, full, order,
+                                                             twin) for order in (2, 4)},
         }
     extra["hot_low"] = {"supply_current": supply["hot_low"]}
     extra["supply_tt_ma"] = supply_tt
@@ -725,6 +727,10 @@ def report(data):
         lines.append(f"{label:<28}" + "".join(f"{extra[name][key]:>10.2f}" for name in CORNERS))
     lines.append(f"{'feedthrough nominal (dBc)':<28}" + "".join(f"{extra[name]['feedthrough'].nominal_dbc:>10.1f}" for name in CORNERS))
     lines.append(f"{'feedthrough median (dBc)':<28}" + "".join(f"{extra[name]['feedthrough'].median_dbc:>10.1f}" for name in CORNERS))
+    for order in (2, 4):
+        for index, gate in enumerate(("M3", "M4")):
+            lines.append(f"{gate + ' gate at ' + str(order) + ' f_LO (ohm)':<28}" + "".join(
+                f"{abs(extra[name]['gate_impedances'][order][index]):>10.1f}" for name in CORNERS))
     for case in ("stack_high", "stack_low"):
         lines.append(f"{'S11 band ' + case + ' (dB)':<28}" + "".join(f"{extra[name]['stacked'][case][1]:>10.2f}" for name in CORNERS))
     for part in ("tail", "pair", "quad", "pair_gate_bias", "quad_gate_bias", "reference"):

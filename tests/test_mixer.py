@@ -253,3 +253,11 @@ def test_bias_refuses_a_quad_with_no_room(sized):
     starved = replace(point.mixer, rd_ohm=9000.0)
     with pytest.raises(lna.ModelError, match="the quad has"):
         sizer._state(ctx, starved, point.quad, "ss")
+
+
+def test_twin_makes_the_gate_impedances_alike_at_twice_the_lo(sized):
+    state, lna_state, point = sized.mixer["ff"], sized.lna["ff"], sized.point
+    quad = mixer.gate_amplitude(state, mixer.LO_V)
+    twin = mixer.gate_impedances(point.lna, lna_state, point.match, state, quad, 2)
+    grounded = mixer.gate_impedances(point.lna, lna_state, point.match, state, quad, 2, twin=False)
+    assert abs(twin[0] - twin[1]) < 0.2 * abs(twin[0] - grounded[1])
