@@ -58,8 +58,8 @@ class Bias:
     gm_id_tail: float
 
 
-def _solve(function, low, high, what):
-    return roots.crossing(function, low, high, what, ModelError)
+def _solve(function, low, high, what, tolerance=1e-12):
+    return roots.crossing(function, low, high, what, ModelError, tolerance)
 
 
 # OPERATING POINT
@@ -366,7 +366,9 @@ def _side_current(state, gate, v_tail):
     if error(high) > 0:
         # the device would take more than its drain allows; the tail's search moves away from here
         return high
-    return _solve(error, 0.0, high, f"pair current at {b.corner}")
+    # The pair's third-order term is a few nA at the smallest swing of its fit, so the currents are
+    # solved to 1 fA to keep the fit the same from one machine's tables to the next.
+    return _solve(error, 0.0, high, f"pair current at {b.corner}", tolerance=1e-15)
 
 
 def pair_transfer(state, differential):

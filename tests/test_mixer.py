@@ -261,3 +261,19 @@ def test_twin_makes_the_gate_impedances_alike_at_twice_the_lo(sized):
     twin = mixer.gate_impedances(point.lna, lna_state, point.match, state, quad, 2)
     grounded = mixer.gate_impedances(point.lna, lna_state, point.match, state, quad, 2, twin=False)
     assert abs(twin[0] - twin[1]) < 0.2 * abs(twin[0] - grounded[1])
+
+
+def test_pair_intercept_does_not_move_with_the_last_digits_of_a_table(sized):
+    # tables swept on another machine differ in about the tenth digit
+    state = sized.mixer["ss"]
+    table = state.table
+    before = mixer.pair_iip3_volts(state)
+    original = table._arrays["ID"]
+    try:
+        table._arrays["ID"] = original * (1 + 1e-9)
+        table._column.cache_clear()
+        after = mixer.pair_iip3_volts(state)
+    finally:
+        table._arrays["ID"] = original
+        table._column.cache_clear()
+    assert abs(20 * math.log10(after / before)) < 1e-3
