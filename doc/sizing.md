@@ -1,6 +1,6 @@
 # Sizing of the front end
 
-The first sized point of the front end comes from `mouse-tuner size`, which searches the plan's budgets with the LNA model, the mixer model and the constant-gm reference, all on the gm/ID tables of the lvt devices. It writes `design/frontend.toml`, which CI makes again and compares. Every figure on this page was made by `mouse-tuner size` at commit 9938283 (the design file that CI regenerates with no difference), and the trade study by `mouse-tuner trade` at the same commit. None of it has been simulated as a front end yet. The benches of the next issue hold these predictions against the schematic.
+The first sized point of the front end comes from `mouse-tuner size`, which searches the plan's budgets with the LNA model, the mixer model and the constant-gm reference, all on the gm/ID tables of the lvt devices. It writes `design/frontend.toml`, which CI makes again and compares. Every figure on this page was made by `mouse-tuner size` at commit 9938283, and the trade study by `mouse-tuner trade` at the same commit. The gate impedances at 2·f_LO and 4·f_LO were printed by `mouse-tuner size` at 632b395, which wrote the same design file. None of it has been simulated as a front end yet. The benches of the next issue hold these predictions against the schematic.
 
 ## The point
 
@@ -53,6 +53,10 @@ The supply current at tt is made of M1 (0.500 mA), its mirror branch (0.025), th
 | IF pole (MHz) | 15.4 | 12.0 | 20.3 |
 | Feedthrough, nominal (dBc) | −71.2 | −65.0 | −80.8 |
 | Feedthrough, median of 40 (dBc) | −60.4 | −58.9 | −60.6 |
+| M3's gate at 2·f_LO, magnitude (Ω) | 252.3 | 257.7 | 240.9 |
+| M4's gate at 2·f_LO, magnitude (Ω) | 250.0 | 251.0 | 241.7 |
+| M3's gate at 4·f_LO, magnitude (Ω) | 150.7 | 150.0 | 149.2 |
+| M4's gate at 4·f_LO, magnitude (Ω) | 148.2 | 144.0 | 149.7 |
 
 With M1's mirror ratio halved (the mirror_halved fault), the conversion gain falls to 13.18 dB at ss, so the fault is predicted to be caught by conversion_gain with 1.8 dB to spare.
 
@@ -129,3 +133,4 @@ A table sweep of all 55 (VDS, VSB) points in one deck took 205 s for a single le
 - The resistor mismatch terms are read at the nominal resistor corner at every corner.
 - Startup is predicted as the 10 µs ramp plus three time constants of RB·Cb. The reference itself settles before the ramp ends in its own transient at tt, ss, ff and hot_low.
 - The cascade noise figure of 6.0 dB at ss has no row, and nothing in the search lowers it yet.
+- A clean-clone CI run at 632b395 wrote the pair's IIP3 at ss as −14.93 dBm where every run here gave −14.82 dBm, and failed on the difference. The pair's currents were solved to 1 nA then, and the cubic term of the fit is about 46 nA at its largest swing, so the solver's stopping point moved it. They are now solved to 1 fA. Runs here with freshly swept tables, and with the tables' currents moved by one part in 10⁹, give the same file.
