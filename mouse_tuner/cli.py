@@ -97,7 +97,7 @@ def _lna(arguments):
 
 
 def _size(arguments):
-    from . import lna, lookup, network, ngspice, reference, sizer
+    from . import sizer
 
     command = "mouse-tuner size" + (" --best" if arguments.best else "")
     if arguments.total_ma != sizer.TOTAL_MA:
@@ -105,8 +105,7 @@ def _size(arguments):
     try:
         text, data = sizer.size(arguments.tables, arguments.limits, arguments.overrides, arguments.workdir,
                                 arguments.total_ma, arguments.best, command)
-    except (sizer.SizingError, lna.ModelError, reference.ModelError, lookup.TableError, network.NetworkError,
-            ngspice.SimulationError) as error:
+    except sizer.ERRORS as error:
         raise SystemExit(f"mouse-tuner: {error}") from None
     summary = sizer.report(data)
     print()
@@ -122,7 +121,7 @@ def _trade(arguments):
     import json
     import tomllib
 
-    from . import lna, lookup, network, ngspice, reference, sizer
+    from . import sizer
 
     command = "mouse-tuner trade"
     try:
@@ -133,8 +132,7 @@ def _trade(arguments):
         first, second = sizer.trade_plots(rows, command)
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise SystemExit(f"mouse-tuner: {arguments.design}: {error}") from None
-    except (sizer.SizingError, lna.ModelError, reference.ModelError, lookup.TableError, network.NetworkError,
-            ngspice.SimulationError) as error:
+    except sizer.ERRORS as error:
         raise SystemExit(f"mouse-tuner: {error}") from None
     folder = Path(arguments.plots)
     design_file.write_atomic(folder / "sizing_rl.svg", first)

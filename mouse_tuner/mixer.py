@@ -8,7 +8,7 @@ import numpy as np
 
 from . import lna, roots
 from .lna import ModelError
-from .network import noise_figure_db
+from .network import Network, noise_figure_db
 from .spectrum import emf_amplitude
 
 # SIGNALS
@@ -253,12 +253,11 @@ def _device(table, length, vgs, vds, vsb, width):
     return conductance * width, capacitance * width, table.at("STH", length, vgs, vds, vsb) * width
 
 
-def build(lna_point, lna_state, match, state, quad_state, case="nominal", twin=True):
-    """The LNA's network with the pair on lna_out. The quad's sources are its mean conductance,
-    noiseless, so the noise at the pair's output leaves out the quad and RD."""
+def _attach_pair(net, lna_state, state, quad_state, twin=True):
+    """The coupling capacitors, the pair with its gate bias, Rdeg, the tail and the twin, hung on
+    lna_out of net. The quad's sources are its mean conductance, noiseless."""
     mixer, b, table = state.mixer, state.bias, state.table
-    net, gate = lna.build(replace(lna_point, cmix_ff=0.0), lna_state, match, case)
-    temp = b_temp(state)
+    temp = state.corner.temp + 273.15
     coupling = state.mim(mixer.cc_ff)
     rgate = state.resistance("rgate")
 
@@ -281,39 +280,24 @@ def build(lna_point, lna_state, match, state, quad_state, case="nominal", twin=T
                *_device(table, mixer.tail_length_um, b.vgs_tail, b.v_tail, 0.0, mixer.tail_width_um))
     for node in ("x_p", "x_n"):
         net.admittance(node, "vss", lambda omega, g=quad_state.gq, c=quad_state.cx: g + 1j * omega * c)
+
+
+def build(lna_point, lna_state, match, state, quad_state, case="nominal", twin=True):
+    """The LNA's network with the pair on lna_out, so that the noise at the pair's output leaves
+    out the quad and RD."""
+    net, gate = lna.build(replace(lna_point, cmix_ff=0.0), lna_state, match, case)
+    _attach_pair(net, lna_state, state, quad_state, twin)
     return net, gate
-
-
-def b_temp(state):
-    return state.corner.temp + 273.15
 
 
 def input_capacitance(state, quad_state, lna_state):
     """The pair's input as a capacitance at lna_out at 915 MHz, for the LNA's load."""
-    from .network import Network
     net = Network()
-    mixer, b, table = state.mixer, state.bias, state.table
-    coupling = state.mim(mixer.cc_ff)
-    net.capacitor("lna_out", "g_p", coupling)
-    net.resistor("g_p", "vss", state.resistance("rgate"))
-    net.capacitor("twin", "g_n", coupling)
-    net.resistor("g_n", "vss", state.resistance("rgate"))
-    net.resistor("twin", "vss", lna_state["kit"].resistance("rl", lna_state["drawn"].rl_length_um))
-    net.capacitor("twin", "vss", state.mim(mixer.twin_ff))
-    pair = _device(table, mixer.pair_length_um, b.vgs_pair, mixer.pair_vds_v, b.v_source, mixer.pair_width_um)
-    net.device("x_p", "g_p", "s_p", "vss", *pair)
-    net.device("x_n", "g_n", "s_n", "vss", *pair)
-    net.resistor("s_p", "tail", b.rdeg)
-    net.resistor("s_n", "tail", b.rdeg)
-    net.device("tail", "vss", "vss", "vss",
-               *_device(table, mixer.tail_length_um, b.vgs_tail, b.v_tail, 0.0, mixer.tail_width_um))
-    for node in ("x_p", "x_n"):
-        net.admittance(node, "vss", lambda omega, g=quad_state.gq, c=quad_state.cx: g + 1j * omega * c)
+    _attach_pair(net, lna_state, state, quad_state)
     net.resistor("vss", "0", 1e-3)
     omega = 2 * math.pi * F_RF_HZ
     (voltages,) = net.solve(omega, {"lna_out": 1.0})
-    admittance = 1 / voltages["lna_out"]
-    return admittance.imag / omega
+    return (1 / voltages["lna_out"]).imag / omega
 
 
 def if_impedance(state, quad_state, frequency):

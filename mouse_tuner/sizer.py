@@ -3,10 +3,10 @@
 import math
 import time
 import tomllib
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, replace
 from pathlib import Path
 
-from . import design, lna, lookup, mismatch, mixer, ngspice, plot, reference
+from . import design, lna, lookup, mismatch, mixer, network, ngspice, plot, reference
 from .design import Lna, Mixer, Switch
 from .lna import ModelError
 
@@ -63,6 +63,11 @@ class SizingError(Exception):
     pass
 
 
+# every error with which a sizing run stops cleanly
+ERRORS = (SizingError, ModelError, reference.ModelError, lookup.TableError, network.NetworkError,
+          ngspice.SimulationError)
+
+
 @dataclass
 class Context:
     corners: dict
@@ -75,7 +80,6 @@ class Context:
     devices: dict = None  # the reference's tables by process
     rref: dict = None  # its resistor at every corner
     runs: int = 0
-    started: float = field(default_factory=time.monotonic)
 
 
 def limits_of(path):
@@ -216,7 +220,7 @@ def _sized_device(table, length, vds, vsb, gm_id, current, finger_width, corner_
     return fingers, corner_table.at("GM_ID", length, vgs_corner, vds, vsb)
 
 
-def mixer_candidate(ctx, lna_point, lna_drawn_sizes, pair, gm_rdeg, quad_gm_id, tail_ma, rd_ohm=4000.0, twin_ff=100.0):
+def mixer_candidate(ctx, pair, gm_rdeg, quad_gm_id, tail_ma, rd_ohm=4000.0, twin_ff=100.0):
     """A mixer for one pair, one gm*Rdeg and one quad inversion level: the tail and the pair's VDS
     from their saturation at ss, RD for the gain target at ss within the headroom, and CIF for the
     IF pole at ss."""
@@ -498,7 +502,7 @@ def _candidate(ctx, lna_entry, twin_ff, iip3, pair, gm_rdeg, quad_gm_id, tail_ma
     lna_point, match, drawn = lna_entry["point"], lna_entry["match"], lna_entry["drawn"]
     label = f"pair {pair[0]}x{pair[1]:g}/{pair[2]:g}, gm*Rdeg {gm_rdeg:g}, quad gm/ID {quad_gm_id:g}"
     try:
-        mixer_point, quad = mixer_candidate(ctx, lna_point, drawn, pair, gm_rdeg, quad_gm_id, tail_ma,
+        mixer_point, quad = mixer_candidate(ctx, pair, gm_rdeg, quad_gm_id, tail_ma,
                                             twin_ff=twin_ff)
         states = lna_states(ctx, lna_point, drawn, match)
         mixer_point, reached = set_rd_and_cif(ctx, lna_point, states["ss"], match, mixer_point, quad)
