@@ -8,7 +8,7 @@ from . import design as design_file
 
 
 def _generate(arguments):
-    from . import ideal_switch, layout, netlist
+    from . import frontend_bench, ideal_switch, layout, netlist
 
     point = design_file.load(arguments.design)
 
@@ -16,6 +16,8 @@ def _generate(arguments):
     outputs = {
         Path(arguments.cells) / "gilbert_quad.spice": netlist.quad_spice(point),
         Path(arguments.layout) / "gilbert_quad.tcl": layout.quad_tcl(point),
+        Path(arguments.cells) / "frontend.spice": netlist.frontend_spice(point),
+        **{Path(arguments.benches) / name: text for name, text in frontend_bench.decks_of(point).items()},
         Path(arguments.benches) / "ideal_switch_double.sp": ideal_switch.deck("double"),
         Path(arguments.benches) / "ideal_switch_single.sp": ideal_switch.deck("single"),
     }
@@ -168,6 +170,50 @@ def _time_convert(arguments):
           f"CI limit {timing.CI_LIMIT_MIN} min)")
 
 
+def _figures(arguments):
+    from . import figures
+
+    try:
+        folder = figures.bench_folder(arguments.folder)
+        text = figures.print_figures(figures.main_figures(arguments.bench, folder))
+    except figures.FigureError as error:
+        raise SystemExit(f"mouse-tuner: {error}") from None
+    print(text)
+
+
+def _touchstone(arguments):
+    import time
+
+    from . import ngspice, touchstone
+
+    start = time.monotonic()
+    try:
+        ports = touchstone.build(arguments.design, arguments.out, arguments.workdir, arguments.corners)
+        rows = {port.corner: [port.s11_db(hertz) for hertz in touchstone.REPORTED_HZ] for port in ports}
+    except (touchstone.TouchstoneError, ngspice.SimulationError) as error:
+        raise SystemExit(f"mouse-tuner: {error}") from None
+    print(f"{'S11 dB':<8}" + "".join(f"{hertz / 1e6:>9.0f} MHz" for hertz in touchstone.REPORTED_HZ))
+    for corner, values in rows.items():
+        print(f"{corner:<8}" + "".join(f"{value:>13.2f}" for value in values))
+    for port in ports:
+        print(f"wrote {port.path}")
+    print(f"{len(ports)} ngspice runs, wall time {time.monotonic() - start:.1f} s")
+
+
+def _compare(arguments):
+    from . import compare
+
+    try:
+        outcome = compare.run(arguments.design, arguments.workdir, arguments.parallel)
+    except compare.CompareError as error:
+        raise SystemExit(f"mouse-tuner: {error}") from None
+    print(compare.report(outcome), end="")
+    for path in compare.write(outcome, arguments.workdir):
+        print(f"wrote {path}")
+    if outcome.failures:
+        raise SystemExit(f"mouse-tuner: {len(outcome.failures)} comparisons could not be made")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="mouse-tuner")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -227,6 +273,24 @@ def main(argv=None):
     traded.add_argument("--workdir", default="build/trade")
     traded.add_argument("--plots", default="doc")
     traded.set_defaults(run=_trade)
+
+    figured = commands.add_parser("figures", help="print the figures of a finished bench run as name = value lines")
+    figured.add_argument("bench", help="convert, twotone, switching, match, noise or startup")
+    figured.add_argument("--folder", default=None, help="the run's folder, $SIGNOFF_DIR by default")
+    figured.set_defaults(run=_figures)
+
+    compared = commands.add_parser("compare", help="hold the sizer's predictions against simulations of the front end")
+    compared.add_argument("--design", default="design/frontend.toml")
+    compared.add_argument("--workdir", default="build/compare")
+    compared.add_argument("--parallel", type=int, default=None, help="runs at a time, all cores by default")
+    compared.set_defaults(run=_compare)
+
+    port = commands.add_parser("touchstone", help="write the front end's input S11 at each corner as Touchstone files")
+    port.add_argument("--design", default="design/frontend.toml")
+    port.add_argument("--out", default="doc/touchstone")
+    port.add_argument("--workdir", default="build/touchstone")
+    port.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
+    port.set_defaults(run=_touchstone)
 
     arguments = parser.parse_args(argv)
     try:

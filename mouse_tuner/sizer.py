@@ -6,7 +6,7 @@ import tomllib
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from . import design, lna, lookup, mismatch, mixer, network, ngspice, plot, reference
+from . import biasing, design, lna, lookup, mismatch, mixer, network, ngspice, plot, reference
 from .design import Lna, Mixer, Switch
 from .lna import ModelError
 
@@ -53,7 +53,7 @@ FIXED_MIXER = {"rdeg_width_um": 1.41, "rd_width_um": 1.41, "cc_ff": 2000.0, "rga
 
 HOT_LOW = reference.HOT_LOW
 REFERENCE_CORE_UA = 5.0
-REPLICA_UA = 3.0  # each of the pair's gate bias, the quad's gate bias and the cascode bias
+REPLICA_UA = biasing.REPLICA_UA  # each of the pair's gate bias, the quad's gate bias and the cascode bias
 REPLICAS = 3
 TAIL_MIRROR_RATIO = 32
 CORNERS = ("tt", "ss", "ff")
@@ -423,6 +423,8 @@ def evaluate(ctx, point, lna_iip3=None, tail_scale=1.0, m1_scale=1.0, detail=Tru
             "cmix_ff": mixer.input_capacitance(mixer_state, full, state) * 1e15,
             "gate_impedances": {order: mixer.gate_impedances(lna_point, state, point.match, mixer_state, full, order,
                                                              twin) for order in (2, 4)},
+            "rg_ohm": rg,
+            "nf_without_rg_db": lna.response(lna_point, state, point.match, lna.F0_HZ)["nf_db"],
         }
     extra["hot_low"] = {"supply_current": supply["hot_low"]}
     extra["supply_tt_ma"] = supply_tt
@@ -639,12 +641,42 @@ def mirror_halved(ctx, point, iip3):
             "limit_min": limit, "caught": rows[worst]["conversion_gain"] < limit}
 
 
+def detail_of(extra):
+    """The figures behind the rows that the benches are compared with."""
+    impedance_p, impedance_n = extra["gate_impedances"][2]
+    feedthrough = extra["feedthrough"]
+    values = {
+        "lna_gain_db": extra["lna_gain_db"],
+        "lna_iip3_dbm": extra["lna_iip3_dbm"],
+        "pair_iip3_dbm": extra["pair_iip3_dbm"],
+        "cascade_nf_db": extra["cascade_nf_db"],
+        "rg_ohm": extra["rg_ohm"],
+        "nf_without_rg_db": extra["nf_without_rg_db"],
+        "gate_amplitude_v": extra["gate_amplitude_v"],
+        "low_gate_amplitude_v": extra["low_gate_amplitude_v"],
+        "feedthrough_nominal_dbc": feedthrough.nominal_dbc if feedthrough else math.nan,
+        "feedthrough_median_dbc": feedthrough.median_dbc if feedthrough else math.nan,
+        "if_pole_mhz": extra["if_pole_mhz"],
+        "gm_rdeg": extra["gm_rdeg"],
+        "gate_2lo_p_re_ohm": impedance_p.real,
+        "gate_2lo_p_im_ohm": impedance_p.imag,
+        "gate_2lo_n_re_ohm": impedance_n.real,
+        "gate_2lo_n_im_ohm": impedance_n.imag,
+    }
+    return {key: round(float(value), 4) for key, value in values.items() if math.isfinite(value)}
+
+
 def design_text(ctx, point, rows, extra, fault, overrides, command, feasible):
     sections = sections_of(ctx, point)
+    bias = biasing.network(ctx, point, extra, TAIL_MIRROR_RATIO)
+    sections = {**{name: table for name, table in sections.items() if name != "drawn"}, "bias": bias,
+                "drawn": {**sections["drawn"], **biasing.drawn(ctx, point, bias)}}
     for name in CORNERS:
         sections[f"prediction.{name}"] = {f"{row}_{ROW_UNITS[row]}": round(value, 3)
                                           for row, value in rows[name].items()}
     sections["prediction.hot_low"] = {"supply_current_ma": round(extra["hot_low"]["supply_current"], 3)}
+    for name in CORNERS:
+        sections[f"detail.{name}"] = detail_of(extra[name])
     sections["budget"] = {key.replace(" ", "_").replace(",", ""): round(value, 3)
                           for key, value in budget_margins(ctx, rows, extra).items()}
     sections["fault.mirror_halved"] = fault

@@ -1,0 +1,33 @@
+placeholder = false
+
+[quad]
+device = "sky130_fd_pr__nfet_01v8_lvt"
+fingers = 8
+finger_width_um = 4.85
+length_um = 0.35
+
+[prediction.tt]
+conversion_gain_db = 17.908
+supply_current_ma = 0.709
+noise_figure_db = 2.176
+iip3_dbm = -16.384
+lo_margin_db = 0.219
+
+[prediction.hot_low]
+supply_current_ma = 0.948
+
+[detail.tt]
+lna_gain_db = 23.7734
+lna_iip3_dbm = -6.0888
+pair_iip3_dbm = -15.9583
+cascade_nf_db = 5.0447
+rg_ohm = 3.3345
+nf_without_rg_db = 2.062
+gate_amplitude_v = 0.2172
+low_gate_amplitude_v = 0.1529
+feedthrough_nominal_dbc = -71.1539
+gate_2lo_p_re_ohm = 133.1121
+gate_2lo_p_im_ohm = -214.3255
+gate_2lo_n_re_ohm = 128.3611
+gate_2lo_n_im_ohm = -214.5681
+
