@@ -11,7 +11,7 @@ GENERATED := cells/gilbert_quad.spice cells/frontend.spice layout/gilbert_quad.t
 SOURCES := $(wildcard mouse_tuner/*.py mouse_tuner/templates/*) design/frontend.toml
 TABLES := $(foreach device,nfet_01v8_lvt pfet_01v8_lvt,$(foreach corner,tt ss ff,build/tables/$(device)_$(corner).npz))
 
-.PHONY: all size generate layout signoff test tables lna clean
+.PHONY: all size generate touchstone compare layout signoff test tables lna clean
 
 all: size signoff
 
@@ -24,6 +24,14 @@ generate: $(GENERATED)
 
 $(GENERATED) &: $(SOURCES) $(BIN)/mouse-tuner
 	$(BIN)/mouse-tuner generate
+
+# S11 of the input at each corner for the board, from the match bench's network
+touchstone: $(BIN)/mouse-tuner
+	$(BIN)/mouse-tuner touchstone
+
+# the sizer's predictions against simulations of the schematic
+compare: $(BIN)/mouse-tuner
+	$(BIN)/mouse-tuner compare
 
 layout: build/gds/gilbert_quad.gds
 

@@ -9,42 +9,42 @@ from pathlib import Path
 
 import numpy as np
 
-from . import lna_bench, spectrum
+from . import frontend_bench as bench, lna_bench, spectrum
 
 BENCHES = ("convert", "twotone", "switching", "match", "noise", "startup")
 FOLDER_VARIABLE = "SIGNOFF_DIR"
 DESIGN = "design/frontend.toml"
 
 # TONES AND WINDOWS
-LO_HZ = 913e6
+LO_HZ = bench.LO_HZ
 IF_HZ = 2e6  # from 915 MHz
 IF_HIGH_HZ = 10e6  # from 923 MHz
-RF_DBM = -40.0
-SETTLE_S = 0.2e-6  # tstart of every transient bench
-WINDOW_S = 0.5e-6
-STEP_S = WINDOW_S / (913 * 22)  # 22 samples per LO period
+RF_DBM = bench.CONVERT_DBM
+SETTLE_S = bench.SETTLE_S  # tstart of every transient bench
+WINDOW_S = bench.CONVERT_WINDOW_S
+STEP_S = bench.CONVERT_STEP_S  # 22 samples per LO period
 
 # The LO makes 456.5 periods in WINDOW_S, so its bin is read over the 456 that fit.
 LO_PERIODS = 456
 
 # TWO-TONE TEST
-TWOTONE_DBM = -35.0
-TWOTONE_WINDOW_S = 1e-6
-TWOTONE_STEP_S = 25e-12
+TWOTONE_DBM = bench.TWOTONE_DBM
+TWOTONE_WINDOW_S = bench.TWOTONE_WINDOW_S
+TWOTONE_STEP_S = bench.TWOTONE_STEP_S
 IF_TONES_HZ = (2e6, 3e6)  # from 915 and 916 MHz
 IF_IM3_HZ = (1e6, 4e6)  # from 914 and 917 MHz
 
 # FREQUENCY SWEEPS
-SWEEP_START_HZ = 880e6
+SWEEP_START_HZ = bench.SWEEP_START_HZ
 SWEEP_STEP_HZ = 1e6
-SWEEP_POINTS = 71
+SWEEP_POINTS = bench.SWEEP_POINTS
 CENTRE_HZ = 915e6
 BAND_HZ = (902e6, 928e6)
 FREQUENCY_TOLERANCE_HZ = 1.0
 
 # START-UP RULE
-RUN_S = 60e-6
-STARTUP_STEP_S = 10e-9
+RUN_S = bench.STARTUP_STOP_S
+STARTUP_STEP_S = bench.STARTUP_STEP_S
 SETTLE_BAND = 0.05  # of the final current
 FINAL_S = 5e-6
 FLOOR_FRACTION = 0.5  # of the lowest predicted supply current

@@ -303,16 +303,16 @@ def test_gate_amplitude(tmp_path):
 # Every run of one compare call, once for the module. A comparison that misses stays listed with its numbers.
 
 XFAIL = {
-    "conversion_gain_db": "simulated 19.054 dB against 17.908 dB predicted, 1.146 dB off with 0.5 dB allowed",
-    "iip3_dbm": "simulated -20.435 dBm against -16.384 dBm predicted, 4.051 dB off with 1.5 dB allowed",
-    "lna_iip3_dbm": "simulated -11.812 dBm at lna_out against -6.089 dBm predicted, 5.724 dB off with 1.5 dB "
+    "conversion_gain_db": "simulated 17.201 dB against 15.987 dB predicted, 1.214 dB off with 0.5 dB allowed",
+    "iip3_dbm": "simulated -18.865 dBm against -14.651 dBm predicted, 4.214 dB off with 1.5 dB allowed",
+    "lna_iip3_dbm": "simulated -9.533 dBm at lna_out against -5.853 dBm predicted, 3.680 dB off with 1.5 dB "
                     "allowed",
-    "pair_iip3_dbm": "inferred -19.794 dBm against -15.958 dBm predicted, 3.836 dB off with 1.5 dB allowed",
-    "feedthrough_nominal_dbc": "simulated -59.975 dBc at ff against -80.824 dBc predicted, 20.849 dB off with "
+    "pair_iip3_dbm": "inferred -18.326 dBm against -14.037 dBm predicted, 4.289 dB off with 1.5 dB allowed",
+    "feedthrough_nominal_dbc": "simulated -62.426 dBc at ff against -78.903 dBc predicted, 16.477 dB off with "
                                "6 dB allowed",
-    "supply_current_ma": "simulated 1.0178 mA at hot_low against 0.948 mA predicted, 0.0698 mA off with "
+    "supply_current_ma": "simulated 1.0182 mA at hot_low against 0.948 mA predicted, 0.0702 mA off with "
                          "0.0305 mA (3 %) allowed",
-    "cascade_nf_db": "simulated 7.564 dB, with the quad and RD, against 5.045 dB predicted, 2.520 dB off with "
+    "cascade_nf_db": "simulated 9.021 dB, with the quad and RD, against 6.147 dB predicted, 2.874 dB off with "
                      "1 dB allowed",
 }
 
