@@ -214,6 +214,20 @@ def _compare(arguments):
         raise SystemExit(f"mouse-tuner: {len(outcome.failures)} comparisons could not be made")
 
 
+def _plots(arguments):
+    from . import schematic_plots
+
+    try:
+        plots = schematic_plots.build(arguments.signoff, arguments.commit, arguments.limits)
+    except schematic_plots.PlotError as error:
+        raise SystemExit(f"mouse-tuner: {error}") from None
+    print(schematic_plots.report(plots))
+    for name, text in plots.files.items():
+        path = Path(arguments.out) / name
+        design_file.write_atomic(path, text)
+        print(f"wrote {path}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="mouse-tuner")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -291,6 +305,13 @@ def main(argv=None):
     port.add_argument("--workdir", default="build/touchstone")
     port.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
     port.set_defaults(run=_touchstone)
+
+    plotted = commands.add_parser("plots", help="plot S11, noise figure and LO feedthrough of a finished signoff run")
+    plotted.add_argument("--signoff", default="build/signoff/frontend", help="the signoff run's folder")
+    plotted.add_argument("--commit", required=True, help="the commit the signoff run was made at")
+    plotted.add_argument("--limits", default="signoff/frontend.limits.toml")
+    plotted.add_argument("--out", default="doc")
+    plotted.set_defaults(run=_plots)
 
     arguments = parser.parse_args(argv)
     try:
