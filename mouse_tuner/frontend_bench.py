@@ -36,6 +36,20 @@ SWEEP_START_HZ = 880e6
 SWEEP_STOP_HZ = 950e6
 SWEEP_POINTS = 71
 
+# Node voltages of the stack that the convert bench prints at its operating point, for the
+# headroom at ss
+OPERATING_POINT = (
+    ("op_cascode_v", "v(xfe.xlna.cascode) - v(vss)"),
+    ("op_lna_out_v", "v(xfe.lna_out) - v(vss)"),
+    ("op_tail_v", "v(xfe.tail) - v(vss)"),
+    ("op_pair_source_v", "v(xfe.s_p) - v(vss)"),
+    ("op_pair_gate_v", "v(xfe.g_p) - v(vss)"),
+    ("op_quad_source_v", "v(xfe.x_p) - v(vss)"),
+    ("op_quad_gate_v", "v(xfe.lo_gp) - v(vss)"),
+    ("op_if_v", "v(if_p) - v(vss)"),
+    ("op_idd_ma", "-i(VDD) * 1e3"),
+)
+
 TITLES = {
     "match": "Front end input match, 880 MHz to 950 MHz",
     "noise": "Front end noise figure at lna_out, noiseless 50 ohm source",
@@ -109,6 +123,7 @@ def deck(design, bench, package="nominal", lg_scale=1.0, ls_scale=1.0, ramp_s=RA
         "points": SWEEP_POINTS,
         "start": _mega(SWEEP_START_HZ),
         "stop": _mega(SWEEP_STOP_HZ),
+        "operating_point": OPERATING_POINT,
         "probes": list(probes),
         "control": control.strip("\n") if control else None,
     }
