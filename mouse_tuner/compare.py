@@ -26,7 +26,8 @@ IGN vss g_n dc 0 ac 0
 
 # PREDICTED FIGURES
 PREDICTED = {
-    "prediction.tt": ("conversion_gain_db", "iip3_dbm", "lo_margin_db", "noise_figure_db"),
+    "prediction.tt": ("s11_915_db", "s11_band_db", "conversion_gain_db", "iip3_dbm", "lo_margin_db",
+                      "noise_figure_db"),
     "prediction.hot_low": ("supply_current_ma",),
     "detail.tt": ("lna_gain_db", "lna_iip3_dbm", "pair_iip3_dbm", "cascade_nf_db", "rg_ohm", "nf_without_rg_db",
                   "gate_amplitude_v", "low_gate_amplitude_v", "gate_2lo_p_re_ohm", "gate_2lo_p_im_ohm",
@@ -66,6 +67,8 @@ class Row:
 
 
 ROWS = {
+    "s11_915_db": Row("tt", "dB", Rule(1.0)),
+    "s11_band_db": Row("tt", "dB", Rule(1.0)),
     "conversion_gain_db": Row("tt", "dB", Rule(0.5)),
     "lna_gain_db": Row("tt", "dB", Rule(0.5)),
     "iip3_dbm": Row("tt", "dBm", Rule(1.5)),
@@ -243,6 +246,7 @@ def jobs(corners, rg_ohm):
         Job("convert_ff", "convert", ff, convert),
         Job("convert_hot_low", "convert", reference.HOT_LOW, convert),
         Job("noise_tt", "noise", tt, noise),
+        Job("match_tt", "match", tt, ("match.txt",)),
         Job("noise_tt_rg", "noise", tt, noise, rg_ohm=rg_ohm),
         Job("cascade_tt", "noise", tt, (), ("x_p", "x_n"), "cascade", figures=("h", "onoise")),
         Job("gates_tt", "noise", tt, (), ("g_p", "g_n"), "gates", figures=("zp_re", "zp_im", "zn_re", "zn_im")),
@@ -325,6 +329,7 @@ def read_figures(runs):
         twotone = figures.twotone_figures(runs["twotone_tt"].folder)
         switching = figures.switching_figures(runs["switching_tt"].folder)
         noise = figures.noise_figures(runs["noise_tt"].folder)
+        match = figures.match_figures(runs["match_tt"].folder)
         noise_rg = figures.noise_figures(runs["noise_tt_rg"].folder)
     except figures.FigureError as error:
         raise CompareError(str(error)) from None
@@ -332,6 +337,8 @@ def read_figures(runs):
     gates = runs["gates_tt"].printed
     impedances = gate_impedances(gates)
     found = {
+        "s11_915_db": match["s11_db"],
+        "s11_band_db": match["s11_band_db"],
         "gain_db": convert["convert_tt"]["gain_db"],
         "idd_tt_ma": convert["convert_tt"]["idd_ma"],
         "lo_if_ff_dbc": convert["convert_ff"]["lo_if_dbc"],
@@ -378,6 +385,8 @@ def comparisons(predicted, simulated):
         return magnitude(given(f"detail.tt.gate_2lo_{side}_re_ohm"), given(f"detail.tt.gate_2lo_{side}_im_ohm"))
 
     values = {
+        "s11_915_db": lambda: (given("prediction.tt.s11_915_db"), found("s11_915_db")),
+        "s11_band_db": lambda: (given("prediction.tt.s11_band_db"), found("s11_band_db")),
         "conversion_gain_db": lambda: (given("prediction.tt.conversion_gain_db"), found("gain_db")),
         "lna_gain_db": lambda: (given("detail.tt.lna_gain_db"), found("lna_gain_db")),
         "iip3_dbm": lambda: (given("prediction.tt.iip3_dbm"), found("iip3_dbm")),

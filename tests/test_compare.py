@@ -14,6 +14,8 @@ DESIGN = CASES / "compare_design.toml"
 
 # A SIMULATED VALUE OF EVERY COMPARISON
 SIMULATED = {
+    "s11_915_db": -24.18,
+    "s11_band_db": -18.41,
     "conversion_gain_db": 19.05,
     "lna_gain_db": 23.37,
     "iip3_dbm": -20.44,
@@ -31,6 +33,8 @@ SIMULATED = {
     "cascade_nf_db": 7.56,
 }
 ALLOWED = {
+    "s11_915_db": 1.0,
+    "s11_band_db": 1.0,
     "conversion_gain_db": 0.5,
     "lna_gain_db": 0.5,
     "iip3_dbm": 1.5,
@@ -60,6 +64,8 @@ def simulated_from(values):
                                    values[f"detail.tt.gate_2lo_{side}_im_ohm"])) for side in "pn"}
     total, lna = values["prediction.tt.iip3_dbm"], values["detail.tt.lna_iip3_dbm"]
     return {
+        "s11_915_db": values["prediction.tt.s11_915_db"],
+        "s11_band_db": values["prediction.tt.s11_band_db"],
         "gain_db": values["prediction.tt.conversion_gain_db"],
         "lna_gain_db": values["detail.tt.lna_gain_db"],
         "iip3_dbm": total,
@@ -236,7 +242,7 @@ def test_miss_is_listed_with_its_numbers():
     line = next(line for line in compare.table(outcome).splitlines() if line.startswith("conversion_gain_db"))
     assert line.split()[3:6] == ["17.9080", "18.5080", "0.6000"]
     assert line.endswith("MISS")
-    assert "14 comparisons held, 1 missed, 0 could not be made" in compare.report(outcome)
+    assert "16 comparisons held, 1 missed, 0 could not be made" in compare.report(outcome)
 
 
 def test_comparison_that_cannot_be_made_fails_alone():
@@ -259,7 +265,7 @@ def test_report_files(tmp_path):
     assert report.read_text().count("held") == len(compare.ROWS) + 1
     rows = json.loads(data.read_text())["comparisons"]
     assert [row["name"] for row in rows] == list(compare.ROWS)
-    assert rows[0]["rule"] == "0.5 dB" and rows[0]["held"] is True
+    assert rows[0]["rule"] == "1 dB" and rows[0]["held"] is True
 
 
 # WAVEFORMS
@@ -303,6 +309,9 @@ def test_gate_amplitude(tmp_path):
 # Every run of one compare call, once for the module. A comparison that misses stays listed with its numbers.
 
 XFAIL = {
+    "s11_915_db": "simulated -24.18 dB against -43.19 dB predicted, 19.0 dB off with 1 dB allowed; the prediction "
+                  "sits in a null, where Zin of 54 ohm against 50 reads as 19 dB",
+    "s11_band_db": "simulated -18.41 dB against -22.46 dB predicted, 4.04 dB off with 1 dB allowed",
     "conversion_gain_db": "simulated 17.201 dB against 15.987 dB predicted, 1.214 dB off with 0.5 dB allowed",
     "iip3_dbm": "simulated -18.865 dBm against -14.651 dBm predicted, 4.214 dB off with 1.5 dB allowed",
     "lna_iip3_dbm": "simulated -9.533 dBm at lna_out against -5.853 dBm predicted, 3.680 dB off with 1.5 dB "

@@ -7,6 +7,8 @@ finger_width_um = 4.85
 length_um = 0.35
 
 [prediction.tt]
+s11_915_db = -44.556
+s11_band_db = -22.479
 conversion_gain_db = 17.908
 supply_current_ma = 0.709
 noise_figure_db = 2.176
