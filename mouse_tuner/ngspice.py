@@ -53,10 +53,13 @@ class Run:
     folder: Path
     log: str
     printed: dict = field(default_factory=dict)
+    deck_name: str = DECK
+    log_name: str = LOG
 
     def figure(self, name):
         if name not in self.printed:
-            raise SimulationError(f"{self.folder / DECK}: ngspice printed no {name} value, see {self.folder / LOG}")
+            raise SimulationError(f"{self.folder / self.deck_name}: ngspice printed no {name} value, "
+                                  f"see {self.folder / self.log_name}")
         return self.printed[name]
 
 
@@ -147,36 +150,50 @@ def check_log(text, where):
             raise SimulationError(f"{where}: ngspice reported \"{line.strip()}\"")
 
 
-def run(deck, folder, outputs=(), figures=()):
+def run(deck, folder, outputs=(), figures=(), deck_name=DECK, log_name=LOG, wrapper=(), own_spiceinit=False):
     """Run one deck in batch in its own folder.
 
     Files named in outputs are removed first, so that a stale file never stands in for this
-    run's. Every name in figures must be printed as a finite number.
+    run's. Every name in figures must be printed as a finite number. A wrapper command (such as
+    /usr/bin/time -v -o PATH) is placed in front of ngspice. With own_spiceinit the folder's
+    .spiceinit is used as it stands, as for a deck that signoff wrote, in place of ours.
     """
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    for name in (DECK, LOG, *outputs):
-        (folder / name).unlink(missing_ok=True)
-    (folder / DECK).write_text(deck)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise SimulationError("ngspice is not on PATH")
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder.resolve()), OMP_NUM_THREADS="1")
-    result = subprocess.run([ngspice, "-b", DECK], cwd=folder, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
-                            stderr=subprocess.STDOUT, text=True, env=environment)
-    (folder / LOG).write_text(result.stdout)
+    wrapper = [str(word) for word in wrapper]
+    if wrapper:
+        found = shutil.which(wrapper[0])
+        if found is None:
+            raise SimulationError(f"{wrapper[0]} is missing, so ngspice can't be run under it")
+        wrapper[0] = os.path.abspath(found)
+    if own_spiceinit and not (folder / ".spiceinit").is_file():
+        raise SimulationError(f"{folder} has no .spiceinit of its own")
 
-    where = folder / DECK
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in (deck_name, log_name, *outputs):
+        (folder / name).unlink(missing_ok=True)
+    (folder / deck_name).write_text(deck)
+    if not own_spiceinit:
+        (folder / ".spiceinit").write_text(SPICEINIT)
+
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder.resolve()), OMP_NUM_THREADS="1")
+    result = subprocess.run([*wrapper, ngspice, "-b", deck_name], cwd=folder, stdin=subprocess.DEVNULL,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, env=environment)
+    (folder / log_name).write_text(result.stdout)
+
+    where = folder / deck_name
     check_log(result.stdout, where)
     if result.returncode:
-        raise SimulationError(f"{where}: ngspice exited with status {result.returncode}, see {folder / LOG}")
-    done = Run(folder, result.stdout, printed(result.stdout))
+        under = f" under {wrapper[0]}" if wrapper else ""
+        raise SimulationError(f"{where}: ngspice{under} exited with status {result.returncode}, "
+                              f"see {folder / log_name}")
+    done = Run(folder, result.stdout, printed(result.stdout), deck_name, log_name)
     for name in figures:
         value = done.figure(name)
         if not math.isfinite(value):
-            raise SimulationError(f"{where}: {name} = {value}, see {folder / LOG}")
+            raise SimulationError(f"{where}: {name} = {value}, see {folder / log_name}")
     return done
 
 

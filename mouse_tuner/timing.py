@@ -10,7 +10,7 @@ from collections import Counter
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from . import decks
+from . import decks, ngspice
 from . import design as design_file
 
 STEP_PS = 25
@@ -98,10 +98,11 @@ def parse_time(text, source="time output"):
 # NGSPICE OUTPUT
 
 def read_figure(log, name, source="ngspice log"):
-    """The value printed as 'name = number'. The run fails on an ngspice error or a missing figure."""
-    for line in log.splitlines():
-        if re.match(r"\s*error\b", line, re.IGNORECASE) or "could not find a valid modelname" in line:
-            raise TimingError(f"{source}: ngspice error: {line.strip()}")
+    """The value printed as 'name = number'. The run fails on an ngspice error or a figure not printed once."""
+    try:
+        ngspice.check_log(log, source)
+    except ngspice.SimulationError as error:
+        raise TimingError(str(error)) from None
     values = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", log, re.MULTILINE)
     if len(values) != 1:
         raise TimingError(f"{source}: {name} is printed {len(values)} times, not once")
@@ -266,26 +267,43 @@ def machine():
     return {"nproc": len(os.sched_getaffinity(0)), "load_1min": load[0], "load_5min": load[1], "load_15min": load[2]}
 
 
-def timed(command, folder, name, cwd=None, environment=None):
-    """Run a command under /usr/bin/time -v and return its usage, its output and the load before it."""
+def time_command(time_path):
     if not Path(TIME).is_file():
         raise TimingError(f"{TIME} is missing, so nothing can be timed")
+    return [TIME, "-v", "-o", str(Path(time_path).resolve())]
+
+
+def read_usage(time_path):
+    if not time_path.is_file():
+        raise TimingError(f"{TIME} wrote no {time_path}")
+    return parse_time(time_path.read_text(), str(time_path))
+
+
+def timed(command, folder, name, cwd=None):
+    """Run a command other than ngspice under /usr/bin/time -v. Returns its usage, its output and the load before it."""
     folder = Path(folder)
     time_path = folder / f"{name}.time"
     log_path = folder / f"{name}.log"
+    wrapper = time_command(time_path)
+    time_path.unlink(missing_ok=True)
     before = machine()
     with open(log_path, "w") as log:
-        subprocess.run([TIME, "-v", "-o", str(time_path.resolve()), *command], cwd=cwd or folder, stdout=log,
-                       stderr=subprocess.STDOUT, env=environment)
-    if not time_path.is_file():
-        raise TimingError(f"{TIME} wrote no {time_path}")
-    usage = parse_time(time_path.read_text(), str(time_path))
-    return usage, log_path.read_text(), before
+        subprocess.run([*wrapper, *command], cwd=cwd or folder, stdout=log, stderr=subprocess.STDOUT)
+    return read_usage(time_path), log_path.read_text(), before
 
 
-def _ngspice(folder, deck, name):
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder.resolve()))
-    return timed(["ngspice", "-b", deck], folder, name, environment=environment)
+def timed_ngspice(deck, folder, deck_name, name):
+    """Time one ngspice run of a deck in a folder that holds signoff's .spiceinit, with the same returns as timed."""
+    folder = Path(folder)
+    time_path = folder / f"{name}.time"
+    wrapper = time_command(time_path)
+    before = machine()
+    try:
+        done = ngspice.run(deck, folder, outputs=(time_path.name,), deck_name=deck_name, log_name=f"{name}.log",
+                           wrapper=wrapper, own_spiceinit=True)
+    except ngspice.SimulationError as error:
+        raise TimingError(str(error)) from None
+    return read_usage(time_path), done.log, before
 
 
 def _row(kind, number, usage, before, **more):
@@ -336,18 +354,17 @@ def run(root=".", workdir="build/timing", design_path="design/frontend.toml", re
             shutil.rmtree(folder)
         folder.mkdir()
         shutil.copy(spiceinit, folder / ".spiceinit")
-    shutil.copy(signoff_run / "run.sp", convert / "run.sp")
     shutil.copy(signoff_run / "cells.spice", convert / "cells.spice")
-    run_deck = (convert / "run.sp").read_text()
+    run_deck = (signoff_run / "run.sp").read_text()
     counts = count_elements(run_deck.replace(".include cells.spice", (convert / "cells.spice").read_text()))
-    design_file.write_atomic(load / "load.sp", load_deck(point, models_of(run_deck)))
+    model_deck = load_deck(point, models_of(run_deck))
 
     for number in range(1, repeats + 1):
-        usage, log, before = _ngspice(convert, "run.sp", f"run{number}")
+        usage, log, before = timed_ngspice(run_deck, convert, "run.sp", f"run{number}")
         read_figure(log, FIGURE, f"convert run {number}")
         rows.append(_row("convert", number, usage, before, quad=source))
     for number in range(1, repeats + 1):
-        usage, log, before = _ngspice(load, "load.sp", f"load{number}")
+        usage, log, before = timed_ngspice(model_deck, load, "load.sp", f"load{number}")
         read_figure(log, "idd_ua", f"model load {number}")
         rows.append(_row("model load", number, usage, before))
 

@@ -151,3 +151,42 @@ def test_non_finite_figure_is_an_error():
     deck = "nan figure\nR1 a 0 1\nV1 a 0 1\n.control\nop\necho \"x = nan\"\n.endc\n.end\n"
     with pytest.raises(SimulationError, match="x = nan"):
         ngspice.run(deck, BUILD / "nan", figures=("x",))
+
+
+# WRAPPER AND OWN .SPICEINIT
+
+ONE_FIGURE = "one figure\nR1 a 0 1\nV1 a 0 1\n.control\nop\necho \"x = 1\"\n.endc\n.end\n"
+
+
+@pytest.mark.ngspice
+def test_run_under_time_with_its_own_spiceinit():
+    folder = BUILD / "wrapped"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "stale.time").write_text("old\n")
+    spiceinit = ngspice.SPICEINIT + 'echo "marker = 7"\n'
+    (folder / ".spiceinit").write_text(spiceinit)
+    done = ngspice.run(ONE_FIGURE, folder, outputs=("stale.time",), figures=("x", "marker"), deck_name="load.sp",
+                       log_name="load1.log", wrapper=["/usr/bin/time", "-v", "-o", folder / "load1.time"],
+                       own_spiceinit=True)
+    assert done.figure("marker") == 7
+    assert (folder / ".spiceinit").read_text() == spiceinit
+    assert "x = 1" in (folder / "load1.log").read_text()
+    assert "Exit status: 0" in (folder / "load1.time").read_text()
+    assert not (folder / "stale.time").exists()
+    assert not (folder / ngspice.DECK).exists()
+
+
+def test_missing_wrapper_is_an_error(tmp_path):
+    with pytest.raises(SimulationError, match="no_time is missing"):
+        ngspice.run(ONE_FIGURE, tmp_path, wrapper=[tmp_path / "no_time", "-v"])
+    assert not (tmp_path / ngspice.DECK).exists()
+
+
+def test_failing_wrapper_is_an_error(tmp_path):
+    with pytest.raises(SimulationError, match="under /usr/bin/false exited with status 1"):
+        ngspice.run(ONE_FIGURE, tmp_path, wrapper=["/usr/bin/false"])
+
+
+def test_missing_own_spiceinit_is_an_error(tmp_path):
+    with pytest.raises(SimulationError, match="no .spiceinit of its own"):
+        ngspice.run(ONE_FIGURE, tmp_path, own_spiceinit=True)

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from mouse_tuner import design, timing
+from mouse_tuner import design, ngspice, timing
 
 CASES = Path(__file__).parent / "cases"
 POINT = design.Design(Path("design/frontend.toml"), True,
@@ -149,10 +149,80 @@ def test_figure_is_read():
     "idd_ma = 0.68\nidd_ma = 0.69\n",
     "Error: no such vector idd_mean\nidd_ma = 0.68\n",
     "could not find a valid modelname\nidd_ma = 0.68\n",
+    "Could not find a valid modelname\nidd_ma = 0.68\n",
+    "Simulation(s) aborted\nidd_ma = 0.68\n",
 ])
 def test_bad_log_fails(log):
     with pytest.raises(timing.TimingError):
         timing.read_figure(log, "idd_ma")
+
+
+# TIMED RUNS
+
+ONE_FIGURE = "one figure\nR1 a 0 1\nV1 a 0 1\n.control\nop\necho \"idd_ua = 1\"\n.endc\n.end\n"
+
+
+def _fake_time(folder, copied=None):
+    """A stand-in for /usr/bin/time that runs the command and then copies a file, if any, to its -o path."""
+    script = folder / "fake_time"
+    copy = f'cp "{copied}" "$out"\n' if copied else ""
+    script.write_text(f'#!/bin/sh\nout=$3\nshift 3\n"$@"\nstatus=$?\n{copy}exit $status\n')
+    script.chmod(0o755)
+    return str(script)
+
+
+def _spice_folder(tmp_path):
+    folder = tmp_path / "load"
+    folder.mkdir()
+    (folder / ".spiceinit").write_text(ngspice.SPICEINIT)
+    return folder
+
+
+@pytest.mark.ngspice
+def test_timed_run_gives_usage_log_and_load(tmp_path):
+    folder = _spice_folder(tmp_path)
+    usage, log, before = timing.timed_ngspice(ONE_FIGURE, folder, "load.sp", "load1")
+    assert usage.wall_s >= 0 and usage.max_rss_kb > 0
+    assert timing.read_figure(log, "idd_ua") == 1
+    assert log == (folder / "load1.log").read_text()
+    assert "Exit status: 0" in (folder / "load1.time").read_text()
+    assert set(before) == {"nproc", "load_1min", "load_5min", "load_15min"}
+
+
+def test_missing_time_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(timing, "TIME", str(tmp_path / "no_time"))
+    with pytest.raises(timing.TimingError, match="no_time is missing"):
+        timing.timed_ngspice(ONE_FIGURE, _spice_folder(tmp_path), "load.sp", "load1")
+    with pytest.raises(timing.TimingError, match="no_time is missing"):
+        timing.timed(["true"], tmp_path, "signoff_sim")
+
+
+def test_missing_signoff_spiceinit_fails(tmp_path):
+    with pytest.raises(timing.TimingError, match="no .spiceinit of its own"):
+        timing.timed_ngspice(ONE_FIGURE, tmp_path, "load.sp", "load1")
+
+
+@pytest.mark.ngspice
+def test_garbled_time_output_of_a_run_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(timing, "TIME", _fake_time(tmp_path, CASES / "time_v_garbled.txt"))
+    with pytest.raises(timing.TimingError, match="can't be read"):
+        timing.timed_ngspice(ONE_FIGURE, _spice_folder(tmp_path), "load.sp", "load1")
+
+
+@pytest.mark.ngspice
+def test_stale_time_output_of_a_run_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(timing, "TIME", _fake_time(tmp_path))
+    folder = _spice_folder(tmp_path)
+    (folder / "load1.time").write_text(SAVED)
+    with pytest.raises(timing.TimingError, match="wrote no"):
+        timing.timed_ngspice(ONE_FIGURE, folder, "load.sp", "load1")
+
+
+def test_stale_time_output_of_a_command_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(timing, "TIME", _fake_time(tmp_path))
+    (tmp_path / "signoff_sim.time").write_text(SAVED)
+    with pytest.raises(timing.TimingError, match="wrote no"):
+        timing.timed(["true"], tmp_path, "signoff_sim")
 
 
 # ELEMENTS
