@@ -2,7 +2,7 @@
 
 `mouse_tuner` sizes RF receiver front ends on sky130. We prove it on a 915 MHz wake-up receiver front end for battery tags: a cascode LNA with inductive source degeneration and a mirror bias, and a doubly balanced Gilbert-cell mixer to a 2 MHz IF, at 1.2 V. Every width it returns is drawn by its own layout writer and signed off after extraction at tt, ss and ff and over mismatch.
 
-The work so far covers the mixer quad (`gilbert_quad`) from the design file to a signed-off layout, the ideal-switch testbench that checks the spectrum code against the 2/π switching gain, the gm/ID tables of the two lvt devices with their lookup, the LNA model (doc/lna_model.md), the mixer model, the constant-gm reference and the sizer that makes the first design point from them (doc/sizing.md). What is still open is listed in `signoff/pending`.
+The work so far covers the mixer quad (`gilbert_quad`) from the design file to a signed-off layout, the ideal-switch testbench that checks the spectrum code against the 2/π switching gain, the gm/ID tables of the two lvt devices with their lookup, the LNA model (doc/lna_model.md), the mixer model, the constant-gm reference and the sizer that makes the first design point from them (doc/sizing.md), and the whole front end as a schematic with its six benches, signed off on the schematic at tt, ss and ff (doc/frontend_schematic.md). What is still open is listed in `signoff/pending`.
 
 ## On a fresh machine
 
@@ -19,6 +19,11 @@ Both create a Python 3.11 virtual environment in `.venv` on first use and instal
 | `make size` (`mouse-tuner size`) | searches the budgets and writes design/frontend.toml, then applies design/overrides.toml; `--best` writes the best point even where it misses a row, with its misses listed in the file |
 | `mouse-tuner trade` | moves RL, the pair's degeneration and area and the twin about the point and writes the two plots of doc/sizing.md; not run in CI |
 | `make lna` (`mouse-tuner lna --check`) | the LNA model at every corner, held against its testbench at tt |
+| `make generate` (`mouse-tuner generate`) | the front end's and the quad's netlists, the six benches and the quad's Magic Tcl, from design/frontend.toml |
+| `mouse-tuner figures BENCH` | the figures of one finished bench run, as signoff's post script after each run |
+| `make compare` (`mouse-tuner compare`) | the sizer's predictions against simulations of the schematic, into build/compare; its tests run in CI |
+| `make touchstone` (`mouse-tuner touchstone`) | S11 of the input at each corner into doc/touchstone, for the board; CI checks that it is current |
+| `mouse-tuner plots --commit HASH` | S11, noise figure and the feedthrough samples of a finished signoff run as SVG into doc/ |
 
 A value refined by simulation goes in design/overrides.toml with the run that justifies it, never in design/frontend.toml, which the sizer writes.
 
@@ -35,6 +40,8 @@ These must be installed on the machine. None of them comes from a Python registr
 | sky130A in `$PDK_ROOT` (default `/opt/pdk`) | models, device generators and rule decks |
 | Python 3.11 | the package and its tests |
 | GNU time (`/usr/bin/time`) | `mouse-tuner time-convert` only, which CI does not run |
+
+The Python packages (Jinja2, NumPy, scikit-rf and pytest) are installed into `.venv` from the Python registry.
 
 Only a run of `signoff run signoff/frontend.toml` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and the block is not signed off.
 
