@@ -1,16 +1,47 @@
-# Time of one convert-length run
+# CI time
 
-Sign-off is budgeted at 45 minutes on two cores and CI must end within 60 minutes. Sign-off makes about 260 transient runs of convert length, two at a time. We timed one such run at ss (1.14 V, 85 °C, high resistors and capacitors), model load included, on a netlist the size of the front end. This note answers DR-10 of the design review.
+CI must end within 60 minutes on a 2-core machine, and sign-off is budgeted at 45 minutes of it (DR-10). The front end is now signed off on its schematic, so the whole sign-off and the whole of CI have been timed.
+
+## Sign-off on the schematic
+
+`signoff run signoff/frontend.toml` at commit bbe70cf, pinned with `taskset -c 0,1` while other jobs used the other six cores of the machine, took 6 min 51 s of wall time (`/usr/bin/time -v`). It made 138 ngspice runs, each with one thread:
+
+| Bench | Runs | Each (s, one core) |
+|---|---|---|
+| convert | 3 at the corners and 120 mismatch samples | about 7 |
+| twotone | 3 | about 11 |
+| switching | 3, each with two transients | about 14 |
+| match, noise, startup | 3 each | 1 to 2 |
+
+The spec check itself reported 410 s, and DRC, LVS and extraction of gilbert_quad took under 10 s. About 80 % of the time goes to the 120 mismatch samples of convert, each 0.7 µs long as the plan budgets.
+
+## The whole of CI
+
+`.ci/run` on a clean clone of main at commit 695fb30, with HOME an empty folder and pinned with `taskset -c 0,1`, ended with exit 0 in 22 min 5 s:
+
+| Step | Wall time |
+|---|---|
+| gm/ID tables (1320 runs, 2 at a time) | 298 s |
+| tests (1265 passed, 23 listed misses) | 309 s |
+| sizer (44 runs) | 204 s |
+| generated files, Touchstone and the quad's layout | under 30 s |
+| sign-off (spec check 483 s) | about 8.5 min |
+
+That leaves about 38 minutes under the limit. The three planted faults will add one more set of 120 convert samples for quad_narrowed and a few single runs, about 7 minutes by the figures above. Extraction of the whole front end will make every finger of M1, M2 and the RF pair its own device, which the earlier timing below puts at two to three times the run length, so the shorter feedthrough bench stays the prepared remedy and CI must be timed again then.
+
+## One convert-length run
+
+Before the benches existed, the plan counted about 260 transient runs of convert length, two at a time. We timed one such run at ss (1.14 V, 85 °C, high resistors and capacitors), model load included, on a netlist the size of the front end.
 
 The numbers below were measured at commit cab6393 with the commands below.
 
-## Testbench
+### Testbench
 
 `mouse-tuner time-convert` renders the deck from `mouse_tuner/templates/timing_convert.sp.j2` into `build/timing/`. It holds the cascode LNA (M1 240/0.35 µm in 24 fingers, M2 120/0.35 µm, RL of high-resistance poly near 400 Ω), the off-chip DC block, Lg and Ls with their Q = 30 resistance, a MIM coupling capacitor, the RF pair M3/M4 (56/0.5 µm each) with poly degeneration and a tail device, the quad `gilbert_quad`, RD of about 2 kΩ and 1 pF on each IF pin. Bias comes from voltage sources. The RF is 915 MHz at −40 dBm available from 50 Ω, and the LO is a 913 MHz sine of 0.25 V on each pin through 100 Ω and MIM capacitors. The supply current at ss is 0.68 mA.
 
 The control block sets `num_threads=1`, runs `tran 25p 1.2u 0 25p`, linearizes, and prints the mean supply current over the last 1 µs as `idd_ma`. There is no DFT.
 
-## How the run is made
+### How the run is made
 
 A throwaway configuration, `build/timing/timing.toml`, includes the locked limits, so the corners are those of sign-off. It lists `gilbert_quad` and one `[[bench]]` with our deck. The command first runs `signoff sim build/timing/timing.toml timing --corner ss` once. It extracts the quad with Magic when its layout exists, writes the run deck with its own model lines and cells, and runs it. We then copy that deck, its cells and signoff's `.spiceinit` to `build/timing/convert/` and time the ngspice process three times.
 
@@ -25,7 +56,7 @@ The last line is what the command runs for each repeat. We time ngspice rather t
 
 `signoff` does not load the `.lib ss` section of `libs.tech/combined/sky130.lib.spice`, whose resistors and capacitors are nominal. It includes the combined library's files directly (`continuous/parameters_fet_ss.spice`, `parameters_res_high.spice`, `parameters_cap_high.spice`, the `continuous/models_*.spice` files, `corners/ss.spice`, `corners/ss/specialized_cells.spice` and `rescap/res_high__cap_high*.spice`), with `.option seed=1`, `.temp 85` and `.param vdd=1.14`. The model-load deck takes exactly those lines and adds one nfet_01v8_lvt at op.
 
-## Results
+### Results
 
 Every run used one thread and was pinned with `taskset -c 2-7`, while CI ran on cores 0 and 1 and other jobs shared the machine, so `nproc` read 6. The 1-minute load average (`uptime`) before each run was between 1.05 and 1.45. `build/timing/times_*.json` keeps every run with its load.
 
@@ -39,7 +70,7 @@ The extracted quad has 24 transistors, one for each 2.5 µm finger including 8 d
 
 The run time grows with the number of transistor instances. The extracted quad adds no node, because its wiring capacitors join its ports. Loading the models the way signoff does takes about 0.2 s. The 3.4 s to 5.6 s in the plan fit a load through the `.lib` statement, which took 4.0 s here for `.lib .../combined/sky130.lib.spice ss` (6.6 s with signoff's `.spiceinit`) and 18.6 s for the one in `libs.tech/ngspice` (one run each).
 
-## Budget
+### Budget
 
 At the slowest of the three runs, 260 runs two at a time take:
 

@@ -64,7 +64,7 @@ The convert bench prints the stack at its operating point (`signoff sim signoff/
 | cascode node | 0.297 | 0.289 | 0.284 |
 | `lna_out` | 1.019 | 0.936 | 1.108 |
 
-The pair keeps 0.13 V across it at tt and 0.12 V at ss, against the 0.16 V that the sizer assumed, because the tail node sits 24 mV above the sizer's 0.17 V. The pfet that feeds the quad's gate bias keeps 0.19 V at ss. Every copy carries 2 % to 5 % more than its nominal current, because its drain sits lower than the reference's diode, so the supply current is 0.737 mA at tt at the operating point against the sizer's 0.709 mA.
+The pair keeps 0.13 V across it at tt and 0.12 V at ss, against the 0.16 V that the sizer assumed, because the tail node sits 24 mV above the sizer's 0.17 V. The pfet that feeds the quad's gate bias keeps 0.19 V at ss. The copies carry more than their nominal currents, because their drains sit lower than the reference's diode, so the supply current at the operating point is 0.737 mA at tt against the sizer's 0.709 mA. The quad's gate sits at 0.978 V at tt against the sizer's 0.975 V.
 
 ## Benches
 
@@ -122,7 +122,7 @@ The sizer's figure is the median over 400 sets of the worst of 40 draws, so a si
 
 ## Predictions against the benches
 
-`mouse-tuner compare` at commit bbe70cf, at tt unless stated. The difference is the simulation less the prediction.
+`mouse-tuner compare` at commit 695fb30 (the design of bbe70cf), at tt unless stated. The difference is the simulation less the prediction.
 
 | Figure | Predicted | Simulated | Difference | Allowed | Result |
 |---|---|---|---|---|---|
@@ -144,10 +144,25 @@ The sizer's figure is the median over 400 sets of the worst of 40 draws, so a si
 | Rg term of the noise figure (dB) | 0.113 | 0.120 | +0.007 | 0.036 | held |
 | noise figure at the pair's drains (dB) | 6.15 | 9.02 | +2.87 | 1.0 | missed |
 
+The rows themselves at every corner, the sizer's prediction (design/frontend.toml at bbe70cf, noise figure with Rg) beside the signoff run's figure (without Rg):
+
+| Row | tt predicted | tt | ss predicted | ss | ff predicted | ff |
+|---|---|---|---|---|---|---|
+| s11_915 (dB) | −43.19 | −24.18 | −22.52 | −32.56 | −22.74 | −18.30 |
+| s11_band (dB) | −22.46 | −18.41 | −17.71 | −20.81 | −19.02 | −15.86 |
+| conversion_gain (dB) | 15.99 | 17.20 | 15.28 | 17.16 | 16.40 | 16.69 |
+| if_droop (dB) | −1.57 | −1.52 | −2.29 | −2.22 | −1.00 | −0.97 |
+| supply_current (mA) | 0.709 | 0.749 | 0.680 | 0.723 | 0.744 | 0.757 |
+| lo_feedthrough, worst of 40 (dBc) | −49.50 | −47.91 | −49.87 | −49.99 | −48.12 | −45.30 |
+| noise_figure (dB) | 2.29 | 2.30 | 2.89 | 2.89 | 1.69 | 1.72 |
+| iip3 (dBm) | −14.65 | −18.86 | −13.53 | −18.69 | −15.53 | −19.04 |
+| lo_margin (dB) | 0.22 | 0.26 | 0.28 | 0.32 | 0.17 | 0.20 |
+| startup (µs) | 10.60 | 9.48 | 10.68 | 9.47 | 10.51 | 9.54 |
+
 The misses are kept as strict xfails in `tests/test_compare.py` with these numbers:
-- The match bench sees Zin = 54.5 − j4.7 Ω at 915 MHz, where the sizer had its null. M1 carries 3 % more current than the sizer's (so gm·Ls/Ct is higher), and the schematic has none of the sizer's 20 fF of gate wiring. In the null 4.5 Ω reads as 19 dB, so the band figure (4.0 dB off) says more. Both rows keep 5.9 dB or more of margin at every corner.
-- The conversion gain is 1.2 dB above the prediction, while the LNA's gain agrees within 0.3 dB. Part of it is current: the tail carries 168 µA against 160 µA, and M1 516 µA against 500 µA.
-- IIP3 is 4.2 dB under the prediction, and both terms miss by about 4 dB. The LNA's own term depends on M2's products cancelling M1's (doc/lna_model.md), and the cascode here is biased by a replica and carries 3 % more current than the model's. The total follows the gain into the mixer, as the RL runs above show.
+- The match bench sees Zin = 54.5 − j4.7 Ω at 915 MHz, where the sizer had its null. M1 carries more current than the sizer's (so gm·Ls/Ct is higher), and the schematic has none of the sizer's 20 fF of gate wiring. In the null 4.5 Ω reads as 19 dB, so the band figure (4.0 dB off) says more. Both rows keep 5.9 dB or more of margin at every corner.
+- The conversion gain is 1.2 dB above the prediction, while the LNA's gain agrees within 0.3 dB. Part of it is current, since the supply at tt is 4 % above the sizer's.
+- IIP3 is 4.2 dB under the prediction, and both terms miss by about 4 dB. The LNA's own term depends on M2's products cancelling M1's (doc/lna_model.md), and the cascode here is biased by a replica and carries more current than the model's. The total follows the gain into the mixer, as the RL runs above show.
 - The nominal feedthrough at ff is 16.5 dB above the sizer's systematic part, and 22 dB under the worst sample, so the random part still sets the row.
 - The supply current at 85 °C with low resistors is 1.018 mA, over the 1.0 mA limit at that crossing, against 0.948 mA predicted. The pfet copies carry more than nominal, and M1 follows the reference by 1.37 against 1.34. This is a finding for the crossings, where that case is run.
 - The noise figure at the pair's drains holds the quad and RD in the simulation, which the model leaves out.
