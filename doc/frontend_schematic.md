@@ -162,7 +162,7 @@ The rows themselves at every corner, the sizer's prediction (design/frontend.tom
 The misses are kept as strict xfails in `tests/test_compare.py` with these numbers:
 - The match bench sees Zin = 54.5 − j4.7 Ω at 915 MHz, where the sizer had its null. M1 carries more current than the sizer's (so gm·Ls/Ct is higher), and the schematic has none of the sizer's 20 fF of gate wiring. In the null 4.5 Ω reads as 19 dB, so the band figure (4.0 dB off) says more. Both rows keep 5.9 dB or more of margin at every corner.
 - The conversion gain is 1.2 dB above the prediction, while the LNA's gain agrees within 0.3 dB. Part of it is current, since the supply at tt is 4 % above the sizer's.
-- IIP3 is 4.2 dB under the prediction, and both terms miss by about 4 dB. The LNA's own term depends on M2's products cancelling M1's (doc/lna_model.md), and the cascode here is biased by a replica and carries more current than the model's. The total follows the gain into the mixer, as the RL runs above show.
+- IIP3 is 4.2 dB under the prediction, and both terms miss by about 4 dB. The LNA's own term measured at `lna_out` is not the LNA's alone: with the coupling capacitor to M3 cut to 2 µm square in one exploration run (a netlist line substituted, not kept), IIP3 at `lna_out` rose from −9.5 dBm to −4.7 dBm, within 1.2 dB of the model's −5.9 dBm. The pair's input therefore loads `lna_out` nonlinearly, while the model takes it as a linear capacitance, and the inferred pair term carries the same error. The total follows the gain into the mixer, as the RL runs above show.
 - The nominal feedthrough at ff is 16.5 dB above the sizer's systematic part, and 22 dB under the worst sample, so the random part still sets the row.
 - The supply current at 85 °C with low resistors is 1.018 mA, over the 1.0 mA limit at that crossing, against 0.948 mA predicted. The pfet copies carry more than nominal, and M1 follows the reference by 1.37 against 1.34. This is a finding for the crossings, where that case is run.
 - The noise figure at the pair's drains holds the quad and RD in the simulation, which the model leaves out.
