@@ -22,8 +22,10 @@ $(BIN)/mouse-tuner: pyproject.toml
 
 generate: $(GENERATED)
 
+# The package is installed editable from the tree that made .venv, so a copy of the project (a
+# fault's) runs it with python -m to generate from its own sources.
 $(GENERATED) &: $(SOURCES) $(BIN)/mouse-tuner
-	$(BIN)/mouse-tuner generate
+	$(BIN)/python -m mouse_tuner.cli generate
 
 # S11 of the input at each corner for the board, from the match bench's network
 touchstone: $(BIN)/mouse-tuner

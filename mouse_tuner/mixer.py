@@ -486,6 +486,41 @@ def feedthrough(lna_point, lna_state, match, state, quad_state, signal_current, 
                        sigma_pair, sigma_rdeg, sigma_quad)
 
 
+@dataclass(frozen=True)
+class Narrowed:
+    dbc: float  # both parts added in amplitude
+    commutation_dbc: float
+    capacitive_dbc: float
+    offset_v: float
+
+
+def narrowed_feedthrough(state, quad_state, signal_current, ratio=4):
+    """LO at the IF over the 2 MHz IF with one quad switch (M5) at 1/ratio of its width.
+
+    Two parts are added in amplitude. The narrow switch needs more VGS for its share of the
+    current, taken as a threshold offset, so its pair's commutating function loses part of its
+    fundamental and the two pairs no longer cancel at the LO. And the LO reaches IF_P through the
+    gate-drain capacitance of M5 and M7, which are driven in opposite phase and no longer cancel.
+    """
+    if not ratio > 1:
+        raise ModelError(f"a narrowed switch keeps less than its width, so the ratio must exceed 1, not {ratio!r}")
+    table, b, quad = state.table, state.bias, state.quad
+    share = b.i_side / 2
+    wide = table.vgs(quad.length_um, b.vds_quad, b.v_x, id_w=share / quad.width_um)
+    narrow = table.vgs(quad.length_um, b.vds_quad, b.v_x, id_w=share / (quad.width_um / ratio))
+    offset = narrow - wide
+    z_lo = abs(if_impedance(state, quad_state, F_LO_HZ))
+    fundamental = switching(state, quad_state.gate_amplitude, offset).harmonics[0]
+    commutation = abs(fundamental - quad_state.harmonics[0]) * b.i_side * z_lo
+    cgd = table.at("CGD", quad.length_um, b.vgs_quad, b.vds_quad, b.v_x) * quad.width_um * (1 - 1 / ratio)
+    capacitive = 2 * math.pi * F_LO_HZ * cgd * quad_state.gate_amplitude * z_lo
+    emf = emf_amplitude(RF_DBM, lna.RS_OHM)
+    signal = (abs(quad_state.harmonics[0]) / 2 * abs(signal_current) * emf
+              * abs(if_impedance(state, quad_state, F_IF_HZ)))
+    return Narrowed(20 * math.log10((commutation + capacitive) / signal), 20 * math.log10(commutation / signal),
+                    20 * math.log10(capacitive / signal), offset)
+
+
 def random_part_dbc(gate_signal_v, offset_sigma_v, if_pole_hz, samples=SAMPLES):
     """Hand form of the pair's part: 2 dV / v_gate times |Z(f_LO)|/|Z(f_IF)| for one IF pole, at the
     worst of a number of samples (the median of the largest of that many half-normal draws) and at

@@ -6,7 +6,7 @@ import tomllib
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from . import biasing, design, lna, lookup, mismatch, mixer, network, ngspice, plot, reference
+from . import biasing, design, frontend_bench, lna, lookup, mismatch, mixer, network, ngspice, plot, reference
 from .design import Lna, Mixer, Switch
 from .lna import ModelError
 
@@ -24,6 +24,7 @@ GAIN_TARGET_SS_DB = 17.0  # RD is set for this, the rest goes into IIP3
 IF_POLE_SS_HZ = 12e6
 DROOP_MARGIN_DB = 0.5
 STARTUP_SETTLE_FACTOR = math.log(20)  # time constants to 5 %
+STARTUP_RUN_US = 1e6 * frontend_bench.STARTUP_STOP_S  # the startup bench's length
 
 # SEARCH
 M1_FINGERS = (40, 48)
@@ -423,6 +424,7 @@ def evaluate(ctx, point, lna_iip3=None, tail_scale=1.0, m1_scale=1.0, detail=Tru
             "cmix_ff": mixer.input_capacitance(mixer_state, full, state) * 1e15,
             "gate_impedances": {order: mixer.gate_impedances(lna_point, state, point.match, mixer_state, full, order,
                                                              twin) for order in (2, 4)},
+            "quad_narrowed": mixer.narrowed_feedthrough(mixer_state, full, response["current"]) if detail else None,
             "rg_ohm": rg,
             "nf_without_rg_db": lna.response(lna_point, state, point.match, lna.F0_HZ)["nf_db"],
         }
@@ -641,6 +643,27 @@ def mirror_halved(ctx, point, iip3):
             "limit_min": limit, "caught": rows[worst]["conversion_gain"] < limit}
 
 
+def quad_narrowed(ctx, extra):
+    """LO feedthrough at each corner with one quad switch at a quarter of its width, as the
+    quad_narrowed fault plants it."""
+    found = {name: extra[name]["quad_narrowed"] for name in CORNERS}
+    worst = max(CORNERS, key=lambda name: found[name].dbc)
+    limit = ctx.limits["lo_feedthrough"][1]
+    table = {f"lo_feedthrough_{name}_dbc": round(found[name].dbc, 3) for name in CORNERS}
+    table.update({"corner": worst, "commutation_dbc": round(found[worst].commutation_dbc, 3),
+                  "capacitive_dbc": round(found[worst].capacitive_dbc, 3),
+                  "offset_mv": round(1e3 * found[worst].offset_v, 2), "limit_max": limit,
+                  "caught": found[worst].dbc > limit})
+    return table
+
+
+def startup_removed(ctx):
+    """A core that never leaves its zero-current state ends under the floor, so the row reads the run
+    length."""
+    limit = ctx.limits["startup"][1]
+    return {"startup_us": STARTUP_RUN_US, "limit_max": limit, "caught": STARTUP_RUN_US > limit}
+
+
 def detail_of(extra):
     """The figures behind the rows that the benches are compared with."""
     impedance_p, impedance_n = extra["gate_impedances"][2]
@@ -680,6 +703,8 @@ def design_text(ctx, point, rows, extra, fault, overrides, command, feasible):
     sections["budget"] = {key.replace(" ", "_").replace(",", ""): round(value, 3)
                           for key, value in budget_margins(ctx, rows, extra).items()}
     sections["fault.mirror_halved"] = fault
+    sections["fault.quad_narrowed"] = quad_narrowed(ctx, extra)
+    sections["fault.startup_removed"] = startup_removed(ctx)
     lists = {"miss": misses_of(ctx, rows),
              "override": [{"name": f"{item.table}.{item.key}", "value": item.value, "run": item.run}
                           for item in overrides]}

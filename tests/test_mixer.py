@@ -8,6 +8,8 @@ import numpy as np
 import pytest
 
 from mouse_tuner import design, lna, mismatch, mixer, sizer
+from mouse_tuner.lna import ModelError
+from mouse_tuner.spectrum import emf_amplitude
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -277,3 +279,38 @@ def test_pair_intercept_does_not_move_with_the_last_digits_of_a_table(sized):
         table._arrays["ID"] = original
         table._column.cache_clear()
     assert abs(20 * math.log10(after / before)) < 1e-3
+
+
+# QUAD_NARROWED FAULT
+
+def test_narrowed_switch_capacitive_part_by_hand(sized):
+    # the LO reaches IF_P through M5's and M7's Cgd, in opposite phase: (1 - 1/4) Cgd w A |Z|
+    state = sized.mixer["ff"]
+    quad = mixer.gate_amplitude(state, mixer.LO_V)
+    response = mixer.rf_response(sized.point.lna, sized.lna["ff"], sized.point.match, state, quad, mixer.F_RF_HZ)
+    found = mixer.narrowed_feedthrough(state, quad, response["current"])
+    b, table, switch = state.bias, state.table, state.quad
+    cgd = table.at("CGD", switch.length_um, b.vgs_quad, b.vds_quad, b.v_x) * switch.width_um
+    leak = 0.75 * cgd * 2 * math.pi * mixer.F_LO_HZ * quad.gate_amplitude * abs(
+        mixer.if_impedance(state, quad, mixer.F_LO_HZ))
+    signal = 10 ** (mixer.conversion_gain_db(state, quad, response, mixer.F_IF_HZ) / 20) * emf_amplitude(
+        mixer.RF_DBM) / 2
+    assert found.capacitive_dbc == pytest.approx(20 * math.log10(leak / signal), abs=0.01)
+    assert found.dbc > max(found.capacitive_dbc, found.commutation_dbc)
+
+
+def test_narrowed_switch_offset_grows_as_it_narrows(sized):
+    state = sized.mixer["tt"]
+    quad = mixer.gate_amplitude(state, mixer.LO_V)
+    response = mixer.rf_response(sized.point.lna, sized.lna["tt"], sized.point.match, state, quad, mixer.F_RF_HZ)
+    half, quarter = (mixer.narrowed_feedthrough(state, quad, response["current"], ratio) for ratio in (2, 4))
+    assert 0 < half.offset_v < quarter.offset_v
+    assert quarter.capacitive_dbc - half.capacitive_dbc == pytest.approx(20 * math.log10(1.5), abs=1e-6)
+
+
+@pytest.mark.parametrize("ratio", [1, 0.5])
+def test_narrowed_switch_needs_a_ratio_over_one(sized, ratio):
+    state = sized.mixer["tt"]
+    quad = mixer.gate_amplitude(state, mixer.LO_V)
+    with pytest.raises(ModelError, match="ratio must exceed 1"):
+        mixer.narrowed_feedthrough(state, quad, 1e-3, ratio)

@@ -1,0 +1,3 @@
+[[fault]]
+build = "make generate"
+fails = "spec:startup"
