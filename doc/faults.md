@@ -1,0 +1,30 @@
+# Planted faults
+
+Three faults are planted on the schematic, each to show that its row catches what it guards. Each is a patch in `tests/faults/` whose first lines say that it is a deliberate test bug. signoff applies it to a copy of the project, runs the entry's build in that copy, and simulates the fault's row alone at tt, ss and ff. The fault is caught when the row's schematic item, which passes on the clean copy, fails.
+
+| Fault | Patch changes | Build in the copy | Must fail |
+|---|---|---|---|
+| quad_narrowed | `netlist.quad_sizes`: M5 keeps a quarter of its fingers (2 of 8), in the schematic and in gilbert_quad's layout | `make generate layout` | spec:lo_feedthrough |
+| mirror_halved | `netlist.frontend_spice`: MB gets twice its fingers (4 of 2), so the mirror ratio halves | `make generate` | spec:conversion_gain |
+| startup_removed | `netlist.frontend_spice`: the reference is written with MSU's gate on VSS | `make generate` | spec:startup |
+
+The patches change the generator and not the generated files, so a fault follows the design point when the sizer moves it. `make generate` runs the package with `python -m`, because the editable install in `.venv` points at the tree that made it, and a copy must generate from its own sources. `tests/test_faults.py` checks that every patch still applies to the current sources with `patch --dry-run`, and fails with the file that it no longer fits. The same file applies each patch to a copy and checks the netlist and Tcl that come out.
+
+## Predicted and measured
+
+`signoff run signoff/frontend.toml` at commit 183d258 (faults check PASS, 3 of 3 caught), against the sizer's predictions in the `[fault.*]` tables of design/frontend.toml at the same commit:
+
+| Fault | Figure | tt | ss | ff | Sizer | Limit |
+|---|---|---|---|---|---|---|
+| quad_narrowed | lo_feedthrough, worst of 40 (dBc) | −32.54 | −32.60 | −31.45 | −37.3, −37.3, −37.0 (no mismatch) | ≤ −40 |
+| quad_narrowed | lo_feedthrough, median of 40 (dBc) | −34.62 | −34.10 | −34.09 | | |
+| mirror_halved | conversion_gain (dB) | 13.96 | 13.60 | 13.73 | 11.43 at ss | ≥ 15 |
+| startup_removed | startup (µs) | 60 | 60 | 60 | 60 (the run length) | ≤ 20 |
+
+Every fault is caught at every corner. Without the faults the same rows read −45.3 dBc worst at ff, 16.69 dB at ff and 9.54 µs at ff (doc/frontend_schematic.md).
+
+- quad_narrowed: the sizer adds two parts in amplitude. The narrow switch needs 65 mV more VGS for its share of the current, which costs its pair's commutating function part of its fundamental (−55.2 dBc at ff). The larger part is capacitive: M5 and M7 drive IF_P from LO_P and LO_N in opposite phase through their gate-drain capacitance, which no longer cancel, and that gives −38.2 dBc at ff. The median of the 40 samples lies 3 dB above the sizer's figure, which has no mismatch. The plan's first estimate, −30.6 dBc with a 16 MHz IF pole, was made at another point.
+- mirror_halved: M1's current falls to about half, and the gain drops by 3.2 dB to 3.6 dB on the schematic. The sizer predicts 11.43 dB at ss, 2.2 dB lower than the bench, as its conversion gain runs low without the fault too (doc/frontend_schematic.md). The gain was not lowered to catch the fault (DR-11).
+- startup_removed: the core stays in its zero-current state, and the supply current at the end of the run is 4.5 nA at tt, 15 nA at ss and 2.3 nA at ff, far under the floor of 0.34 mA, so the bench reports the run length. The reference starts by leakage only after about 250 µs at 85 °C with low resistors, so the 1 ms crossing (DR-25) must count from the end of its ramp with the half-current test.
+
+The figures were read from the fault runs' folders under build/signoff/frontend/faults with `mouse_tuner.figures` and `mouse_tuner.schematic_plots.feedthrough`.
