@@ -1,6 +1,6 @@
 # CI time
 
-CI must end within 60 minutes on a 2-core machine, and sign-off is budgeted at 45 minutes of it (DR-10). The front end is now signed off on its schematic, so the whole sign-off and the whole of CI have been timed.
+CI must end within 60 minutes on a 2-core machine, and sign-off is budgeted at 45 minutes of it (DR-10). The front end is now signed off on its schematic with its three planted faults, so the whole sign-off and the whole of CI have been timed.
 
 ## Sign-off on the schematic
 
@@ -17,17 +17,21 @@ The spec check itself reported 410 s, and DRC, LVS and extraction of gilbert_qua
 
 ## The whole of CI
 
-`.ci/run` on a clean clone of main at commit 695fb30, with HOME an empty folder and pinned with `taskset -c 0,1`, ended with exit 0 in 22 min 5 s:
+`.ci/run` on a clean clone of main, with HOME an empty folder and pinned with `taskset -c 0,1`:
 
-| Step | Wall time |
-|---|---|
-| gm/ID tables (1320 runs, 2 at a time) | 298 s |
-| tests (1265 passed, 23 listed misses) | 309 s |
-| sizer (44 runs) | 204 s |
-| generated files, Touchstone and the quad's layout | under 30 s |
-| sign-off (spec check 483 s) | about 8.5 min |
+| Step | 695fb30 (schematic) | 12b06d0 (with the faults) |
+|---|---|---|
+| gm/ID tables (1320 runs, 2 at a time) | 298 s | 317 s |
+| tests | 309 s (1265 passed, 23 listed misses) | 347 s (1302 passed, 23 listed misses) |
+| sizer (44 runs) | 204 s | 212 s |
+| generated files, Touchstone and the quad's layout | under 30 s | under 30 s |
+| spec check of the sign-off | 483 s | 466 s |
+| faults check of the sign-off | | 872 s |
+| whole run, exit 0 | 22 min 5 s | 37 min 29 s |
 
-That leaves about 38 minutes under the limit. The three planted faults will add one more set of 120 convert samples for quad_narrowed and a few single runs, about 7 minutes by the figures above. Extraction of the whole front end will make every finger of M1, M2 and the RF pair its own device, which the earlier timing below puts at two to three times the run length, so the shorter feedthrough bench stays the prepared remedy and CI must be timed again then.
+The faults check plants each fault in a copy and simulates its row, 120 convert samples for quad_narrowed and three runs for each of the others, but it first runs the whole spec again on a clean copy, one run at a time, which is about half of its 872 s. The same check pinned to two cores alone took 16 min 3 s, and the whole sign-off with the faults on six cores 10 min 47 s.
+
+That leaves about 22 minutes under the limit. Extraction of the whole front end will make every finger of M1, M2 and the RF pair its own device, which the earlier timing below puts at two to three times the run length for convert, and the spec runs twice (once in the faults check), so the shorter feedthrough bench stays the prepared remedy and CI must be timed again then.
 
 ## One convert-length run
 
