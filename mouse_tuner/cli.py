@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from . import design as design_file
+from . import ngspice
 
 
 def _generate(arguments):
@@ -214,6 +215,22 @@ def _compare(arguments):
         raise SystemExit(f"mouse-tuner: {len(outcome.failures)} comparisons could not be made")
 
 
+def _crossings(arguments):
+    from . import crossings
+
+    try:
+        outcome = crossings.study(arguments.design, arguments.limits, arguments.pending, arguments.workdir,
+                                  arguments.parallel, arguments.only)
+    except (crossings.CrossingError, ngspice.SimulationError) as error:
+        raise SystemExit(f"mouse-tuner: {error}") from None
+    print(outcome["report"], end="")
+    for path in crossings.write(outcome, arguments.workdir):
+        print(f"wrote {path}")
+    if outcome["status"]:
+        raise SystemExit("mouse-tuner: the crossings failed (a run failed, a miss is not listed in "
+                         "signoff/pending, or a listed miss is met)")
+
+
 def _plots(arguments):
     from . import schematic_plots
 
@@ -305,6 +322,15 @@ def main(argv=None):
     port.add_argument("--workdir", default="build/touchstone")
     port.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
     port.set_defaults(run=_touchstone)
+
+    crossed = commands.add_parser("crossings", help="run every bench at each crossing and hold it against every limit")
+    crossed.add_argument("--design", default="design/frontend.toml")
+    crossed.add_argument("--limits", default="signoff/frontend.limits.toml")
+    crossed.add_argument("--pending", default="signoff/pending")
+    crossed.add_argument("--workdir", default="build/crossings")
+    crossed.add_argument("--parallel", type=int, default=None, help="runs at a time, all cores by default")
+    crossed.add_argument("--only", nargs="+", default=None, help="these crossings alone, while working")
+    crossed.set_defaults(run=_crossings)
 
     plotted = commands.add_parser("plots", help="plot S11, noise figure and LO feedthrough of a finished signoff run")
     plotted.add_argument("--signoff", default="build/signoff/frontend", help="the signoff run's folder")

@@ -312,12 +312,14 @@ def settle_time(time, current, floor_a, band=SETTLE_BAND, final_s=FINAL_S, origi
     return float(time[outside[-1]] - origin_s) if outside.size else 0.0
 
 
-def startup_figures(folder, design=DESIGN):
+def startup_figures(folder, design=DESIGN, run_s=RUN_S, origin_s=0.0):
+    """The start-up figures of a run of run_s, the settling time counted from origin_s (the end of a
+    slow ramp)."""
     path = Path(folder) / "startup.txt"
-    wave = _transient(path, ("idd",), 0.0, STARTUP_STEP_S, RUN_S)
+    wave = _transient(path, ("idd",), 0.0, STARTUP_STEP_S, run_s)
     floor = supply_floor_a(design)
     try:
-        settle = settle_time(wave.time, wave.columns[0], floor)
+        settle = settle_time(wave.time, wave.columns[0], floor, origin_s=origin_s)
         final = final_current(wave.time, wave.columns[0])
     except FigureError as error:
         raise FigureError(f"{path}: {error}") from None

@@ -73,6 +73,25 @@ STACKS = {
     "stack_low": ("short", 1 - TOLERANCE, 1 + TOLERANCE),
 }
 
+# Every case that the crossings predict, as package, Lg factor and Ls factor. A new case goes here
+# and not into STACKS, because the match search must hold every case of STACKS.
+CASES = {
+    **STACKS,
+    "package_short": ("short", 1.0, 1.0),
+    "package_long": ("long", 1.0, 1.0),
+    "lg_high": ("nominal", 1 + TOLERANCE, 1.0),
+    "lg_low": ("nominal", 1 - TOLERANCE, 1.0),
+    "ls_high": ("nominal", 1.0, 1 + TOLERANCE),
+    "ls_low": ("nominal", 1.0, 1 - TOLERANCE),
+}
+
+
+def case_of(case):
+    try:
+        return CASES[case]
+    except KeyError:
+        raise ModelError(f"no package case {case!r}; the cases are {', '.join(CASES)}") from None
+
 
 @dataclass(frozen=True)
 class Match:
@@ -82,7 +101,7 @@ class Match:
     cex_pf: float  # at tt
 
     def stacked(self, case):
-        _, lg_factor, ls_factor = STACKS[case]
+        _, lg_factor, ls_factor = case_of(case)
         return replace(self, lg_nh=self.lg_nh * lg_factor, ls_nh=self.ls_nh * ls_factor)
 
 
@@ -506,7 +525,7 @@ def build(point, state, match, case="nominal", rg_ohm=0.0, source=True):
     """The small-signal network of the LNA with the package, at one corner."""
     b, kit, kit_tt, drawn = state["bias"], state["kit"], state["kit_tt"], state["drawn"]
     stacked = match.stacked(case)
-    package = PACKAGES[STACKS[case][0]]
+    package = PACKAGES[case_of(case)[0]]
     temp = b.temp_k
     net = Network()
 
@@ -882,7 +901,7 @@ def bench_values(point, prediction, corner="tt", case="nominal", rg_ohm=0.0):
     kit_tt = prediction["kits"]["tt"]
     drawn = prediction["drawn"]
     b = prediction["states"][corner]["bias"]
-    package = PACKAGES[STACKS[case][0]]
+    package = PACKAGES[case_of(case)[0]]
     cex = None
     if prediction["match"].cex_pf > 0:
         side = mim_side(kit_tt, prediction["match"].cex_pf * 1e-12)

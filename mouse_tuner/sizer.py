@@ -59,6 +59,20 @@ REPLICAS = 3
 TAIL_MIRROR_RATIO = 32
 CORNERS = ("tt", "ss", "ff")
 
+# CROSSINGS
+# corner of the models and package case at each crossing of the crossings study
+CROSSINGS = {
+    "hot_low": ("hot_low", "nominal"),
+    "stack_high": ("ss", "stack_high"),
+    "stack_low": ("ff", "stack_low"),
+    "package_short": ("tt", "package_short"),
+    "package_long": ("tt", "package_long"),
+    "lg_high": ("tt", "lg_high"),
+    "lg_low": ("tt", "lg_low"),
+    "ls_high": ("tt", "ls_high"),
+    "ls_low": ("tt", "ls_low"),
+}
+
 
 class SizingError(Exception):
     pass
@@ -159,10 +173,10 @@ def lna_drawn(ctx, point):
     return lna.Drawn(rl_length, rb_length, lna.esd_side(kit_tt, first.vgs_mirror), lna.esd_side(kit_tt, first.v_deg))
 
 
-def lna_states(ctx, point, drawn, match=None, scale=1.0):
+def lna_states(ctx, point, drawn, match=None, scale=1.0, names=CORNERS):
     factor = ratios(ctx)
-    currents = {name: point.m1_current_ma * 1e-3 * factor[name] * scale for name in CORNERS}
-    corners = {name: ctx.corners[name] for name in CORNERS}
+    currents = {name: point.m1_current_ma * 1e-3 * factor[name] * scale for name in names}
+    corners = {name: ctx.corners[name] for name in names}
     return lna.states_for(point, corners, ctx.tables, ctx.kits, drawn, currents, match)
 
 
@@ -433,6 +447,23 @@ def evaluate(ctx, point, lna_iip3=None, tail_scale=1.0, m1_scale=1.0, detail=Tru
     return rows, extra
 
 
+def crossing_rows(ctx, point):
+    """S11 and the noise figure with Rg at every crossing, found as the corner rows are."""
+    corners = tuple(dict.fromkeys(corner for corner, _ in CROSSINGS.values()))
+    states = lna_states(ctx, point.lna, point.drawn, point.match, names=corners)
+    rg = lna.gate_resistance(point.lna)
+    found = {}
+    for name, (corner, case) in CROSSINGS.items():
+        state = states[corner]
+        match_row = lna.match_figures(point.lna, state, point.match, case)
+        found[name] = {
+            "s11_915": match_row["s11_915_db"],
+            "s11_band": match_row["s11_band_db"],
+            "noise_figure": lna.response(point.lna, state, point.match, lna.F0_HZ, case=case, rg_ohm=rg)["nf_db"],
+        }
+    return found
+
+
 def startup_us(point, state):
     """The ramp plus the time for M1's gate to charge through RB into the DC block to 5 %."""
     rb = state["kit"].resistance("rb", point.drawn.rb_length_um)
@@ -689,7 +720,16 @@ def detail_of(extra):
     return {key: round(float(value), 4) for key, value in values.items() if math.isfinite(value)}
 
 
-def design_text(ctx, point, rows, extra, fault, overrides, command, feasible):
+def crossing_tables(rows, extra):
+    """The [prediction.CROSSING] tables, hot_low's supply current first."""
+    tables = {name: {} for name in rows}
+    tables["hot_low"] = {"supply_current_ma": round(extra["hot_low"]["supply_current"], 3)}
+    for name, values in rows.items():
+        tables[name].update({f"{row}_{ROW_UNITS[row]}": round(value, 3) for row, value in values.items()})
+    return {f"prediction.{name}": table for name, table in tables.items()}
+
+
+def design_text(ctx, point, rows, extra, crossings, fault, overrides, command, feasible):
     sections = sections_of(ctx, point)
     bias = biasing.network(ctx, point, extra, TAIL_MIRROR_RATIO)
     sections = {**{name: table for name, table in sections.items() if name != "drawn"}, "bias": bias,
@@ -697,7 +737,7 @@ def design_text(ctx, point, rows, extra, fault, overrides, command, feasible):
     for name in CORNERS:
         sections[f"prediction.{name}"] = {f"{row}_{ROW_UNITS[row]}": round(value, 3)
                                           for row, value in rows[name].items()}
-    sections["prediction.hot_low"] = {"supply_current_ma": round(extra["hot_low"]["supply_current"], 3)}
+    sections.update(crossing_tables(crossings, extra))
     for name in CORNERS:
         sections[f"detail.{name}"] = detail_of(extra[name])
     sections["budget"] = {key.replace(" ", "_").replace(",", ""): round(value, 3)
@@ -742,8 +782,10 @@ def size(tables_folder, limits_path, overrides_path, workdir, total_ma=TOTAL_MA,
                  f"{miss.get('limit_max', miss.get('limit_min')):g}" for row, miss in worst.items()]
         raise SizingError(f"no point meets every row for {total_ma:g} mA at tt; rows that can't be met:\n  "
                           + "\n  ".join(lines) + "\n(`mouse-tuner size --best` writes the best point anyway)")
-    text = design_text(ctx, point, rows, extra, fault, overrides, command, not misses)
-    return text, {"context": ctx, "point": point, "rows": rows, "extra": extra, "fault": fault, "misses": misses,
+    crossings = crossing_rows(ctx, point)
+    text = design_text(ctx, point, rows, extra, crossings, fault, overrides, command, not misses)
+    return text, {"context": ctx, "point": point, "rows": rows, "extra": extra, "crossings": crossings,
+                  "fault": fault, "misses": misses,
                   "overrides": overrides, "seconds": time.monotonic() - started, "runs": ctx.runs,
                   "supply_parts": supply_parts_ma(ctx, point), "total_ma": total_ma}
 
@@ -796,6 +838,10 @@ def report(data):
         lines.append(f"{'S11 band ' + case + ' (dB)':<28}" + "".join(f"{extra[name]['stacked'][case][1]:>10.2f}" for name in CORNERS))
     for part in ("tail", "pair", "quad", "pair_gate_bias", "quad_gate_bias", "reference"):
         lines.append(f"{'headroom ' + part + ' (V)':<28}" + "".join(f"{extra[name]['headroom'][part]:>10.3f}" for name in CORNERS))
+    crossings = data["crossings"]
+    lines.append(f"crossings: S11 band {crossings['stack_high']['s11_band']:.2f} dB at stack_high (ss) and "
+                 f"{crossings['stack_low']['s11_band']:.2f} dB at stack_low (ff), noise figure "
+                 f"{crossings['hot_low']['noise_figure']:.2f} dB at hot_low")
     lines += ["", "SUPPLY AT TT (mA)"]
     lines += [f"  {name:<24}{value:>8.4f}" for name, value in data["supply_parts"].items()]
     lines.append(f"  {'total':<24}{sum(data['supply_parts'].values()):>8.4f}")

@@ -283,3 +283,82 @@ def test_edges_of_the_lna_point_are_accepted():
     with pytest.raises(DesignError, match="mirror ratio"):
         lna_point(m1_fingers=39, mirror_fingers=2)
     lna_point(m1_fingers=40, mirror_fingers=2)
+
+
+# PACKAGE CASES
+
+# package, Lg factor and Ls factor of every case
+EXPECTED_CASES = {
+    "nominal": ("nominal", 1.0, 1.0),
+    "stack_high": ("long", 1.02, 0.98),
+    "stack_low": ("short", 0.98, 1.02),
+    "package_short": ("short", 1.0, 1.0),
+    "package_long": ("long", 1.0, 1.0),
+    "lg_high": ("nominal", 1.02, 1.0),
+    "lg_low": ("nominal", 0.98, 1.0),
+    "ls_high": ("nominal", 1.0, 1.02),
+    "ls_low": ("nominal", 1.0, 0.98),
+}
+STAND_IN_MATCH = lna.Match(lg_nh=27.0, ls_nh=2.0, cb_pf=22.0, cex_pf=0.0)
+
+
+def stand_in_state():
+    """M1 and M2 with only gm and Cgs, and kit figures that are flat in length and voltage."""
+    m1 = (*transistor(20e-3, 0.3e-12), 0.0)
+    m2 = (*transistor(20e-3), 0.0)
+    mirror = (np.zeros((4, 4)), np.zeros((4, 4)), 0.0)
+    bias = lna.Bias(corner="tt", temp_k=300.15, vdd=1.2, id_a=0.5e-3, vgs1=0.5, vx=0.4, vout=1.0, v_deg=0.01,
+                    vgs_mirror=0.51, iref_a=10e-6, rl_ohm=400.0, m1=m1, m2=m2, mirror=mirror, gm1=20e-3,
+                    gm_id=20.0, ft_hz=10e9, cgs1=0.3e-12, cgd1=0.0, cgb1=0.0)
+    kit = lna.Kit("tt", resistor={"rl": (0.0, 100.0, 1e-15, 1e-16), "rb": (0.0, 1000.0, 1e-15, 1e-16)},
+                  mim=(2e-15, 0.0), esd={0.0: (1e-15, 1e-16, 1e-12), 1.0: (1e-15, 1e-16, 1e-12)})
+    drawn = lna.Drawn(rl_length_um=4.0, rb_length_um=20.0, esd_in_um=5.0, esd_deg_um=5.0)
+    return {"bias": bias, "kit": kit, "kit_tt": kit, "drawn": drawn}
+
+
+def inductance_nh(net, a, b):
+    """The inductor that is the only branch between a and b."""
+    nodes = {net.node(a), net.node(b)}
+    (function,) = [function for first, second, function, _ in net.branches if {first, second} == nodes]
+    omega = 2 * math.pi * lna.F0_HZ
+    return (1 / (1j * omega * function(omega))).real * 1e9
+
+
+def test_search_holds_the_three_stacked_cases_only():
+    assert lna.STACKS == {name: EXPECTED_CASES[name] for name in ("nominal", "stack_high", "stack_low")}
+    rows, _ = lna.evaluate(lna_point(), {"tt": stand_in_state()}, STAND_IN_MATCH)
+    assert set(rows) == {("tt", "nominal"), ("tt", "stack_high"), ("tt", "stack_low")}
+
+
+def test_every_case_is_one_of_the_crossings():
+    assert {name: pytest.approx(values) for name, values in lna.CASES.items()} == EXPECTED_CASES
+
+
+@pytest.mark.parametrize("case", EXPECTED_CASES)
+def test_case_reaches_the_network(case):
+    package, lg_factor, ls_factor = EXPECTED_CASES[case]
+    parts = lna.PACKAGES[package]
+    net, _ = lna.build(lna_point(), stand_in_state(), STAND_IN_MATCH, case)
+    assert inductance_nh(net, "cb_out", "lg_mid") == pytest.approx(27.0 * lg_factor, rel=1e-9)
+    assert inductance_nh(net, "deg_land", "ls_mid") == pytest.approx(2.0 * ls_factor, rel=1e-9)
+    assert inductance_nh(net, "rf_land", "rf_in_bond") == pytest.approx(parts.bond_nh, rel=1e-9)
+    assert inductance_nh(net, "deg_land", "rf_deg_bond") == pytest.approx(parts.bond_nh, rel=1e-9)
+    assert inductance_nh(net, "vss", "downbond") == pytest.approx(parts.downbond_nh, rel=1e-9)
+
+
+@pytest.mark.parametrize("case", [name for name in EXPECTED_CASES if name != "nominal"])
+def test_case_moves_the_match_and_the_noise_figure(case):
+    point, state = lna_point(), stand_in_state()
+    nominal = lna.response(point, state, STAND_IN_MATCH, lna.F0_HZ, rg_ohm=2.0)
+    moved = lna.response(point, state, STAND_IN_MATCH, lna.F0_HZ, case=case, rg_ohm=2.0)
+    assert moved["nf_db"] != pytest.approx(nominal["nf_db"], abs=1e-9)
+    assert lna.match_figures(point, state, STAND_IN_MATCH, case)["zin"] != pytest.approx(
+        lna.match_figures(point, state, STAND_IN_MATCH)["zin"], abs=1e-9)
+
+
+def test_unknown_case_is_refused():
+    message = "no package case 'package_medium'; the cases are nominal, stack_high"
+    with pytest.raises(ModelError, match=message):
+        STAND_IN_MATCH.stacked("package_medium")
+    with pytest.raises(ModelError, match=message):
+        lna.response(lna_point(), stand_in_state(), STAND_IN_MATCH, lna.F0_HZ, case="package_medium")

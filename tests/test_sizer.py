@@ -167,6 +167,33 @@ def test_rdeg_too_short_at_every_width_is_refused(context):
         sizer.rdeg_width_um(context, 100.0, 1e-6, PAIR_WIDTH_UM, PAIR_LENGTH_UM)
 
 
+# CROSSINGS
+
+CROSSING_KEYS = ["s11_915_db", "s11_band_db", "noise_figure_db"]
+
+
+def test_crossing_tables_of_a_stand_in():
+    rows = {name: {"s11_915": -20.1234, "s11_band": -15.5678, "noise_figure": 2.34567} for name in sizer.CROSSINGS}
+    tables = sizer.crossing_tables(rows, {"hot_low": {"supply_current": 0.94812}})
+    assert list(tables) == [f"prediction.{name}" for name in sizer.CROSSINGS]
+    assert tables["prediction.hot_low"] == {"supply_current_ma": 0.948, "s11_915_db": -20.123,
+                                            "s11_band_db": -15.568, "noise_figure_db": 2.346}
+    assert list(tables["prediction.hot_low"])[0] == "supply_current_ma"
+    for name in sizer.CROSSINGS:
+        if name != "hot_low":
+            assert list(tables[f"prediction.{name}"]) == CROSSING_KEYS
+
+
+def test_crossings_take_their_corner_and_case_from_the_models():
+    assert sizer.CROSSINGS["hot_low"] == ("hot_low", "nominal")
+    assert sizer.CROSSINGS["stack_high"] == ("ss", "stack_high")
+    assert sizer.CROSSINGS["stack_low"] == ("ff", "stack_low")
+    for name, (corner, case) in sizer.CROSSINGS.items():
+        assert case in lna.CASES
+        if name not in ("hot_low", "stack_high", "stack_low"):
+            assert (corner, case) == ("tt", name)
+
+
 # THE COMMITTED DESIGN
 
 @pytest.fixture(scope="module")
@@ -199,6 +226,16 @@ def test_committed_mirror_fault_is_caught_as_its_gain_says(committed):
     assert fault["limit_min"] == limit
     assert fault["corner"] in sizer.CORNERS
     assert fault["caught"] is (fault["conversion_gain_db"] < limit)
+
+
+def test_committed_crossings_are_those_of_the_point(context, committed):
+    point = sizer.point_of(context, committed.tables)
+    found = sizer.crossing_rows(context, point)
+    assert list(found) == list(sizer.CROSSINGS)
+    for name, values in found.items():
+        table = committed.tables["prediction"][name]
+        for row, value in values.items():
+            assert table[f"{row}_{sizer.ROW_UNITS[row]}"] == pytest.approx(value, abs=6e-4), (name, row)
 
 
 def test_committed_supply_parts_add_up_to_the_tt_prediction(context, committed):
@@ -256,6 +293,28 @@ def test_starved_best_point_is_written_as_infeasible(starved):
     assert past_limits(tables), "the starved point misses nothing"
     assert listed_misses(tables) == past_limits(tables)
     assert len(tables["miss"]) == len(listed_misses(tables))
+
+
+def test_starved_design_has_every_crossing_table(starved):
+    predicted = starved.design.tables["prediction"]
+    crossings, extra = starved.data["crossings"], starved.data["extra"]
+    for name in sizer.CROSSINGS:
+        table = predicted[name]
+        keys = (["supply_current_ma"] if name == "hot_low" else []) + CROSSING_KEYS
+        assert list(table) == keys
+        for row, value in crossings[name].items():
+            assert table[f"{row}_{sizer.ROW_UNITS[row]}"] == round(value, 3)
+    assert predicted["hot_low"]["supply_current_ma"] == round(extra["hot_low"]["supply_current"], 3)
+
+    # the stacked crossings are the corner rows' stacked cases
+    for name, corner in (("stack_high", "ss"), ("stack_low", "ff")):
+        assert crossings[name]["s11_915"] == pytest.approx(extra[corner]["stacked"][name][0], abs=1e-12)
+        assert crossings[name]["s11_band"] == pytest.approx(extra[corner]["stacked"][name][1], abs=1e-12)
+
+
+def test_starved_search_saw_the_two_stacked_cases_only(starved):
+    for corner in sizer.CORNERS:
+        assert list(starved.data["extra"][corner]["stacked"]) == ["stack_high", "stack_low"]
 
 
 # SEARCH GRIDS
