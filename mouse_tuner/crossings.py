@@ -30,6 +30,11 @@ SLOW_RAMP_CORNERS = ("tt", "ss", "ff", "hot_low")
 FAULT = "startup_removed"
 FAULT_PATCH = "tests/faults/startup_removed.patch"
 
+# The crossings run the convert bench without mismatch, so the feedthrough row holds the nominal
+# figure and is compared with the sizer's nominal one.
+FEEDTHROUGH_ROW = "lo_feedthrough"
+FEEDTHROUGH_NOMINAL = "feedthrough_nominal_dbc"
+
 # The sizer writes its figures with the unit after the row's name.
 UNITS = ("db", "dbm", "dbc", "ma", "us")
 
@@ -180,24 +185,34 @@ def listed(path=PENDING):
 
 # PREDICTIONS
 
+def _prediction_number(design, where, key, value):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+        raise CrossingError(f"{design.path}: [{where}] {key} is not a number ({value!r})")
+    return float(value)
+
+
 def predictions(design, names, row_names):
-    """The sizer's [prediction.CROSSING] figures by crossing and row, where the sizer has them."""
+    """The sizer's [prediction.CROSSING] figures by crossing and row, where the sizer has them.
+
+    The crossings run without mismatch, so lo_feedthrough is held beside the sizer's nominal
+    feedthrough ([detail.CROSSING] feedthrough_nominal_dbc), never beside its worst of 40 draws."""
     tables = design.tables or {}
     table = tables.get("prediction", {})
+    details = tables.get("detail", {})
     found = {}
     for name in names:
         values = table.get(name) if isinstance(table, dict) else None
-        if values is None:
-            continue
-        if not isinstance(values, dict):
+        if values is not None and not isinstance(values, dict):
             raise CrossingError(f"{design.path}: [prediction.{name}] is not a table")
-        for key, value in values.items():
+        for key, value in (values or {}).items():
             row = next((row for row in row_names for unit in UNITS if key == f"{row}_{unit}"), None)
-            if row is None:
+            if row is None or row == FEEDTHROUGH_ROW:
                 continue
-            if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
-                raise CrossingError(f"{design.path}: [prediction.{name}] {key} is not a number ({value!r})")
-            found.setdefault(name, {})[row] = float(value)
+            found.setdefault(name, {})[row] = _prediction_number(design, f"prediction.{name}", key, value)
+        detail = details.get(name) if isinstance(details, dict) else None
+        if FEEDTHROUGH_ROW in row_names and isinstance(detail, dict) and FEEDTHROUGH_NOMINAL in detail:
+            found.setdefault(name, {})[FEEDTHROUGH_ROW] = _prediction_number(
+                design, f"detail.{name}", FEEDTHROUGH_NOMINAL, detail[FEEDTHROUGH_NOMINAL])
     return found
 
 

@@ -251,6 +251,19 @@ def test_predictions_by_crossing_and_row():
                      "stack_high": {"s11_915": -16.0, "s11_band": -12.5}}
 
 
+def test_feedthrough_is_held_beside_the_nominal_prediction():
+    # The crossings run without mismatch: the worst of 40 draws is not their prediction, and a
+    # crossing with no nominal figure has none.
+    found = crossings.predictions(_stand_in("crossings_design_feedthrough.toml"), ["ff", "tt"],
+                                  ["lo_feedthrough", "noise_figure"])
+    assert found == {"ff": {"lo_feedthrough": -78.7, "noise_figure": 1.75}}
+
+
+def test_a_nominal_feedthrough_that_is_text_fails():
+    with pytest.raises(CrossingError, match=r"\[detail.ss\] feedthrough_nominal_dbc is not a number"):
+        crossings.predictions(_stand_in("crossings_design_feedthrough_text.toml"), ["ss"], ["lo_feedthrough"])
+
+
 def test_a_prediction_that_is_text_fails():
     with pytest.raises(CrossingError, match="not a number"):
         crossings.predictions(_stand_in("crossings_design_text.toml"), ["hot_low"], ["supply_current"])
