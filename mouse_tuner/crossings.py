@@ -6,7 +6,6 @@ import numbers
 import shutil
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -131,11 +130,9 @@ def rows(path=LIMITS):
     """Every [[spec]] row of the limits file whose figure is a bench's."""
     path = Path(path)
     try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise CrossingError(f"{path}: can't read the limits ({error.strerror})") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise CrossingError(f"{path}: not valid TOML ({error})") from None
+        data = ngspice.limits_data(path)
+    except ngspice.SimulationError as error:
+        raise CrossingError(str(error)) from None
     found = []
     for number, entry in enumerate(data.get("spec", []), 1):
         if not isinstance(entry, dict) or not isinstance(entry.get("name"), str):

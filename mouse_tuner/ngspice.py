@@ -65,15 +65,21 @@ class Run:
 
 # CORNERS AND MODEL LINES
 
+def limits_data(path=LIMITS):
+    """The limits file of the specification as read from its TOML."""
+    path = Path(path)
+    try:
+        return tomllib.loads(path.read_text())
+    except OSError as error:
+        raise SimulationError(f"{path}: can't read the limits ({error.strerror})") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise SimulationError(f"{path}: not valid TOML ({error})") from None
+
+
 def corners(path=LIMITS):
     """The corners of the specification, by name."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise SimulationError(f"{path}: can't read the limits ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SimulationError(f"{path}: not valid TOML ({error})") from None
+    data = limits_data(path)
     found = {}
     for entry in data.get("corner", []):
         try:

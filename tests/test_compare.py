@@ -309,19 +309,19 @@ def test_gate_amplitude(tmp_path):
 # Every run of one compare call, once for the module. A comparison that misses stays listed with its numbers.
 
 XFAIL = {
-    "s11_915_db": "simulated -24.18 dB against -43.19 dB predicted, 19.0 dB off with 1 dB allowed; the prediction "
-                  "sits in a null, where Zin of 54 ohm against 50 reads as 19 dB",
-    "s11_band_db": "simulated -18.41 dB against -22.46 dB predicted, 4.04 dB off with 1 dB allowed",
-    "conversion_gain_db": "simulated 17.201 dB against 15.987 dB predicted, 1.214 dB off with 0.5 dB allowed",
-    "iip3_dbm": "simulated -18.865 dBm against -14.651 dBm predicted, 4.214 dB off with 1.5 dB allowed",
-    "lna_iip3_dbm": "simulated -9.533 dBm at lna_out against -5.853 dBm predicted, 3.680 dB off with 1.5 dB "
+    "s11_915_db": "simulated -26.42 dB against -32.70 dB predicted, 6.27 dB off with 1 dB allowed; the prediction "
+                  "sits near a null, where a small error in Zin reads as several dB",
+    "s11_band_db": "simulated -18.78 dB against -21.90 dB predicted, 3.11 dB off with 1 dB allowed",
+    "conversion_gain_db": "simulated 17.227 dB against 15.951 dB predicted, 1.276 dB off with 0.5 dB allowed",
+    "iip3_dbm": "simulated -18.545 dBm against -14.506 dBm predicted, 4.039 dB off with 1.5 dB allowed",
+    "lna_iip3_dbm": "simulated -7.528 dBm at lna_out against -3.589 dBm predicted, 3.939 dB off with 1.5 dB "
                     "allowed",
-    "pair_iip3_dbm": "inferred -18.326 dBm against -14.037 dBm predicted, 4.289 dB off with 1.5 dB allowed",
-    "feedthrough_nominal_dbc": "simulated -62.426 dBc at ff against -78.903 dBc predicted, 16.477 dB off with "
+    "pair_iip3_dbm": "inferred -18.187 dBm against -14.140 dBm predicted, 4.047 dB off with 1.5 dB allowed",
+    "feedthrough_nominal_dbc": "simulated -63.895 dBc at ff against -78.707 dBc predicted, 14.813 dB off with "
                                "6 dB allowed",
-    "supply_current_ma": "simulated 1.0182 mA at hot_low against 0.948 mA predicted, 0.0702 mA off with "
-                         "0.0305 mA (3 %) allowed",
-    "cascade_nf_db": "simulated 9.021 dB, with the quad and RD, against 6.147 dB predicted, 2.874 dB off with "
+    "supply_current_ma": "simulated 0.9326 mA at hot_low against 0.878 mA predicted, 0.0546 mA off with "
+                         "0.0280 mA (3 %) allowed",
+    "cascade_nf_db": "simulated 9.413 dB, with the quad and RD, against 6.418 dB predicted, 2.995 dB off with "
                      "1 dB allowed",
 }
 

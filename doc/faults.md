@@ -25,6 +25,6 @@ Every fault is caught at every corner. Without the faults the same rows read −
 
 - quad_narrowed: the sizer adds two parts in amplitude. The narrow switch needs 65 mV more VGS for its share of the current, which costs its pair's commutating function part of its fundamental (−55.2 dBc at ff). The larger part is capacitive: M5 and M7 drive IF_P from LO_P and LO_N in opposite phase through their gate-drain capacitance, which no longer cancel, and that gives −38.2 dBc at ff. The median of the 40 samples lies 3 dB above the sizer's figure, which has no mismatch. The plan's first estimate, −30.6 dBc with a 16 MHz IF pole, was made at another point.
 - mirror_halved: M1's current falls to about half, and the gain drops by 3.2 dB to 3.6 dB on the schematic. The sizer predicts 11.43 dB at ss, 2.2 dB lower than the bench, as its conversion gain runs low without the fault too (doc/frontend_schematic.md). The gain was not lowered to catch the fault (DR-11).
-- startup_removed: the core stays in its zero-current state, and the supply current at the end of the run is 4.5 nA at tt, 15 nA at ss and 2.3 nA at ff, far under the floor of 0.34 mA, so the bench reports the run length. The reference starts by leakage only after about 250 µs at 85 °C with low resistors, so the 1 ms crossing (DR-25) must count from the end of its ramp with the half-current test.
+- startup_removed: the core stays in its zero-current state, and the supply current at the end of the run is 4.5 nA at tt, 15 nA at ss and 2.3 nA at ff, far under the floor of 0.34 mA, so the bench reports the run length. The reference starts by leakage only after about 250 µs at 85 °C with low resistors. With a 1 ms supply ramp (doc/crossings.md) the fault is caught at tt and ff, and not at ss and at 85 °C with low resistors, where the reference leaves its zero-current state during the ramp.
 
 The figures were read from the fault runs' folders under build/signoff/frontend/faults with `mouse_tuner.figures` and `mouse_tuner.schematic_plots.feedthrough`.

@@ -1,6 +1,6 @@
 # Sizing of the front end
 
-The first sized point of the front end comes from `mouse-tuner size`, which searches the plan's budgets with the LNA model, the mixer model and the constant-gm reference, all on the gm/ID tables of the lvt devices. It writes `design/frontend.toml`, which CI makes again and compares. Every figure on this page was made by `mouse-tuner size` at commit 9938283, and the trade study by `mouse-tuner trade` at the same commit. The gate impedances at 2·f_LO and 4·f_LO were printed by `mouse-tuner size` at 632b395, which wrote the same design file. None of it has been simulated as a front end yet. The benches of the next issue hold these predictions against the schematic.
+The first sized point of the front end comes from `mouse-tuner size`, which searches the plan's budgets with the LNA model, the mixer model and the constant-gm reference, all on the gm/ID tables of the lvt devices. It writes `design/frontend.toml`, which CI makes again and compares. Every figure on this page was made by `mouse-tuner size` at commit 9938283, and the trade study by `mouse-tuner trade` at the same commit. The gate impedances at 2·f_LO and 4·f_LO were printed by `mouse-tuner size` at 632b395, which wrote the same design file. None of it has been simulated as a front end yet. The benches of the next issue hold these predictions against the schematic. The committed point has since moved by the overrides in design/overrides.toml (RL 350 Ω, and M1 0.46 mA, the tail 0.15 mA and RD 1600 Ω after the crossings), whose figures are in doc/frontend_schematic.md and doc/crossings.md; this page keeps the first point's.
 
 ## The point
 
