@@ -108,7 +108,7 @@ With RL at the sizer's 500 Ω, the same command at commit 250fac2 gave −20.76 
 
 ![Noise figure](frontend_noise.svg)
 
-The plots and the histogram were made by `mouse-tuner plots --commit bbe70cf` from that signoff run.
+The plots and the histogram were made by `mouse-tuner plots --commit a041d66` from the signoff run at a041d66.
 
 ## LO feedthrough at ff
 
@@ -116,11 +116,11 @@ The plots and the histogram were made by `mouse-tuner plots --commit bbe70cf` fr
 
 | Corner | Worst of 40 (dBc) | Median (dBc) | Sizer's worst of 40 (dBc) |
 |---|---|---|---|
-| tt | −47.91 | −61.01 | −49.50 |
-| ss | −49.99 | −63.00 | −49.87 |
-| ff | −45.30 | −58.34 | −48.12 |
+| tt | −48.23 | −61.90 | −49.69 |
+| ss | −50.30 | −64.46 | −50.00 |
+| ff | −45.64 | −59.35 | −48.37 |
 
-The sizer's figure is the median over 400 sets of the worst of 40 draws, so a single set of 40 can fall either side of it. The median sample at ff agrees with the sizer's −58.5 dBc within 0.2 dB. Sample 11 is the worst at every corner.
+The sizer's figure is the median over 400 sets of the worst of 40 draws, so a single set of 40 can fall either side of it. The median sample at ff lies 0.6 dB under the sizer's median of −58.74 dBc. Sample 11 is the worst at every corner.
 
 ## Predictions against the benches
 
