@@ -81,13 +81,19 @@ class Row:
 
 # THE CROSSINGS
 
+def _case(name, corner, about):
+    """A crossing of the package and the inductors, as the LNA model's case of the same name has them."""
+    package, lg_scale, ls_scale = lna.case_of(name)
+    return Crossing(name, replace(corner, name=name), package=package, lg_scale=lg_scale, ls_scale=ls_scale,
+                    about=about)
+
+
 def crossings(corners):
     """Every crossing of the study, from the specification's corners tt, ss and ff, which run too."""
     missing = [name for name in ("tt", "ss", "ff") if name not in corners]
     if missing:
         raise CrossingError(f"no corner {', '.join(missing)} in the specification")
     tt, ss, ff = corners["tt"], corners["ss"], corners["ff"]
-    high, low = 1 + lna.TOLERANCE, 1 - lna.TOLERANCE
     found = [Crossing(name, corners[name], corner_only=True, about="the specification's corner, nominal")
              for name in ("tt", "ss", "ff")]
     found += [
@@ -99,18 +105,14 @@ def crossings(corners):
                  about="ss at 85 C and 1.26 V, low R and C (supply current)"),
         Crossing("ff_high", replace(ff, name="ff_high", res="high", cap="high"),
                  about="ff at -40 C and 1.26 V, high R and C"),
-        Crossing("lg_high", replace(tt, name="lg_high"), lg_scale=high, about="tt, Lg +2 %"),
-        Crossing("lg_low", replace(tt, name="lg_low"), lg_scale=low, about="tt, Lg -2 %"),
-        Crossing("ls_high", replace(tt, name="ls_high"), ls_scale=high, about="tt, Ls +2 %"),
-        Crossing("ls_low", replace(tt, name="ls_low"), ls_scale=low, about="tt, Ls -2 %"),
-        Crossing("package_short", replace(tt, name="package_short"), package="short",
-                 about="tt, package at the low end of every range"),
-        Crossing("package_long", replace(tt, name="package_long"), package="long",
-                 about="tt, package at the high end of every range"),
-        Crossing("stack_high", replace(ss, name="stack_high"), package="long", lg_scale=high, ls_scale=low,
-                 about="ss with high R and C, long package, Lg +2 %, Ls -2 %"),
-        Crossing("stack_low", replace(ff, name="stack_low"), package="short", lg_scale=low, ls_scale=high,
-                 about="ff with low R and C, short package, Lg -2 %, Ls +2 %"),
+        _case("lg_high", tt, "tt, Lg +2 %"),
+        _case("lg_low", tt, "tt, Lg -2 %"),
+        _case("ls_high", tt, "tt, Ls +2 %"),
+        _case("ls_low", tt, "tt, Ls -2 %"),
+        _case("package_short", tt, "tt, package at the low end of every range"),
+        _case("package_long", tt, "tt, package at the high end of every range"),
+        _case("stack_high", ss, "ss with high R and C, long package, Lg +2 %, Ls -2 %"),
+        _case("stack_low", ff, "ff with low R and C, short package, Lg -2 %, Ls +2 %"),
     ]
     every = {**corners, "hot_low": reference.HOT_LOW}
     for name in SLOW_RAMP_CORNERS:
