@@ -11,7 +11,7 @@ switching and startup) once at each crossing below, holds every figure against e
 `mouse_tuner.frontend_bench` with the crossing's package and inductor scale, and the model lines
 are signoff's for the crossing's process, temperature, supply and passives.
 
-The study is run by hand, not in CI: it takes about 55 s on 8 cores. Its code is tested in CI
+CI does not run the study; `mouse-tuner crossings` takes about 55 s on 8 cores and 2.5 min on 4. Its code is tested in CI
 (`tests/test_crossings.py`): a figure just past each limit on both sides, the worst crossing
 picked from unequal values in both orders, a missing, empty or garbled bench output, limits and
 pending files that can't be read, and the startup figure of a 1 ms ramp on synthetic waveforms.
@@ -155,7 +155,8 @@ keeps 0.46 dB (0.61 dB before), and IF droop at ss keeps 0.52 dB (0.78 dB before
 The sizer writes its figures for the crossings it models into `[prediction.CROSSING]` tables of
 design/frontend.toml (the supply current at hot_low from the reference's own model, the noise
 figure and S11 from the LNA model at each package and inductor case). The study prints them beside
-the measured figure. From the run above, measured less predicted:
+the measured figure. From the run above, measured less predicted; lo_feedthrough is held beside
+the sizer's nominal feedthrough, as the crossings run without mismatch:
 
 | Crossing | Row | Predicted | Measured | Difference |
 |---|---|---|---|---|
@@ -220,8 +221,8 @@ the measured figure. From the run above, measured less predicted:
 
 - DR-2, the supply current at 85 °C with low resistors: 0.933 mA against 0.878 mA predicted, 6.2 %
   over. The bias copies carry more than their nominal currents, as at the corners (1 % to 5 %
-  over at tt, ss and ff). The comparison at hot_low
-  is also a strict xfail in `tests/test_compare.py` with its numbers.
+  over at tt, ss and ff). `tests/test_compare.py` keeps the comparison at hot_low as a listed
+  miss (strict xfail) with these numbers, because it is outside its 3 % tolerance.
 - DR-3, the noise figure hot: 2.75 dB at hot_low against 2.79 dB predicted, and 3.04 dB at ss
   (85 °C, high resistors) against 3.00 dB; the model holds within 0.1 dB at every crossing it has.
 - DR-13, the stacked match: at stack_high S11 at 915 MHz is −16.54 dB against −13.15 dB
@@ -229,8 +230,9 @@ the measured figure. From the run above, measured less predicted:
   stack_low it is optimistic: −13.35 dB against −15.27 dB at 915 MHz, and −11.46 dB against
   −12.79 dB over the band, 1.3 dB to 1.9 dB. stack_low is the worst crossing of both S11 rows, with
   1.46 dB of margin over the band, and the sizer's own margin there (2.79 dB) is larger than the
-  schematic's. The cause is the same as the corners' (doc/frontend_schematic.md): M1 carries more
-  current than the model's, and the schematic has none of its 20 fF of gate wiring.
+  schematic's. The corners show differences of both signs too (doc/frontend_schematic.md), where
+  M1 carries more current than the model's and the schematic has none of its 20 fF of gate
+  wiring; no run has taken those two apart at stack_low.
 
 ## The 1 ms supply ramp (DR-25)
 
