@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 BENCHES := $(foreach bench,match noise convert twotone switching startup,benches/$(bench).sp)
 GENERATED := cells/gilbert_quad.spice cells/frontend.spice layout/gilbert_quad.tcl $(BENCHES) \
 	benches/ideal_switch_double.sp benches/ideal_switch_single.sp
-SOURCES := $(wildcard mouse_tuner/*.py mouse_tuner/templates/*) design/frontend.toml
+SOURCES := $(wildcard mouse_tuner/*.py mouse_tuner/layout/*.py mouse_tuner/templates/*) design/frontend.toml
 TABLES := $(foreach device,nfet_01v8_lvt pfet_01v8_lvt,$(foreach corner,tt ss ff,build/tables/$(device)_$(corner).npz))
 
 .PHONY: all size generate touchstone compare layout signoff test tables lna clean

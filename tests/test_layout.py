@@ -10,6 +10,7 @@ from pathlib import Path
 import pytest
 
 from mouse_tuner import design, layout, netlist
+from mouse_tuner.layout import geometry, gilbert_quad
 from mouse_tuner.design import Design, DesignError, Switch
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -81,10 +82,10 @@ def test_every_switch_has_its_centroid_at_the_centre_of_the_array(path):
 def test_drain_tracks_clear_the_widest_unit_whichever_switch_is_narrow(narrow):
     sizes = netlist.quad_sizes(point())
     sizes[narrow] = dataclasses.replace(sizes[narrow], finger_width_um=0.63)
-    rows = layout._rows(sizes, point().quad)
+    rows = gilbert_quad._rows(sizes, point().quad)
     for row in rows:
         lowest_unit = min(unit.bottom for unit in row.units)
-        highest_track = max(row.drain_tracks.values()) + layout.TRACK // 2
+        highest_track = max(row.drain_tracks.values()) + geometry.TRACK // 2
         assert highest_track < lowest_unit
     assert {unit.finger_width for row in rows for unit in row.units if unit.switch == narrow} == {630}
 
