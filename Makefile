@@ -3,15 +3,18 @@ VENV := .venv
 BIN := $(VENV)/bin
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
+PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 BENCHES := $(foreach bench,match noise convert twotone switching startup,benches/$(bench).sp)
-GENERATED := cells/gilbert_quad.spice cells/frontend.spice layout/gilbert_quad.tcl $(BENCHES) \
+DRAWN := gilbert_quad lna_core reference
+GENERATED := cells/reference.spice cells/lna_core.spice cells/gilbert_quad.spice cells/frontend.spice \
+	$(foreach cell,$(DRAWN),layout/$(cell).tcl) $(BENCHES) \
 	benches/ideal_switch_double.sp benches/ideal_switch_single.sp
 SOURCES := $(wildcard mouse_tuner/*.py mouse_tuner/layout/*.py mouse_tuner/templates/*) design/frontend.toml
 TABLES := $(foreach device,nfet_01v8_lvt pfet_01v8_lvt,$(foreach corner,tt ss ff,build/tables/$(device)_$(corner).npz))
 
-.PHONY: all size generate touchstone compare layout signoff test tables lna clean
+.PHONY: all size generate touchstone compare layout pictures signoff test tables lna clean
 
 all: size signoff
 
@@ -35,13 +38,20 @@ touchstone: $(BIN)/mouse-tuner
 compare: $(BIN)/mouse-tuner
 	$(BIN)/mouse-tuner compare
 
-layout: build/gds/gilbert_quad.gds
+layout: $(foreach cell,$(DRAWN),build/gds/$(cell).gds)
 
 # Magic goes on after an error in a script, so a GDS it did not write fails here.
-build/gds/gilbert_quad.gds: layout/gilbert_quad.tcl
+build/gds/%.gds: layout/%.tcl
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gilbert_quad.tcl </dev/null
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	test -s $@
+
+# KLayout's own Python draws the pictures, because the venv has no klayout module.
+pictures: $(foreach cell,$(DRAWN),doc/pictures/$(cell).png)
+
+doc/pictures/%.png: build/gds/%.gds mouse_tuner/layout/render.py
+	mkdir -p $(@D)
+	$(PYTHON_EXE) mouse_tuner/layout/render.py $< $@
 
 signoff: generate layout
 	signoff run signoff/frontend.toml

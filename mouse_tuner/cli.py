@@ -14,10 +14,15 @@ def _generate(arguments):
     point = design_file.load(arguments.design)
 
     # render everything before writing anything
+    # The quad and its layout come first, so that a design file without the sized tables still
+    # fails on the quad's own errors.
     outputs = {
         Path(arguments.cells) / "gilbert_quad.spice": netlist.quad_spice(point),
         Path(arguments.layout) / "gilbert_quad.tcl": layout.quad_tcl(point),
-        Path(arguments.cells) / "frontend.spice": netlist.frontend_spice(point),
+        **{Path(arguments.cells) / f"{name}.spice": text for name, text in netlist.cells(point).items()
+           if name != "gilbert_quad"},
+        Path(arguments.layout) / "lna_core.tcl": layout.lna_core_tcl(point),
+        Path(arguments.layout) / "reference.tcl": layout.reference_tcl(point),
         **{Path(arguments.benches) / name: text for name, text in frontend_bench.decks_of(point).items()},
         Path(arguments.benches) / "ideal_switch_double.sp": ideal_switch.deck("double"),
         Path(arguments.benches) / "ideal_switch_single.sp": ideal_switch.deck("single"),
@@ -231,6 +236,20 @@ def _crossings(arguments):
                          "signoff/pending, or a listed miss is met)")
 
 
+def _extracted(arguments):
+    from . import extracted
+
+    try:
+        text, failed = extracted.study(arguments.design, arguments.netlist, arguments.cell, arguments.limits,
+                                       arguments.workdir, arguments.parallel, arguments.rg_ohm)
+    except (extracted.StudyError, ngspice.SimulationError) as error:
+        raise SystemExit(f"mouse-tuner: {error}") from None
+    print(text, end="")
+    print(f"wrote {arguments.workdir}/report.txt")
+    if failed:
+        raise SystemExit("mouse-tuner: a run of the extracted study failed")
+
+
 def _plots(arguments):
     from . import schematic_plots
 
@@ -331,6 +350,18 @@ def main(argv=None):
     crossed.add_argument("--parallel", type=int, default=None, help="runs at a time, all cores by default")
     crossed.add_argument("--only", nargs="+", default=None, help="these crossings alone, while working")
     crossed.set_defaults(run=_crossings)
+
+    study = commands.add_parser("extracted", help="the match and noise benches with an extracted cell against "
+                                                  "its schematic at tt, ss and ff")
+    study.add_argument("--design", default="design/frontend.toml")
+    study.add_argument("--cell", default="lna_core")
+    study.add_argument("--netlist", default=None, help="the extracted cell, build/extracted/CELL.spice by default")
+    study.add_argument("--limits", default="signoff/frontend.limits.toml")
+    study.add_argument("--workdir", default="build/extracted_study")
+    study.add_argument("--parallel", type=int, default=None, help="runs at a time, all cores by default")
+    study.add_argument("--rg-ohm", type=float, default=None,
+                       help="M1's gate resistance from the drawn layout, run as a third view")
+    study.set_defaults(run=_extracted)
 
     plotted = commands.add_parser("plots", help="plot S11, noise figure and LO feedthrough of a finished signoff run")
     plotted.add_argument("--signoff", default="build/signoff/frontend", help="the signoff run's folder")

@@ -279,7 +279,7 @@ def deck(point, job):
     """A runnable deck: the bench's title, the models, the cells and the rest of the bench."""
     bench = frontend_bench.deck(point, job.bench, probes=job.probes, control=control(job.kind))
     title, body = bench.split("\n", 1)
-    cells = netlist.frontend_spice(point, probes=job.probes, rg_ohm=job.rg_ohm) + netlist.quad_spice(point)
+    cells = netlist.cells_spice(point, probes=job.probes, rg_ohm=job.rg_ohm)
     sources = GATE_SOURCES if job.kind == "gates" else ""
     return "\n".join((title, ngspice.model_lines(job.corner), cells, sources, body))
 

@@ -218,7 +218,7 @@ def predictions(design, names, row_names):
 # DECKS AND RUNS
 
 def fault_cells(workdir, design_path=DESIGN, fault=FAULT, patch=FAULT_PATCH, root="."):
-    """The front end's and the quad's netlists written by a copy of the package with the fault's patch."""
+    """Every cell's netlist, written by a copy of the package with the fault's patch."""
     root, copy = Path(root).resolve(), Path(workdir).resolve() / f"fault_{fault}"
     if copy.exists():
         shutil.rmtree(copy)
@@ -235,7 +235,7 @@ def fault_cells(workdir, design_path=DESIGN, fault=FAULT, patch=FAULT_PATCH, roo
         if result.returncode:
             report = " ".join((result.stdout + result.stderr).split())
             raise CrossingError(f"{' '.join(command[:3])} in {copy} failed: {report}")
-    cells = [copy / "cells" / "frontend.spice", copy / "cells" / "gilbert_quad.spice"]
+    cells = [copy / "cells" / f"{name}.spice" for name in netlist.CELLS]
     for path in cells:
         if not path.is_file():
             raise CrossingError(f"the patched copy wrote no {path}")
@@ -270,7 +270,7 @@ def run(design_path=DESIGN, limits_path=LIMITS, workdir=WORKDIR, parallel=None, 
             raise CrossingError(f"no crossing {', '.join(unknown)}")
         every = [crossing for crossing in every if crossing.name in only]
     workdir = Path(workdir)
-    cells = {"": netlist.frontend_spice(point) + netlist.quad_spice(point)}
+    cells = {"": netlist.cells_spice(point)}
     for fault in {crossing.fault for crossing in every if crossing.fault}:
         cells[fault] = fault_cells(workdir, design_path, fault)
 

@@ -1,6 +1,7 @@
 """The constant-gm bias reference with its start-up device: sizes, table model, netlist and benches."""
 
 import math
+import numbers
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -15,7 +16,7 @@ PROCESSES = ("tt", "ss", "ff")
 CORNER_NAMES = ("tt", "ss", "ff", "hot_low")
 HOT_LOW = ngspice.Corner("hot_low", "ss", 1.26, 85.0, "low", "low")
 TABLE_NAME = "{device}_{process}.npz"
-SUBCIRCUIT = "bias_reference"
+SUBCIRCUIT = "reference"
 PORTS = ("VDD", "VSS", "pbias", "nbias")
 MIN_LENGTH_UM = 0.35
 MIN_FINGER_WIDTH_UM = 0.42
@@ -36,12 +37,16 @@ SIZING_VDS_V = 0.5
 
 # START-UP AND BIAS LINES
 STARTUP_DEVICES = ("msu", "pullup", "pulldown")
+STARTUP_GATE = "startup"  # MSU's gate, in the schematic and the layout
 
 # The bias line capacitors hold the core in its zero-current state through a supply ramp. At
 # 20 um a side, leakage alone started the core within 60 us of a 10 us ramp at 85 C. At 40 um it
 # stays under 10 nA for those 60 us, and still starts by itself after about 250 us at hot_low.
 CAP_SIDE_UM = 40.0
 MIM_SIDE_RANGE_UM = (2.0, 100.0)
+
+# Magic's MIM generator draws at most 30 um a side, so a larger capacitor is n x n equal units.
+MIM_UNIT_RANGE_UM = (2.0, 30.0)
 
 # RESISTOR TEST STRUCTURE
 RESISTOR_TEST_LENGTHS_UM = (10.0, 100.0)
@@ -101,6 +106,7 @@ class Reference:
                 raise ModelError(f"{name} is {getattr(self, name)!r}, the least length is {MIN_LENGTH_UM} um")
         if not (self.rref_ohm > 0 and self.rref_width_um > 0 and self.rref_length_um > 0):
             raise ModelError("RREF needs a positive resistance, width and length")
+        mim_units(self.cap_side_um)
         if not MIM_SIDE_RANGE_UM[0] <= self.cap_side_um <= MIM_SIDE_RANGE_UM[1]:
             raise ModelError(f"the bias line capacitors of {self.cap_side_um!r} um a side are outside "
                              f"{MIM_SIDE_RANGE_UM[0]:g} to {MIM_SIDE_RANGE_UM[1]:g} um")
@@ -490,22 +496,44 @@ def _fet(fingers, finger_width, length):
             "pd": decks.spice_number(fingers * (finger_width + tables.DIFFUSION_END_UM))}
 
 
-def netlist(reference, startup_gate="startup"):
-    """The reference as a subcircuit with ports VDD VSS pbias nbias.
+def mim_units(side_um):
+    """The units per side and the side of one unit in um, for a square MIM capacitor of side_um.
 
-    startup_gate names the net on the gate of MSU; VSS there disables the start-up.
+    The count is the least that keeps a unit within MIM_UNIT_RANGE_UM. The unit is rounded down
+    to the grid, so the units can add up to a few nm less than side_um.
     """
+    least, most = MIM_UNIT_RANGE_UM
+    if isinstance(side_um, bool) or not isinstance(side_um, numbers.Real) or not math.isfinite(side_um):
+        raise ModelError(f"a MIM capacitor's side must be a finite number of um, not {side_um!r}")
+    if side_um < least:
+        raise ModelError(f"a MIM capacitor of {side_um:g} um a side is below the kit's {least:g} um")
+    steps = round(side_um / GRID_UM)
+    if abs(steps * GRID_UM - side_um) > 1e-6:
+        raise ModelError(f"a MIM capacitor of {side_um!r} um a side can't be split into units, because it is "
+                         f"not a whole number of {1000 * GRID_UM:g} nm grid steps")
+    count = -(-steps // round(most / GRID_UM))
+    return count, round(steps // count * GRID_UM, 6)
+
+
+def netlist(reference):
+    """The reference as a subcircuit with ports VDD VSS pbias nbias."""
+    return _subcircuit(reference, STARTUP_GATE)
+
+
+def _subcircuit(reference, startup_gate):
     if not isinstance(startup_gate, str) or not startup_gate or any(character.isspace() for character in startup_gate):
         raise ModelError(f"the gate of MSU must be one net name, not {startup_gate!r}")
     startup = {name: _fet(1, getattr(reference, f"{name}_width_um"), getattr(reference, f"{name}_length_um"))
                for name in STARTUP_DEVICES}
+    count, unit = mim_units(reference.cap_side_um)
     return decks.render(
         "reference.sp.j2", name=SUBCIRCUIT, ports=" ".join(PORTS), k=reference.k,
         mn1=_fet(reference.unit_fingers, reference.finger_width_um, reference.n_length_um),
         mn2=_fet(reference.k * reference.unit_fingers, reference.finger_width_um, reference.n_length_um),
         mp=_fet(reference.p_fingers, reference.p_finger_width_um, reference.p_length_um),
         rref={"w": decks.spice_number(reference.rref_width_um), "l": decks.spice_number(reference.rref_length_um)},
-        startup=startup, startup_gate=startup_gate, cap=decks.spice_number(reference.cap_side_um))
+        startup=startup, startup_gate=startup_gate,
+        cap={"count": count, "units": count * count, "side": decks.spice_number(unit)})
 
 
 # OPERATING POINT IN NGSPICE
@@ -588,11 +616,11 @@ class Startup:
     settle_us: float  # from the start of the ramp until the current stays within the band about final_ua
 
 
-def startup_deck(reference, corner, startup_gate="startup", ramp_us=RAMP_US, stop_us=STOP_US, step_us=STEP_US,
+def startup_deck(reference, corner, startup_gate=STARTUP_GATE, ramp_us=RAMP_US, stop_us=STOP_US, step_us=STEP_US,
                  output="core.txt"):
     return decks.render(
         "reference_tran.sp.j2", corner=corner.name, models=ngspice.model_lines(corner),
-        subcircuit=netlist(reference, startup_gate), name=SUBCIRCUIT, vdd=decks.spice_number(corner.vdd),
+        subcircuit=_subcircuit(reference, startup_gate), name=SUBCIRCUIT, vdd=decks.spice_number(corner.vdd),
         ramp=f"{decks.spice_number(ramp_us)}u", stop=f"{decks.spice_number(stop_us)}u",
         step=f"{decks.spice_number(step_us)}u", output=output)
 
@@ -618,7 +646,7 @@ def read_startup(path, corner, startup_gate, band=SETTLE_BAND):
     return Startup(corner, startup_gate, final, float(np.max(np.abs(currents))), half, settle)
 
 
-def simulate_startup(reference, corner, workdir, startup_gate="startup", stop_us=STOP_US):
+def simulate_startup(reference, corner, workdir, startup_gate=STARTUP_GATE, stop_us=STOP_US):
     """A supply ramp from 0 to VDD in RAMP_US, with MSU's gate on startup_gate (VSS disables the
     start-up)."""
     folder = Path(workdir) / f"startup_{corner.name}_{startup_gate.lower()}"

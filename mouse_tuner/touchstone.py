@@ -72,7 +72,7 @@ def deck(design, corner):
     _, body = bench.split("\n", 1)
     title = (f"Front end input S11 at {corner.name}, {START_HZ / 1e6:g} MHz to "
              f"{frequencies()[-1] / 1e6:g} MHz")
-    cells = netlist.frontend_spice(design) + netlist.quad_spice(design)
+    cells = netlist.cells_spice(design)
     return "\n".join((title, ngspice.model_lines(corner), cells, body))
 
 

@@ -7,7 +7,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from mouse_tuner import crossings, design, figures, frontend_bench, lna, ngspice
+from mouse_tuner import crossings, design, figures, frontend_bench, lna, netlist, ngspice
 from mouse_tuner.crossings import CrossingError, Held
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -307,9 +307,10 @@ def test_slow_ramp_without_its_file_fails(tmp_path):
 
 def test_fault_copy_ties_the_startup_gate_to_vss(tmp_path):
     patched = crossings.fault_cells(tmp_path, DESIGN, root=ROOT)
-    plain = (ROOT / "cells" / "frontend.spice").read_text()
+    plain = (ROOT / "cells" / "reference.spice").read_text()
     gates = [line.split()[2] for text in (plain, patched) for line in text.splitlines() if line.startswith("XMSU")]
     assert gates == ["startup", "VSS"]
+    assert [line.split()[1] for line in patched.splitlines() if line.startswith(".subckt")] == list(netlist.CELLS)
 
 
 def test_fault_copy_with_a_stale_patch_fails(tmp_path):

@@ -17,9 +17,13 @@ PLANTED = faults.patches(CONFIG)
 
 # PATCHES AGAINST THE SOURCES
 
+PATCHED = {"quad_narrowed": "mouse_tuner/netlist.py", "mirror_halved": "mouse_tuner/netlist.py",
+           "startup_removed": "mouse_tuner/reference.py"}
+
+
 @pytest.mark.parametrize("patch", PLANTED, ids=[patch.stem for patch in PLANTED])
 def test_fault_patch_applies_to_the_current_sources(patch):
-    assert faults.check(patch, ROOT) == ["mouse_tuner/netlist.py"]
+    assert faults.check(patch, ROOT) == [PATCHED[patch.stem]]
 
 
 def test_every_patch_in_the_folder_is_planted():
@@ -90,8 +94,8 @@ def test_quad_narrowed_keeps_a_quarter_of_one_switch(tmp_path):
 
 def test_mirror_halved_doubles_the_mirror_device(tmp_path):
     root = planted(tmp_path, "mirror_halved")
-    cells = (root / "cells" / "frontend.spice").read_text()
-    clean = (ROOT / "cells" / "frontend.spice").read_text()
+    cells = (root / "cells" / "lna_core.spice").read_text()
+    clean = (ROOT / "cells" / "lna_core.spice").read_text()
     fingers = lambda text: int(re.search(r" nf=(\d+)", line(text, "XMB")).group(1))
     assert fingers(cells) == 2 * fingers(clean)
     assert line(cells, "XM1") == line(clean, "XM1")
@@ -99,6 +103,16 @@ def test_mirror_halved_doubles_the_mirror_device(tmp_path):
 
 def test_startup_removed_ties_the_start_up_gate_to_vss(tmp_path):
     root = planted(tmp_path, "startup_removed")
-    cells = (root / "cells" / "frontend.spice").read_text()
+    cells = (root / "cells" / "reference.spice").read_text()
+    clean = (ROOT / "cells" / "reference.spice").read_text()
     assert line(cells, "XMSU").split()[1:4] == ["pbias", "VSS", "VSS"]
-    assert line((ROOT / "cells" / "frontend.spice").read_text(), "XMSU").split()[2] == "startup"
+    assert line(clean, "XMSU").split()[2] == "startup"
+    changed = [pair for pair in zip(cells.splitlines(), clean.splitlines()) if pair[0] != pair[1]]
+    assert len(cells.splitlines()) == len(clean.splitlines()) and len(changed) == 1
+
+
+def test_startup_removed_changes_only_the_shared_gate_name():
+    text = (ROOT / "tests" / "faults" / "startup_removed.patch").read_text()
+    changes = [entry for entry in text.splitlines() if entry[:1] in ("+", "-") and entry[:3] not in ("+++", "---")]
+    assert changes == ['-STARTUP_GATE = "startup"  # MSU\'s gate, in the schematic and the layout',
+                       '+STARTUP_GATE = "VSS"  # deliberate test bug']

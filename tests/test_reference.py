@@ -166,26 +166,67 @@ def test_reference_limits(change, good):
 def test_netlist_is_a_subcircuit_without_multipliers():
     text = bias.netlist(reference_at())
     lines = text.splitlines()
-    assert ".subckt bias_reference VDD VSS pbias nbias" in lines
+    assert ".subckt reference VDD VSS pbias nbias" in lines
     assert " m=" not in text and "mult" not in text
     assert "XMN2 pbias nbias tail VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=1 nf=20" in text
     assert "XRREF tail VSS VSS sky130_fd_pr__res_high_po w=1.41 l=43.6" in text
     msu = [line for line in lines if line.startswith("XMSU")]
-    assert len(msu) == 1 and msu[0].split()[:5] == ["XMSU", "pbias", "startup", "VSS", "VSS"]
+    assert bias.STARTUP_GATE == "startup"
+    assert len(msu) == 1 and msu[0].split()[:5] == ["XMSU", "pbias", bias.STARTUP_GATE, "VSS", "VSS"]
 
 
-def test_tied_startup_gate_changes_only_msu():
-    normal = bias.netlist(reference_at()).splitlines()
-    tied = bias.netlist(reference_at(), startup_gate="VSS").splitlines()
+def test_tied_startup_gate_changes_only_msu(corner_set):
+    normal = bias.startup_deck(reference_at(), corner_set["tt"]).splitlines()
+    tied = bias.startup_deck(reference_at(), corner_set["tt"], startup_gate="VSS").splitlines()
     changed = [(a, b) for a, b in zip(normal, tied) if a != b]
     assert len(normal) == len(tied) and len(changed) == 1
     assert changed[0][1].split()[:3] == ["XMSU", "pbias", "VSS"]
 
 
 @pytest.mark.parametrize("gate", ["", "start up", None])
-def test_startup_gate_must_be_one_net(gate):
+def test_startup_gate_must_be_one_net(corner_set, gate):
     with pytest.raises(ModelError, match="one net name"):
-        bias.netlist(reference_at(), startup_gate=gate)
+        bias.startup_deck(reference_at(), corner_set["tt"], startup_gate=gate)
+
+
+# BIAS LINE CAPACITORS
+
+@pytest.mark.parametrize("side, units", [
+    (40.0, (2, 20.0)), (30.0, (1, 30.0)), (30.005, (2, 15.0)), (2.0, (1, 2.0)), (60.0, (2, 30.0)),
+    (60.005, (3, 20.0)), (100.0, (4, 25.0)), (40, (2, 20.0)),
+])
+def test_mim_units(side, units):
+    count, unit = bias.mim_units(side)
+    assert (count, unit) == pytest.approx(units)
+    assert unit <= bias.MIM_UNIT_RANGE_UM[1]
+    assert abs(unit / bias.GRID_UM - round(unit / bias.GRID_UM)) < 1e-6
+    assert 0 <= side - count * unit < count * bias.GRID_UM
+
+
+@pytest.mark.parametrize("side, message", [
+    (1.995, "below the kit's 2 um"), (0.0, "below"), (-40.0, "below"), (None, "finite number"),
+    ("40", "finite number"), (math.nan, "finite number"), (math.inf, "finite number"), (True, "finite number"),
+    (40.002, "5 nm grid"),
+])
+def test_mim_units_fail(side, message):
+    with pytest.raises(ModelError, match=message):
+        bias.mim_units(side)
+
+
+def test_garbled_cap_side_fails_as_a_model_error():
+    with pytest.raises(ModelError, match="finite number"):
+        reference_at(cap_side_um=None)
+
+
+def test_bias_line_capacitors_are_written_as_units():
+    lines = bias.netlist(reference_at()).splitlines()
+    for name, pins in (("XCP", ["pbias", "VDD"]), ("XCN", ["nbias", "VSS"])):
+        units = [line.split() for line in lines if line.split()[:1] and line.split()[0].startswith(name)]
+        assert [unit[0] for unit in units] == [f"{name}_{index}" for index in range(1, 5)]
+        assert all(unit[1:] == [*pins, "sky130_fd_pr__cap_mim_m3_1", "w=20", "l=20"] for unit in units)
+    assert not any(line.split()[:1] in (["XCP"], ["XCN"]) for line in lines)
+    single = bias.netlist(reference_at(cap_side_um=30.0))
+    assert "XCP_1 pbias VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30" in single and "XCP_2" not in single
 
 
 def test_branch_of_no_units_fails(corner_set):

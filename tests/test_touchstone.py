@@ -195,7 +195,7 @@ def test_deck_is_the_match_bench_with_our_sweep(point, tt):
     text = touchstone.deck(point, tt)
     assert text.splitlines()[0] == "Front end input S11 at tt, 800 MHz to 1000 MHz"
     assert ngspice.model_lines(tt) in text
-    assert netlist.frontend_spice(point) in text
+    assert netlist.cells_spice(point) in text
     assert "\nac lin 201 800meg 1000meg\n" in text
     assert "\nwrdata zin.txt zin_re zin_im\n" in text
     assert "ac lin 71" not in text
@@ -226,7 +226,7 @@ def test_file_agrees_with_the_match_bench_at_915_mhz(tmp_path, monkeypatch, caps
 
     bench = (ROOT / "benches" / "match.sp").read_text()
     title, body = bench.split("\n", 1)
-    cells = netlist.frontend_spice(point) + netlist.quad_spice(point)
+    cells = netlist.cells_spice(point)
     folder = tmp_path / "match"
     ngspice.run("\n".join((title, ngspice.model_lines(tt), cells, body)), folder, outputs=("match.txt",))
     found = figures.main_figures("match", folder)

@@ -92,7 +92,7 @@ class Drawing:
     def via3(self, x, y):
         self.square("m3", x, y, PAD2)
         self.square("m4", x, y, PAD2)
-        self.square("m4c", x, y, VIA3)
+        self.square("via3", x, y, VIA3)
 
     def ring(self, layers, left, bottom, right, top):
         """Four sides on centre lines left, bottom, right and top, each layer at its own width."""
@@ -220,3 +220,179 @@ class Nfet:
     def call(self, place):
         return {"name": self.name, "device": self.device, "corner": place.point(*self.corner),
                 "parameters": self.parameters()}
+
+
+# GENERATED PFET, RESISTOR AND MIM
+# A pfet with guard 0, measured on the generator's GDS. Its box corner is the lower-left of its own n-well.
+PFET_WELL_SIDE = 180              # n-well past either end of the diffusion
+PFET_WELL_HEAD = 500              # n-well past the diffusion on a side with gate contacts
+PFET_WELL_FOOT = 310              # n-well past the diffusion on a side without
+PFET_GATE_TO_POLY_CONTACT = 320   # diffusion edge to gate contact centre
+PFET_GATE_HEAD = 485              # poly past the diffusion on a side with gate contacts
+
+# res_high_po 0p35, 0p69 and 1p41 with snake 0, measured on the generator's GDS. Its box corner is the
+# first segment's poly lower-left.
+RESISTOR_HEAD = 2080              # poly past the resistor body at each end
+RESISTOR_SPACING = 480            # poly to poly between segments
+RESISTOR_PAD = (50, 30, 2135)     # metal1 over an end, inset from the poly's sides and end, and its far edge
+RESISTOR_MARKER = 200             # rpm past the poly
+RESISTOR_DEVICES = {350: "sky130_fd_pr__res_high_po_0p35", 690: "sky130_fd_pr__res_high_po_0p69",
+                    1410: "sky130_fd_pr__res_high_po_1p41"}
+
+# cap_mim_m3_1 in nx by ny units, measured on the generator's GDS. Its box corner is the lower-left of the last
+# unit's bottom plate (top right), not the first's.
+MIM_SURROUND = 200                # bottom plate past the top plate, left, below and above
+MIM_CONTACT_SIDE = 1660           # bottom plate past the top plate on the right, under its metal4 strip
+MIM_SPACING = 1200                # bottom plate to bottom plate
+MIM_TOP_INSET = 195               # metal4 over the top plate, inside its edges
+MIM_OVERHANG = 600                # metal4 past the array's ends where the generator joins the rows
+
+
+def gate_pads(fet):
+    """Left and right ends of the metal1 pads over a row of gate contacts, for any length."""
+    half = max(fet.length - 2 * POLY_SURROUND, POLY_CONTACT) // 2 + MCON_METAL_SURROUND
+    return fet.gate_x(0) - half, fet.gate_x(fet.fingers - 1) + half
+
+
+class Pfet(Nfet):
+    """One generated pfet in its own n-well, the diffusion's lower-left corner at (left, bottom)."""
+
+    @property
+    def corner(self):
+        return self.left - PFET_WELL_SIDE, self.bottom - (PFET_WELL_HEAD if self.bottom_contacts else PFET_WELL_FOOT)
+
+    @property
+    def poly_top(self):
+        return self.top + (PFET_GATE_HEAD if self.top_contacts else GATE_EXTENSION)
+
+    @property
+    def poly_bottom(self):
+        return self.bottom - (PFET_GATE_HEAD if self.bottom_contacts else GATE_EXTENSION)
+
+    @property
+    def top_gate_y(self):
+        return self.top + PFET_GATE_TO_POLY_CONTACT
+
+    @property
+    def bottom_gate_y(self):
+        return self.bottom - PFET_GATE_TO_POLY_CONTACT
+
+
+class ResistorArray:
+    """count equal res_high_po segments in one generated cell, the first poly's lower-left at (left, bottom)."""
+
+    def __init__(self, name, width, length, count, left, bottom):
+        if width not in RESISTOR_DEVICES:
+            widths = ", ".join(f"{value / 1000:g}" for value in RESISTOR_DEVICES)
+            raise DesignError(f"{name}: res_high_po is drawn {widths} um wide, not {width / 1000:g} um")
+        self.name = name
+        self.device = RESISTOR_DEVICES[width]
+        self.width = width
+        self.length = length
+        self.count = count
+        self.left = left
+        self.bottom = bottom
+
+    @property
+    def pitch(self):
+        return self.width + RESISTOR_SPACING
+
+    @property
+    def right(self):
+        return self.left + self.count * self.pitch - RESISTOR_SPACING
+
+    @property
+    def top(self):
+        return self.bottom + self.length + 2 * RESISTOR_HEAD
+
+    @property
+    def marker_left(self):
+        return self.left - RESISTOR_MARKER
+
+    @property
+    def marker_top(self):
+        return self.top + RESISTOR_MARKER
+
+    def segment_left(self, index):
+        return self.left + index * self.pitch
+
+    def centre_x(self, index):
+        return self.segment_left(index) + self.width // 2
+
+    def pad(self, index, end):
+        """The generator's metal1 over one end of segment index, end "bottom" or "top"."""
+        inset, near, far = RESISTOR_PAD
+        left = self.segment_left(index) + inset
+        right = self.segment_left(index) + self.width - inset
+        if end == "bottom":
+            return left, self.bottom + near, right, self.bottom + far
+        return left, self.top - far, right, self.top - near
+
+    def call(self, place):
+        return {"name": self.name, "device": self.device, "corner": place.point(self.left, self.bottom),
+                "parameters": f"w {spice_size(self.width)} l {spice_size(self.length)} m 1 nx {self.count} "
+                              f"guard 0 snake 0 dummy 0"}
+
+
+class MimArray:
+    """columns x rows cap_mim_m3_1 units of side nm, the first bottom plate's lower-left at (left, bottom)."""
+
+    device = "sky130_fd_pr__cap_mim_m3_1"
+
+    def __init__(self, name, columns, rows, side, left, bottom):
+        self.name = name
+        self.columns = columns
+        self.rows = rows
+        self.side = side
+        self.left = left
+        self.bottom = bottom
+
+    @property
+    def plate_width(self):
+        return self.side + MIM_SURROUND + MIM_CONTACT_SIDE
+
+    @property
+    def plate_height(self):
+        return self.side + 2 * MIM_SURROUND
+
+    @property
+    def width(self):
+        return self.columns * (self.plate_width + MIM_SPACING) - MIM_SPACING
+
+    @property
+    def right(self):
+        return self.left + self.width
+
+    @property
+    def top(self):
+        return self.bottom + self.rows * (self.plate_height + MIM_SPACING) - MIM_SPACING
+
+    @property
+    def overhang(self):
+        return MIM_OVERHANG if self.rows > 1 else 0
+
+    @property
+    def plate_top(self):
+        """Top of every metal4 of the array."""
+        return self.top + self.overhang
+
+    def column_left(self, column):
+        return self.left + column * (self.plate_width + MIM_SPACING)
+
+    def column_right(self, column):
+        return self.column_left(column) + self.plate_width
+
+    def top_plate(self, column):
+        """The metal4 over one column's top plates, joined by the generator where rows > 1."""
+        left = self.column_left(column) + MIM_SURROUND + MIM_TOP_INSET
+        right = self.column_left(column) + MIM_SURROUND + self.side - MIM_TOP_INSET
+        if self.rows > 1:
+            return left, self.bottom - self.overhang, right, self.top + self.overhang
+        return left, self.bottom + MIM_SURROUND + MIM_TOP_INSET, right, self.top - MIM_SURROUND - MIM_TOP_INSET
+
+    def call(self, place):
+        corner = (self.column_left(self.columns - 1),
+                  self.bottom + (self.rows - 1) * (self.plate_height + MIM_SPACING))
+        return {"name": self.name, "device": self.device, "corner": place.point(*corner),
+                "parameters": f"w {spice_size(self.side)} l {spice_size(self.side)} nx {self.columns} "
+                              f"ny {self.rows} m 1"}
