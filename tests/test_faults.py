@@ -99,6 +99,11 @@ def test_mirror_halved_doubles_the_mirror_device(tmp_path):
     fingers = lambda text: int(re.search(r" nf=(\d+)", line(text, "XMB")).group(1))
     assert fingers(cells) == 2 * fingers(clean)
     assert line(cells, "XM1") == line(clean, "XM1")
+    drawn = lambda text, name: int(re.search(rf"gencell \S+ {name} .* nf (\d+)", text).group(1))
+    tcl = (root / "layout" / "lna_core.tcl").read_text()
+    clean_tcl = (ROOT / "layout" / "lna_core.tcl").read_text()
+    assert drawn(tcl, "mb") == 2 * drawn(clean_tcl, "mb") == fingers(cells)
+    assert drawn(tcl, "m1") == drawn(clean_tcl, "m1")
 
 
 def test_startup_removed_ties_the_start_up_gate_to_vss(tmp_path):
@@ -109,6 +114,8 @@ def test_startup_removed_ties_the_start_up_gate_to_vss(tmp_path):
     assert line(clean, "XMSU").split()[2] == "startup"
     changed = [pair for pair in zip(cells.splitlines(), clean.splitlines()) if pair[0] != pair[1]]
     assert len(cells.splitlines()) == len(clean.splitlines()) and len(changed) == 1
+    # where the gate goes is held by tests/test_layout_reference.py; here the layout must change
+    assert (root / "layout" / "reference.tcl").read_text() != (ROOT / "layout" / "reference.tcl").read_text()
 
 
 def test_startup_removed_changes_only_the_shared_gate_name():

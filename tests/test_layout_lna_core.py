@@ -136,3 +136,10 @@ def test_magic_draws_the_cell_and_m1_gate_resistance_reads_back_as_the_sizer_has
     assert gate["ends_contacted"] == 2
     assert gate["finger_width_um"] == pytest.approx(point.lna.m1_finger_width_um)
     assert gate["rg_ohm"] == pytest.approx(lna.gate_resistance(point.lna), abs=0.01)
+
+
+def test_make_layout_draws_every_cell():
+    run = subprocess.run(["make", "-n", "-B", "layout"], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0, run.stderr
+    drawn = re.findall(r"magic .* layout/(\S+)\.tcl", run.stdout)
+    assert sorted(drawn) == ["gilbert_quad", "lna_core", "reference"]

@@ -2,7 +2,7 @@
 
 `mouse_tuner` sizes RF receiver front ends on sky130. We prove it on a 915 MHz wake-up receiver front end for battery tags: a cascode LNA with inductive source degeneration and a mirror bias, and a doubly balanced Gilbert-cell mixer to a 2 MHz IF, at 1.2 V. Every width it returns is drawn by its own layout writer and signed off after extraction at tt, ss and ff and over mismatch.
 
-The work so far covers the mixer quad (`gilbert_quad`) from the design file to a signed-off layout, the ideal-switch testbench that checks the spectrum code against the 2/π switching gain, the gm/ID tables of the two lvt devices with their lookup, the LNA model (doc/lna_model.md), the mixer model, the constant-gm reference and the sizer that makes the first design point from them (doc/sizing.md), and the whole front end as a schematic with its six benches, signed off on the schematic at tt, ss and ff (doc/frontend_schematic.md), and the same schematic at every crossing of the ranges (doc/crossings.md). What is still open is listed in `signoff/pending`.
+The work so far covers the mixer quad (`gilbert_quad`) from the design file to a signed-off layout, the ideal-switch testbench that checks the spectrum code against the 2/π switching gain, the gm/ID tables of the two lvt devices with their lookup, the LNA model (doc/lna_model.md), the mixer model, the constant-gm reference and the sizer that makes the first design point from them (doc/sizing.md), and the whole front end as a schematic with its six benches, signed off on the schematic at tt, ss and ff (doc/frontend_schematic.md), and the same schematic at every crossing of the ranges (doc/crossings.md). The LNA core and the reference are laid out too, and their match and noise figure are known after extraction (doc/lna_core.md). What is still open is listed in `signoff/pending`.
 
 ## On a fresh machine
 
@@ -16,6 +16,7 @@ Both create a Python 3.11 virtual environment in `.venv` on first use and instal
 | Command | Does |
 |---|---|
 | `make tables` (`mouse-tuner tables`) | 1320 ngspice runs of one bias point each into build/tables; the model tests need them |
+| `make layout`, `make pictures` | Magic draws every cell of `layout/` into build/gds, and KLayout renders each GDS into doc/pictures (`mouse_tuner/layout/render.py`, not run in CI) |
 | `make size` (`mouse-tuner size`) | searches the budgets and writes design/frontend.toml, then applies design/overrides.toml; `--best` writes the best point even where it misses a row, with its misses listed in the file |
 | `mouse-tuner trade` | moves RL, the pair's degeneration and area and the twin about the point and writes the two plots of doc/sizing.md; not run in CI |
 | `make lna` (`mouse-tuner lna --check`) | the LNA model at every corner, held against its testbench at tt |
@@ -24,6 +25,7 @@ Both create a Python 3.11 virtual environment in `.venv` on first use and instal
 | `make compare` (`mouse-tuner compare`) | the sizer's predictions against simulations of the schematic, into build/compare; its tests run in CI |
 | `mouse-tuner crossings` | every bench of the front end schematic at each crossing of the ranges (cold ss, hot ff, hot low resistors, ff with high passives, Lg and Ls at ±2 %, each end of the package, the two stacks) and the startup bench with a 1 ms supply ramp, each figure held against every limit, into build/crossings (doc/crossings.md); about a minute on 8 cores, not run in CI |
 | `make touchstone` (`mouse-tuner touchstone`) | S11 of the input at each corner into doc/touchstone, for the board; CI checks that it is current |
+| `mouse-tuner extracted --rg-ohm OHM` | the match and noise benches at tt, ss and ff with `signoff extract`'s lna_core in place of its schematic, and again with M1's drawn gate resistance, each figure beside the schematic's with its shift, into build/extracted_study (doc/lna_core.md); seconds, not run in CI |
 | `mouse-tuner plots --commit HASH` | S11, noise figure and the feedthrough samples of a finished signoff run as SVG into doc/ |
 
 A value refined by simulation goes in design/overrides.toml with the run that justifies it, never in design/frontend.toml, which the sizer writes.

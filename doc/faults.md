@@ -5,8 +5,8 @@ Three faults are planted on the schematic, each to show that its row catches wha
 | Fault | Patch changes | Build in the copy | Must fail |
 |---|---|---|---|
 | quad_narrowed | `netlist.quad_sizes`: M5 keeps a quarter of its fingers (2 of 8), in the schematic and in gilbert_quad's layout | `make generate layout` | spec:lo_feedthrough |
-| mirror_halved | `netlist.frontend_spice`: MB gets twice its fingers (4 of 2), so the mirror ratio halves | `make generate` | spec:conversion_gain |
-| startup_removed | `netlist.frontend_spice`: the reference is written with MSU's gate on VSS | `make generate` | spec:startup |
+| mirror_halved | `netlist.mirror_fingers`: MB gets twice its fingers (4 of 2), so the mirror ratio halves, in the schematic and in lna_core's layout | `make generate layout` | spec:conversion_gain |
+| startup_removed | `reference.STARTUP_GATE`: MSU's gate is on VSS, in the schematic and in the reference's layout | `make generate layout` | spec:startup |
 
 The patches change the generator and not the generated files, so a fault follows the design point when the sizer moves it. `make generate` runs the package with `python -m`, because the editable install in `.venv` points at the tree that made it, and a copy must generate from its own sources. `tests/test_faults.py` checks that every patch still applies to the current sources with `patch --dry-run`, and fails with the file that it no longer fits. The same file applies each patch to a copy and checks the netlist and Tcl that come out.
 

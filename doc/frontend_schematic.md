@@ -1,6 +1,6 @@
 # Front end schematic
 
-The front end is one subcircuit, `frontend`, in `cells/frontend.spice`. `mouse-tuner generate` writes it from `design/frontend.toml` through `mouse_tuner/templates/frontend.spice.j2`, and CI regenerates it and checks that nothing changed. It holds the constant-gm reference (`bias_reference`), the LNA core (`lna_core`: M1, M2, the mirror device MB and RB, so that it can be laid out on its own), the mixer with its balancing twin, and the quad as the cell `gilbert_quad`. Every device is a kit device. Devices whose mismatch matters are written as a total width with nf, and no subcircuit of ours carries m=.
+The front end is the subcircuit `frontend` in `cells/frontend.spice`. `mouse-tuner generate` writes it from `design/frontend.toml` through `mouse_tuner/templates/frontend.spice.j2`, and CI regenerates it and checks that nothing changed. It holds the mixer with its balancing twin and instantiates three cells, each in its own file so that it can be laid out on its own: the constant-gm reference (`reference`, `cells/reference.spice`), the LNA core (`lna_core`, `cells/lna_core.spice`: M1, M2, the mirror device MB and RB) and the quad (`gilbert_quad`). The reference's bias-line capacitors are written as 2 × 2 MIM units of 20 µm, as they are drawn. Every device is a kit device. Devices whose mismatch matters are written as a total width with nf, and no subcircuit of ours carries m=.
 
 The point is the sizer's (doc/sizing.md) with four overrides: RL is 350 Ω instead of 500 Ω, because IIP3 on the schematic missed its row at 500 Ω (below), and M1's current 0.46 mA, the mixer's tail 0.15 mA and RD 1600 Ω, because the supply current and IIP3 missed their rows at some crossings of the ranges (doc/crossings.md). The sizer writes the point again with the overrides, so its predictions are the mended point's.
 
@@ -38,7 +38,7 @@ The inner net `lna_out` is the LNA's output, which the noise bench probes.
 | XRLP, XRLN | res_high_po | 0.35 × 49.285 µm (50 kΩ) | quad gate bias |
 | XRDP, XRDN | res_high_po | 1.41 × 5.74 µm (1.6 kΩ) | IF loads |
 | XCIP, XCIN | cap_mim_m3_1 | 54.395 µm square (5.95 pF) | IF pole |
-| XREF | bias_reference | K = 4, MN1 25/1 µm, RREF 1.41 × 43.62 µm | 5 µA a branch at tt |
+| XREF | reference | K = 4, MN1 25/1 µm, RREF 1.41 × 43.62 µm | 5 µA a branch at tt |
 | XMPB | pfet_01v8_lvt | 51.35/1 µm, nf 10 | 23 µA into MB |
 | XMPT | pfet_01v8_lvt | 9.38/1 µm, nf 2 | 4.7 µA into the tail master |
 | XMPP, XMPQ, XMPC | pfet_01v8_lvt | 6/1 µm, nf 2 | 3 µA into each gate bias replica |
