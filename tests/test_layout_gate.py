@@ -176,3 +176,59 @@ def test_garbled_gds_fails(reader, tmp_path, kind):
     run = measure(reader, gds, around([finger()] * 4))
     assert run.returncode != 0
     assert "cannot be read as GDS" in run.stderr
+
+
+# CONTACTS REACHED THROUGH METAL
+
+# Two fingers with a contact at each end, li straps over each row of contacts, a label G on the
+# upper strap, and an li bar at the side that joins the lower strap to it when asked.
+STRAPPED = """
+import sys
+import klayout.db as db
+
+gds, joined = sys.argv[1], sys.argv[2] == "joined"
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("top")
+poly, diff, licon, li = (layout.layer(*pair) for pair in ((66, 20), (65, 20), (66, 44), (67, 20)))
+
+def box(layer, x0, y0, x1, y1):
+    top.shapes(layer).insert(db.DBox(x0, y0, x1, y1))
+
+box(diff, 0, 0, 1.28, 2.5)
+for x in (0.29, 0.93):
+    box(poly, x, -0.6, x + 0.35, 3.1)
+    for y in (-0.45, 2.78):
+        box(licon, x + 0.09, y, x + 0.26, y + 0.17)
+box(li, 0.2, 2.7, 1.4, 3.05)
+box(li, 0.2, -0.53, 1.4, -0.18)
+if joined:
+    box(li, 1.4, -0.53, 1.75, 3.05)
+top.shapes(layout.layer(67, 5)).insert(db.Text("G", db.Trans(db.Point(800, 2900))))
+layout.write(gds)
+"""
+
+
+@pytest.mark.parametrize("joined", [True, False], ids=["joined", "through_poly"])
+def test_every_contact_must_reach_the_gate_label_through_metal(reader, tmp_path, joined):
+    gds = tmp_path / "strapped.gds"
+    subprocess.run([reader, "-c", STRAPPED, str(gds), "joined" if joined else "apart"], capture_output=True,
+                   text=True, timeout=60, check=True)
+    run = subprocess.run([reader, str(SCRIPT), str(gds), "--box", "-0.5", "-1", "2", "3.5", "--label", "G"],
+                         capture_output=True, text=True, timeout=60)
+    if joined:
+        assert run.returncode == 0, run.stderr
+        assert json.loads(run.stdout)["ends_contacted"] == 2
+    else:
+        assert run.returncode != 0
+        assert "reach it only through poly" in run.stderr
+
+
+def test_a_label_that_is_not_there_fails(reader, tmp_path):
+    gds = tmp_path / "strapped.gds"
+    subprocess.run([reader, "-c", STRAPPED, str(gds), "joined"], capture_output=True, text=True, timeout=60,
+                   check=True)
+    run = subprocess.run([reader, str(SCRIPT), str(gds), "--box", "-0.5", "-1", "2", "3.5", "--label", "RF_IN"],
+                         capture_output=True, text=True, timeout=60)
+    assert run.returncode != 0
+    assert "no label RF_IN" in run.stderr

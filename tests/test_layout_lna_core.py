@@ -129,7 +129,8 @@ def test_magic_draws_the_cell_and_m1_gate_resistance_reads_back_as_the_sizer_has
     assert gds.is_file()
 
     box = [f"{value:g}" for value in lna_core.m1_box(point)]
-    read = subprocess.run([reader, str(ROOT / "mouse_tuner" / "layout" / "gate.py"), str(gds), "--box", *box],
+    read = subprocess.run([reader, str(ROOT / "mouse_tuner" / "layout" / "gate.py"), str(gds), "--box", *box,
+                           "--label", "RF_IN"],
                           capture_output=True, text=True, timeout=120, check=True)
     gate = json.loads(read.stdout)
     assert gate["fingers"] == point.lna.m1_fingers
