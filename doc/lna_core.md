@@ -107,7 +107,10 @@ changes no figure, so it is extracted with "c" too.
 
 `mouse_tuner/layout/gate.py` reads M1's gate from the GDS in KLayout: the gates are poly over
 diffusion within M1's box (`lna_core.m1_box`), and the contacts are licon on each finger's poly
-above and below the diffusion.
+above and below the diffusion. With `--label RF_IN` it also traces local interconnect and metal,
+without poly, from the RF_IN label to every contact, and fails on a contact that only poly
+reaches. Run at a6be4c1 on `build/gds/lna_core.gds` (the layout of 3beacd9):
+`gate.py build/gds/lna_core.gds --box 7.38 2.76 33.27 8.64 --label RF_IN` (under `$PYTHON_EXE`).
 
 | | Drawn layout | Sizer |
 |---|---|---|
