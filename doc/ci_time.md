@@ -19,17 +19,18 @@ The spec check itself reported 410 s, and DRC, LVS and extraction of gilbert_qua
 
 `.ci/run` on a clean clone of main, with HOME an empty folder and pinned with `taskset -c 0,1`:
 
-| Step | 695fb30 (schematic) | 12b06d0 (with the faults) |
-|---|---|---|
-| gm/ID tables (1320 runs, 2 at a time) | 298 s | 317 s |
-| tests | 309 s (1265 passed, 23 listed misses) | 347 s (1302 passed, 23 listed misses) |
-| sizer (44 runs) | 204 s | 212 s |
-| generated files, Touchstone and the quad's layout | under 30 s | under 30 s |
-| spec check of the sign-off | 483 s | 466 s |
-| faults check of the sign-off | | 872 s |
-| whole run, exit 0 | 22 min 5 s | 37 min 29 s |
+| Step | 695fb30 (schematic) | 12b06d0 (with the faults) | c7934bb (lna_core and reference drawn) |
+|---|---|---|---|
+| gm/ID tables (1320 runs, 2 at a time) | 298 s | 317 s | 279 s |
+| tests | 309 s (1265 passed, 23 listed misses) | 347 s (1302 passed, 23 listed misses) | 291 s (1496 passed, 23 listed misses) |
+| sizer (44 runs) | 204 s | 212 s | 204 s |
+| generated files, Touchstone and the layouts | under 30 s | under 30 s | under 30 s |
+| drc, lvs and pex of the drawn cells | under 10 s | under 10 s | 12 s (three cells) |
+| spec check of the sign-off | 483 s | 466 s | 442 s |
+| faults check of the sign-off | | 872 s | 782 s |
+| whole run, exit 0 | 22 min 5 s | 37 min 29 s | 33 min 50 s |
 
-The faults check plants each fault in a copy and simulates its row, 120 convert samples for quad_narrowed and three runs for each of the others, but it first runs the whole spec again on a clean copy, one run at a time, which is about half of its 872 s. The same check pinned to two cores alone took 16 min 3 s, and the whole sign-off with the faults on six cores 10 min 47 s.
+The faults check plants each fault in a copy and simulates its row, 120 convert samples for quad_narrowed and three runs for each of the others, but it first runs the whole spec again on a clean copy, one run at a time, which is about half of its 872 s. At c7934bb each faulted copy also draws the three cells again (`make generate layout`), and the check took 782 s. The same check pinned to two cores alone took 16 min 3 s, and the whole sign-off with the faults on six cores 10 min 47 s.
 
 That leaves about 22 minutes under the limit. Extraction of the whole front end will make every finger of M1, M2 and the RF pair its own device, which the earlier timing below puts at two to three times the run length for convert, and the spec runs twice (once in the faults check), so the shorter feedthrough bench stays the prepared remedy and CI must be timed again then.
 
