@@ -16,7 +16,7 @@ magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt mb w 5 l 0.35 nf 2 m 1 guard 
 box values 7.380um 9.630um 7.380um 9.630um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt m2 w 5 l 0.35 nf 40 m 1 guard 0 topc 1 botc 0 viasrc 100 viadrn 100 viagate 100
 box values 1.560um 1.100um 1.560um 1.100um
-magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 rb w 0.35 l 19.135 m 1 nx 1 guard 0 snake 0 dummy 0
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 rb w 0.35 l 19.14 m 1 nx 1 guard 0 snake 0 dummy 0
 select clear
 
 # M1 GATE STRAPS

@@ -56,7 +56,8 @@ def test_devices_are_those_of_the_design_file(point, tcl):
         assert (int(device["nf"]), float(device["w"]), float(device["l"])) == (fingers, width, length), name
         assert device["guard"] == "0"
     assert devices["rb"]["device"] == "sky130_fd_pr__res_high_po_0p35"
-    assert float(devices["rb"]["l"]) == point.tables["drawn"]["rb_length_um"]
+    # drawn in the generator's 10 nm steps
+    assert float(devices["rb"]["l"]) == pytest.approx(point.tables["drawn"]["rb_length_um"], abs=0.005)
 
 
 def test_m1_and_its_mirror_have_gates_contacted_at_both_ends_and_sit_in_one_row(tcl):
@@ -96,7 +97,7 @@ def test_committed_tcl_is_what_generate_writes(monkeypatch):
 
 @pytest.mark.parametrize("case, message", [
     ("lna_core_cex.toml", "Cex of 0.5 pF is not drawn by the lna_core layout yet"),
-    ("lna_core_rb_width.toml", "the kit has no res_high_po of 0.4 um width"),
+    ("lna_core_rb_width.toml", "rb: res_high_po is drawn 0.35, 0.69, 1.41 um wide, not 0.4 um"),
     ("lna_core_off_grid.toml", "finger width 5.005 um is not a whole multiple of 0.01 um"),
     ("lna_core_no_rb_length.toml", "rb_length_um is missing"),
 ])

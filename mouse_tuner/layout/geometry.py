@@ -61,6 +61,19 @@ def drawn_size(name, label, value_um, step_nm=SIZE_STEP_NM):
     return size
 
 
+def resistor_length(name, length_um, tolerance=0.01):
+    """A resistor's length in nm as the generator draws it, in 10 nm steps.
+
+    The sizer puts lengths on the 5 nm grid, so a length on an odd 5 nm is drawn 5 nm longer, as
+    the generator itself would draw it. It must stay within LVS's tolerance of the schematic's.
+    """
+    length = (nm(length_um) + SIZE_STEP_NM // 2) // SIZE_STEP_NM * SIZE_STEP_NM
+    total = length_um * 1000
+    if not abs(length - total) <= tolerance * total:
+        raise DesignError(f"{name} of {length_um:g} um can't be drawn on the grid within {100 * tolerance:g} %")
+    return length
+
+
 class Drawing:
     """Painted boxes in sections, each section a commented block of the Tcl."""
 
@@ -107,6 +120,13 @@ class Drawing:
         self.ring((("psd", RING_WIDTH), ("li", RING_LI), ("m1", RING_METAL), ("psc", RING_CONTACT),
                    ("mcon", RING_CONTACT)), left, bottom, right, top)
 
+    def ring_bus(self, left, bottom, right):
+        """Metal2 over a p+ ring's lower side, joined along it by via1; the corner square to label."""
+        half = RING_WIDTH // 2
+        self.box("m2", left - half, bottom - half, right + half, bottom + half)
+        self.box("m2c", left, bottom - VIA1 // 2, right, bottom + VIA1 // 2)
+        return ("m2", left - half, bottom - half, left + half, bottom + half)
+
     def n_ring(self, left, bottom, right, top):
         """An n+ tap ring in an n-well that covers it and everything inside."""
         half = RING_WIDTH // 2 + NWELL_SURROUND
@@ -152,7 +172,6 @@ def spice_size(value_nm):
 # the lower end of the poly. The poly ends GATE_EXTENSION past the diffusion on a side without
 # gate contacts and GATE_HEAD past it on a side with them.
 GATE_HEAD = 440
-GATE_PAD_HALF = (155, 115)   # metal1 over a gate contact, half its width and height
 
 
 class Nfet:
@@ -210,8 +229,9 @@ class Nfet:
         return self.bottom - GATE_TO_POLY_CONTACT
 
     def gate_span(self):
-        """Left and right ends of the metal1 pads over the gate contacts."""
-        return self.gate_x(0) - GATE_PAD_HALF[0], self.gate_x(self.fingers - 1) + GATE_PAD_HALF[0]
+        """Left and right ends of the metal1 pads over a row of gate contacts, for any length."""
+        half = max(self.length - 2 * POLY_SURROUND, POLY_CONTACT) // 2 + MCON_METAL_SURROUND
+        return self.gate_x(0) - half, self.gate_x(self.fingers - 1) + half
 
     def parameters(self):
         return (f"w {spice_size(self.finger_width)} l {spice_size(self.length)} nf {self.fingers} m 1 guard 0 "
@@ -236,6 +256,7 @@ RESISTOR_HEAD = 2080              # poly past the resistor body at each end
 RESISTOR_SPACING = 480            # poly to poly between segments
 RESISTOR_PAD = (50, 30, 2135)     # metal1 over an end, inset from the poly's sides and end, and its far edge
 RESISTOR_MARKER = 200             # rpm past the poly
+RESISTOR_MARKER_HALF = 635        # least half width of the rpm, as drawn around a 0.35 um resistor
 RESISTOR_DEVICES = {350: "sky130_fd_pr__res_high_po_0p35", 690: "sky130_fd_pr__res_high_po_0p69",
                     1410: "sky130_fd_pr__res_high_po_1p41"}
 
@@ -246,12 +267,6 @@ MIM_CONTACT_SIDE = 1660           # bottom plate past the top plate on the right
 MIM_SPACING = 1200                # bottom plate to bottom plate
 MIM_TOP_INSET = 195               # metal4 over the top plate, inside its edges
 MIM_OVERHANG = 600                # metal4 past the array's ends where the generator joins the rows
-
-
-def gate_pads(fet):
-    """Left and right ends of the metal1 pads over a row of gate contacts, for any length."""
-    half = max(fet.length - 2 * POLY_SURROUND, POLY_CONTACT) // 2 + MCON_METAL_SURROUND
-    return fet.gate_x(0) - half, fet.gate_x(fet.fingers - 1) + half
 
 
 class Pfet(Nfet):
@@ -306,8 +321,12 @@ class ResistorArray:
         return self.bottom + self.length + 2 * RESISTOR_HEAD
 
     @property
+    def marker_half(self):
+        return max(self.width // 2 + RESISTOR_MARKER, RESISTOR_MARKER_HALF)
+
+    @property
     def marker_left(self):
-        return self.left - RESISTOR_MARKER
+        return self.left + self.width // 2 - self.marker_half
 
     @property
     def marker_top(self):

@@ -4,10 +4,9 @@ from dataclasses import dataclass
 
 from .. import decks
 from ..netlist import QUAD_PORTS, QUAD_SWITCHES, quad_sizes
-from .geometry import (CONTACT_METAL_HALF, GATE_EXTENSION, GATE_TO_DIFF_CONTACT, GATE_TO_POLY_CONTACT, GRID_NM,
-                       MCON_METAL_SURROUND, PAD, POLY_CONTACT, POLY_SURROUND, RING_METAL, RING_WIDTH,
-                       STRAP_HALF, STRIP_OVERLAP, TRACK, TRACK_PITCH, VIA1, VIA2, Drawing, Placement,
-                       drawn_size, spice_size, um)
+from .geometry import (CONTACT_METAL_HALF, GATE_TO_POLY_CONTACT, GRID_NM, PAD, RING_METAL, RING_WIDTH,
+                       STRAP_HALF, STRIP_OVERLAP, TRACK, TRACK_PITCH, VIA1, VIA2, Drawing, Nfet, Placement,
+                       drawn_size, um)
 
 UNIT_GAP = 700               # diffusion to diffusion, which keeps neighbouring nsdm 0.45 um apart
 RISER_PITCH = 800
@@ -43,46 +42,16 @@ def _unit_size(name, switch):
     return [drawn_size(name, "finger width", switch.finger_width_um), drawn_size(name, "length", switch.length_um)]
 
 
-@dataclass(frozen=True)
-class Unit:
-    name: str
-    switch: str              # empty for a dummy
-    device: str
-    fingers: int
-    finger_width: int
-    length: int
-    left: int                # of the diffusion
-    top: int
+class Unit(Nfet):
+    """One half of a switch, or a dummy, aligned at the top of its row."""
 
-    @property
-    def pitch(self):
-        return self.length + 2 * GATE_TO_DIFF_CONTACT
-
-    @property
-    def right(self):
-        return self.left + self.fingers * self.pitch + 2 * GATE_TO_DIFF_CONTACT
-
-    @property
-    def bottom(self):
-        return self.top - self.finger_width
+    def __init__(self, name, switch, device, fingers, finger_width, length, left, top):
+        super().__init__(name, device, fingers, finger_width, length, left, top - finger_width)
+        self.switch = switch     # empty for a dummy
 
     @property
     def centre(self):
         return (self.left + self.right) // 2
-
-    @property
-    def gate_y(self):
-        return self.top + GATE_TO_POLY_CONTACT
-
-    @property
-    def strap(self):
-        pad = max(self.length - 2 * POLY_SURROUND, POLY_CONTACT) // 2 + MCON_METAL_SURROUND
-        first = self.contact_x(0) + self.pitch // 2
-        last = self.contact_x(self.fingers - 1) + self.pitch // 2
-        return first - pad, last + pad
-
-    def contact_x(self, column):
-        return self.left + GATE_TO_DIFF_CONTACT + column * self.pitch
 
 
 @dataclass
@@ -163,10 +132,10 @@ def _draw_quad(sizes, dummy_size):
             if not unit.switch:
                 continue
             drain, gate, source = connections[unit.switch]
-            strap_left, strap_right = unit.strap
-            drawing.box("m1", strap_left, unit.gate_y - STRAP_HALF, strap_right, unit.gate_y + STRAP_HALF)
+            strap_left, strap_right = unit.gate_span()
+            drawing.box("m1", strap_left, unit.top_gate_y - STRAP_HALF, strap_right, unit.top_gate_y + STRAP_HALF)
             track = row.gate_tracks[gate]
-            drawing.box("m1", unit.centre - PAD // 2, unit.gate_y, unit.centre + PAD // 2, track)
+            drawing.box("m1", unit.centre - PAD // 2, unit.top_gate_y, unit.centre + PAD // 2, track)
             drawing.via1(unit.centre, track)
 
             # even columns drain, odd columns source
@@ -181,9 +150,9 @@ def _draw_quad(sizes, dummy_size):
     for row in rows:
         for unit, ring_x in ((row.units[0], ring_left), (row.units[-1], ring_right)):
             outward = ring_x < unit.left
-            strap_left, strap_right = unit.strap
-            drawing.box("m1", ring_x, unit.gate_y - STRAP_HALF, strap_right if outward else strap_left,
-                        unit.gate_y + STRAP_HALF)
+            strap_left, strap_right = unit.gate_span()
+            drawing.box("m1", ring_x, unit.top_gate_y - STRAP_HALF, strap_right if outward else strap_left,
+                        unit.top_gate_y + STRAP_HALF)
             bar_top, bar_bottom = unit.bottom - DUMMY_BAR[0], unit.bottom - DUMMY_BAR[1]
             for column in range(unit.fingers + 1):
                 x = unit.contact_x(column)
@@ -214,9 +183,7 @@ def _draw_quad(sizes, dummy_size):
     drawing.p_ring(ring_left, ring_bottom, ring_right, ring_top)
 
     drawing.section("VSS on metal2")
-    drawing.box("m2", ring_left - RING_WIDTH // 2, ring_bottom - RING_WIDTH // 2,
-                ring_right + RING_WIDTH // 2, ring_bottom + RING_WIDTH // 2)
-    drawing.box("m2c", ring_left, ring_bottom - VIA1 // 2, ring_right, ring_bottom + VIA1 // 2)
+    vss = drawing.ring_bus(ring_left, ring_bottom, ring_right)
     for row in rows[:-1]:
         y = row.shield
         drawing.box("m2", ring_left - RING_METAL // 2, y - TRACK // 2, ring_right + RING_METAL // 2, y + TRACK // 2)
@@ -229,24 +196,12 @@ def _draw_quad(sizes, dummy_size):
         edge_y = ring_top + RING_WIDTH // 2 if edge == "top" else ring_bottom - RING_WIDTH // 2
         labels[net] = ("m3", x - TRACK // 2, edge_y, x + TRACK // 2,
                        edge_y - TRACK if edge == "top" else edge_y + TRACK)
-    labels["VSS"] = ("m2", ring_left - RING_WIDTH // 2, ring_bottom - RING_WIDTH // 2,
-                     ring_left + RING_WIDTH // 2, ring_bottom + RING_WIDTH // 2)
+    labels["VSS"] = vss
 
     # lower-left corner of the cell at the origin
     place = Placement(ring_left - RING_WIDTH // 2, ring_bottom - RING_WIDTH // 2)
     return {
-        "devices": [
-            {
-                "name": unit.name,
-                "device": unit.device,
-                "parameters": (f"w {spice_size(unit.finger_width)} l {spice_size(unit.length)} nf {unit.fingers} m 1 "
-                               f"guard 0 topc 1 botc 0 viasrc 100 viadrn 100 viagate 100"),
-                # Magic's box of the generated cell starts at the left edge of the diffusion and at
-                # the end of the poly below it, and gencell puts that corner at the box.
-                "corner": place.point(unit.left, unit.bottom - GATE_EXTENSION),
-            }
-            for unit in units
-        ],
+        "devices": [unit.call(place) for unit in units],
         "sections": place.sections(drawing),
         "labels": place.labels(QUAD_PORTS, labels),
         "width": um(ring_right - ring_left + RING_WIDTH),

@@ -4,20 +4,10 @@ beside M1 and RB, inside a guard ring on VSS."""
 from .. import decks
 from ..design import DesignError
 from ..netlist import LNA_CORE_PORTS, mirror_fingers
-from .geometry import (GATE_PAD_HALF, PAD, RING_METAL, RING_WIDTH, TRACK, VIA1, Drawing, Nfet, Placement,
-                       drawn_size, um)
+from .geometry import (PAD, RING_WIDTH, STRAP_HALF, TRACK, VIA1, Drawing, Nfet, Placement, ResistorArray,
+                       drawn_size, resistor_length, um)
 
 NFET = "sky130_fd_pr__nfet_01v8_lvt"
-
-# KIT RESISTOR
-# Where magic::gencell puts res_high_po with guard 0, measured on its GDS: the box corner is the
-# poly's lower-left corner, the poly is HEADS longer than the body, and each end has a metal1 pad.
-RESISTORS = {350: "sky130_fd_pr__res_high_po_0p35", 690: "sky130_fd_pr__res_high_po_0p69",
-             1410: "sky130_fd_pr__res_high_po_1p41", 2850: "sky130_fd_pr__res_high_po_2p85",
-             5730: "sky130_fd_pr__res_high_po_5p73"}
-HEADS = 4165
-RESISTOR_PAD = (50, 30, 2135)     # metal1 pad inset from the poly's side, from its end, and its far edge
-RESISTOR_MARKER = 635             # rpm past the poly's centre line
 
 # OWN WIRING
 STRAP = 1000                 # gate straps, beyond the generator's pads
@@ -35,43 +25,6 @@ LINKS = 4                    # metal2 links from M1's drains to M2's sources
 LINK = 1000
 
 
-def _resistor_device(width):
-    if width not in RESISTORS:
-        raise DesignError(f"RB: the kit has no res_high_po of {width / 1000:g} um width "
-                          f"(it has {', '.join(f'{size / 1000:g}' for size in sorted(RESISTORS))})")
-    return RESISTORS[width]
-
-
-class Resistor:
-    def __init__(self, name, width, length, left, bottom):
-        self.name = name
-        self.device = _resistor_device(width)
-        self.width = width
-        self.length = length
-        self.left = left
-        self.bottom = bottom
-
-    @property
-    def right(self):
-        return self.left + self.width
-
-    @property
-    def top(self):
-        return self.bottom + self.length + HEADS
-
-    def pad(self, end):
-        """Metal1 over the contacts at the bottom or top end: x0, y0, x1, y1."""
-        inset, near, far = RESISTOR_PAD
-        if end == "bottom":
-            return self.left + inset, self.bottom + near, self.right - inset, self.bottom + far
-        return self.left + inset, self.top - far, self.right - inset, self.top - near
-
-    def call(self, place):
-        return {"name": self.name, "device": self.device, "corner": place.point(self.left, self.bottom),
-                "parameters": (f"w {self.width / 1000:g} l {self.length / 1000:g} m 1 nx 1 guard 0 snake 0 "
-                               f"dummy 0")}
-
-
 def _strips(drawing, fet, columns, low, high):
     """Via1 arrays on the given source or drain strips between low and high."""
     for column in columns:
@@ -85,10 +38,10 @@ def _straps(drawing, fet):
     left, right = fet.gate_span()
     straps = {}
     if fet.top_contacts:
-        low = fet.top_gate_y - GATE_PAD_HALF[1]
+        low = fet.top_gate_y - STRAP_HALF
         straps["top"] = (left, low, right, low + STRAP)
     if fet.bottom_contacts:
-        high = fet.bottom_gate_y + GATE_PAD_HALF[1]
+        high = fet.bottom_gate_y + STRAP_HALF
         straps["bottom"] = (left, high - STRAP, right, high)
     for box in straps.values():
         drawing.box("m1", *box)
@@ -109,7 +62,7 @@ def _draw(design):
     m2_width = drawn_size("M2", "finger width", lna.m2_finger_width_um)
     m2_length = drawn_size("M2", "length", lna.m2_length_um)
     rb_width = drawn_size("RB", "width", lna.rb_width_um)
-    rb_length = drawn_size("RB", "length", drawn["rb_length_um"], step_nm=5)
+    rb_length = resistor_length("RB", drawn["rb_length_um"])
 
     # DEVICES
     m1 = Nfet("m1", NFET, lna.m1_fingers, m1_width, m1_length, 0, 0, top_contacts=True, bottom_contacts=True)
@@ -117,7 +70,7 @@ def _draw(design):
     mirror = Nfet("mb", NFET, fingers, m1_width, m1_length, 0, 0, True, True)
     mirror = Nfet("mb", NFET, fingers, m1_width, m1_length, -MIRROR_GAP - (mirror.right - mirror.left), 0, True,
                   True)
-    m2_bottom = m1.top_gate_y - GATE_PAD_HALF[1] + STRAP + ROW_GAP
+    m2_bottom = m1.top_gate_y - STRAP_HALF + STRAP + ROW_GAP
     m2 = Nfet("m2", NFET, lna.m2_fingers, m2_width, m2_length, 0, m2_bottom, top_contacts=True,
               bottom_contacts=False)
     drawing = Drawing()
@@ -184,9 +137,9 @@ def _draw(design):
     _strips(drawing, mirror, range(0, mirror.fingers + 1, 2), *source_bus)
 
     # RB
-    rb = Resistor("rb", rb_width, rb_length, iref_bar_left - RESISTOR_GAP - rb_width, route_bottom)
+    rb = ResistorArray("rb", rb_width, rb_length, 1, iref_bar_left - RESISTOR_GAP - rb_width, route_bottom)
     drawing.section("RB")
-    bottom_pad, top_pad = rb.pad("bottom"), rb.pad("top")
+    bottom_pad, top_pad = rb.pad(0, "bottom"), rb.pad(0, "top")
     drawing.box("m1", bottom_pad[0], route_bottom, left_bar[2], route_top)
     iref_low = top_pad[1] + (top_pad[3] - top_pad[1] - STRAP) // 2
     iref_low -= iref_low % 5
@@ -194,7 +147,7 @@ def _draw(design):
     drawing.box("m1", iref_bar_left, mirror_straps["bottom"][1], iref_bar_right, iref_low + STRAP)
 
     # GUARD RING
-    ring_left = rb.left + rb.width // 2 - RESISTOR_MARKER - RING_GAP - RING_WIDTH // 2
+    ring_left = rb.marker_left - RING_GAP - RING_WIDTH // 2
     ring_bottom = route_bottom - RING_GAP - RING_WIDTH // 2
     ring_right = right_bar[2] + RING_GAP + RING_WIDTH // 2
     ring_top = max(rb.top + RING_GAP, vcas[3] + RING_GAP) + RING_WIDTH // 2
@@ -202,9 +155,7 @@ def _draw(design):
     drawing.p_ring(ring_left, ring_bottom, ring_right, ring_top)
 
     drawing.section("VSS on metal2")
-    drawing.box("m2", ring_left - RING_WIDTH // 2, ring_bottom - RING_WIDTH // 2,
-                ring_right + RING_WIDTH // 2, ring_bottom + RING_WIDTH // 2)
-    drawing.box("m2c", ring_left, ring_bottom - VIA1 // 2, ring_right, ring_bottom + VIA1 // 2)
+    vss = drawing.ring_bus(ring_left, ring_bottom, ring_right)
     for column in range(0, mirror.fingers + 1, 2):
         x = mirror.contact_x(column)
         drawing.box("m2", x - PAD // 2, ring_bottom, x + PAD // 2, source_bus[1])
@@ -222,8 +173,7 @@ def _draw(design):
         "LNA_OUT": ("m2", edge - TRACK, m2_drain_bus[0], edge, m2_drain_bus[1]),
         "VCAS": ("m1", vcas[2] - TRACK, vcas[1], vcas[2], vcas[3]),
         "IREF": ("m1", iref_bar_left, iref_low, iref_bar_right, iref_low + STRAP),
-        "VSS": ("m2", ring_left - RING_WIDTH // 2, ring_bottom - RING_WIDTH // 2,
-                ring_left + RING_WIDTH // 2, ring_bottom + RING_WIDTH // 2),
+        "VSS": vss,
     }
     place = Placement(ring_left - RING_WIDTH // 2, ring_bottom - RING_WIDTH // 2)
     return {
@@ -234,7 +184,6 @@ def _draw(design):
         "height": um(ring_top - ring_bottom + RING_WIDTH),
         "m1": m1,
         "place": place,
-        "ring_metal": RING_METAL,
     }
 
 

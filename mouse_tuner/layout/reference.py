@@ -4,7 +4,7 @@ from .. import decks, reference, tables
 from ..design import DesignError
 from .geometry import (CONTACT_METAL_HALF, GRID_NM, NWELL_SURROUND, PAD2, RESISTOR_SPACING, RING_CLEARANCE,
                        RING_WIDTH, SIZE_STEP_NM, STRAP_HALF, STRIP_OVERLAP, TRACK, TRACK_PITCH, Drawing, MimArray,
-                       Nfet, Pfet, Placement, ResistorArray, drawn_size, gate_pads, nm, um)
+                       Nfet, Pfet, Placement, ResistorArray, drawn_size, nm, resistor_length, um)
 
 NFET = tables.KIT_PREFIX + reference.NFET
 PFET = tables.KIT_PREFIX + reference.PFET
@@ -25,7 +25,6 @@ BAR_GAP = 400                # bottom plate strips to the bar
 MIM_METAL3_GAP = 1500        # a riser to a bottom plate, for capm.2b (1.2 um) and capm.11 (1.34 um to the top plate)
 RING_GAP = 1000              # outermost shape to the ring's inner edge
 PORT_INSET = 1000            # bottom plate port from its capacitor's side
-LVS_TOLERANCE = 0.01
 
 
 def _sizes(design):
@@ -78,13 +77,7 @@ def _names(order, dummy_prefix):
 def _rref_size(sizes):
     """RREF's width and length in nm."""
     width = drawn_size("RREF", "width", sizes.rref_width_um)
-    # The sizer puts the length on the 5 nm grid but the generator draws it in 10 nm steps, so a
-    # length on an odd 5 nm is drawn 5 nm longer, as the generator itself would draw it.
-    length = (nm(sizes.rref_length_um) + SIZE_STEP_NM // 2) // SIZE_STEP_NM * SIZE_STEP_NM
-    total = sizes.rref_length_um * 1000
-    if not abs(length - total) <= LVS_TOLERANCE * total:
-        raise DesignError(f"RREF of {sizes.rref_length_um:g} um can't be drawn on the grid within "
-                          f"{100 * LVS_TOLERANCE:g} %")
+    length = resistor_length("RREF", sizes.rref_length_um)
     return width, length
 
 
@@ -140,8 +133,8 @@ def _drop_y(unit):
 
 
 def _strap(drawing, units, y):
-    left = gate_pads(units[0])[0]
-    right = gate_pads(units[-1])[1]
+    left = units[0].gate_span()[0]
+    right = units[-1].gate_span()[1]
     drawing.box("m1", left, y - STRAP_HALF, right, y + STRAP_HALF)
 
 
@@ -150,11 +143,11 @@ def _dummy_gate(drawing, unit, outward_left, gate_y):
     _strap(drawing, [unit], gate_y)
     if outward_left:
         x = unit.contact_x(0)
-        pad = gate_pads(unit)[0]
+        pad = unit.gate_span()[0]
         drawing.box("m1", x - CONTACT_METAL_HALF, gate_y - STRAP_HALF, pad + 2 * STRAP_HALF, gate_y + STRAP_HALF)
     else:
         x = unit.contact_x(unit.fingers)
-        pad = gate_pads(unit)[1]
+        pad = unit.gate_span()[1]
         drawing.box("m1", pad - 2 * STRAP_HALF, gate_y - STRAP_HALF, x + CONTACT_METAL_HALF, gate_y + STRAP_HALF)
     drawing.box("m1", x - CONTACT_METAL_HALF, unit.top - STRIP_OVERLAP, x + CONTACT_METAL_HALF, gate_y + STRAP_HALF)
 

@@ -33,7 +33,7 @@ the design point has none (cex_pf = 0), and the writer refuses a design with one
 | M1 | nfet_01v8_lvt | 40 fingers of 5 µm at 0.35 µm, gates contacted top and bottom | cascode RF_IN RF_DEG |
 | M2 | nfet_01v8_lvt | 40 fingers of 5 µm at 0.35 µm, gates contacted on top | LNA_OUT VCAS cascode |
 | MB | nfet_01v8_lvt | 2 fingers of 5 µm at 0.35 µm, as M1, 2 µm from it | IREF IREF VSS |
-| RB | res_high_po_0p35 | 0.35 × 19.135 µm | IREF to RF_IN |
+| RB | res_high_po_0p35 | 0.35 × 19.14 µm (the schematic's 19.135 µm in the generator's 10 nm steps) | IREF to RF_IN |
 
 | Port | Metal | Where |
 |---|---|---|
