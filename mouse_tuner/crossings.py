@@ -255,7 +255,7 @@ def bench_figures(point_path, crossing, bench, folder):
     return figures.main_figures(bench, folder, point_path)
 
 
-def _one(point, point_path, crossing, bench, cells, folder):
+def run_bench(point, point_path, crossing, bench, cells, folder):
     ngspice.run(deck(point, crossing, bench, cells), folder)
     return bench_figures(point_path, crossing, bench, folder)
 
@@ -277,7 +277,7 @@ def run(design_path=DESIGN, limits_path=LIMITS, workdir=WORKDIR, parallel=None, 
     jobs = [(crossing, bench) for bench in BENCH_ORDER for crossing in every if bench in crossing.benches]
     jobs.sort(key=lambda job: job[0].ramp_s == frontend_bench.RAMP_S)  # slow ramps first
     with ThreadPoolExecutor(max_workers=parallel or ngspice.workers()) as pool:
-        futures = {job: pool.submit(_one, point, design_path, job[0], job[1], cells[job[0].fault],
+        futures = {job: pool.submit(run_bench, point, design_path, job[0], job[1], cells[job[0].fault],
                                     workdir / job[0].name / job[1]) for job in jobs}
     found, failures = {}, []
     for (crossing, bench), future in futures.items():

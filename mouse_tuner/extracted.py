@@ -2,12 +2,11 @@
 
 import json
 import math
-import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import crossings, figures, frontend_bench, ngspice, netlist
+from . import crossings, figures, ngspice, netlist
 from . import design as design_file
 
 DESIGN = "design/frontend.toml"
@@ -23,8 +22,6 @@ FIGURES = (("match", "s11_902_db"), ("match", "s11_db"), ("match", "s11_928_db")
            ("noise", "nf_db"))
 PORTS = {"lna_core": netlist.LNA_CORE_PORTS}
 
-_SUBCKT = re.compile(r"^\.subckt\s+(\S+)(.*)$", re.IGNORECASE | re.MULTILINE)
-_ENDS = re.compile(r"^\.ends\b.*$", re.IGNORECASE | re.MULTILINE)
 
 
 class StudyError(Exception):
@@ -34,15 +31,10 @@ class StudyError(Exception):
 # NETLISTS
 
 def subcircuit(text, name, where="the netlist"):
-    """The .subckt NAME ... .ends block of text and its ports. A missing or unclosed block fails."""
-    for match in _SUBCKT.finditer(text):
-        if match.group(1).lower() != name.lower():
-            continue
-        end = _ENDS.search(text, match.end())
-        if end is None:
-            raise StudyError(f"{where}: .subckt {name} has no .ends")
-        return text[match.start():end.end()], tuple(match.group(2).split())
-    raise StudyError(f"{where}: no .subckt {name}")
+    try:
+        return netlist.subcircuit(text, name, where)
+    except netlist.NetlistError as error:
+        raise StudyError(str(error)) from None
 
 
 def read_extracted(path, cell=CELL):
@@ -97,17 +89,6 @@ def with_gate_resistance(block, port, ohm):
 
 # RUNS
 
-def _deck(point, corner, bench, cells):
-    body = frontend_bench.deck(point, bench)
-    title, rest = body.split("\n", 1)
-    return "\n".join((title, ngspice.model_lines(corner), cells, rest))
-
-
-def _one(point, point_path, corner, bench, cells, folder):
-    ngspice.run(_deck(point, corner, bench, cells), folder)
-    return figures.main_figures(bench, folder, point_path)
-
-
 def run(design_path=DESIGN, netlist_path=None, cell=CELL, limits_path=LIMITS, workdir=WORKDIR, parallel=None,
         corners=CORNERS, rg_ohm=None):
     """Each view at each corner, a folder and one ngspice thread for each run. The view with_rg has
@@ -126,8 +107,10 @@ def run(design_path=DESIGN, netlist_path=None, cell=CELL, limits_path=LIMITS, wo
     workdir = Path(workdir)
     jobs = [(name, view, bench) for name in corners for view in views for bench in BENCHES]
     with ThreadPoolExecutor(max_workers=parallel or ngspice.workers()) as pool:
-        futures = {job: pool.submit(_one, point, design_path, every[job[0]], job[2], views[job[1]],
-                                    workdir / job[0] / job[1] / job[2]) for job in jobs}
+        futures = {(name, view, bench): pool.submit(crossings.run_bench, point, design_path,
+                                                    crossings.Crossing(name, every[name]), bench, views[view],
+                                                    workdir / name / view / bench)
+                   for name, view, bench in jobs}
     found, failures = {}, []
     for (name, view, bench), future in futures.items():
         error = future.exception()

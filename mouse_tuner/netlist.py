@@ -1,7 +1,13 @@
 """Schematic netlists of the design point."""
 
+import re
+
 from . import decks, reference, tables
 from .design import DesignError
+
+class NetlistError(Exception):
+    pass
+
 
 QUAD_PORTS = ("IF_P", "IF_N", "LO_P", "LO_N", "X_P", "X_N", "VSS")
 
@@ -174,3 +180,21 @@ def cells(design, probes=(), rg_ohm=0.0):
 def cells_spice(design, probes=(), rg_ohm=0.0):
     """Every subcircuit of the front end in one text, for decks that carry their own cells."""
     return "".join(cells(design, probes, rg_ohm).values())
+
+
+# READING
+
+_SUBCKT = re.compile(r"^\.subckt\s+(\S+)(.*)$", re.IGNORECASE | re.MULTILINE)
+_ENDS = re.compile(r"^\.ends\b.*$", re.IGNORECASE | re.MULTILINE)
+
+
+def subcircuit(text, name, where="the netlist"):
+    """The .subckt NAME ... .ends block of text and its ports. A missing or unclosed block fails."""
+    for match in _SUBCKT.finditer(text):
+        if match.group(1).lower() != name.lower():
+            continue
+        end = _ENDS.search(text, match.end())
+        if end is None:
+            raise NetlistError(f"{where}: .subckt {name} has no .ends")
+        return text[match.start():end.end()], tuple(match.group(2).split())
+    raise NetlistError(f"{where}: no .subckt {name}")

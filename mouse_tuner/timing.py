@@ -10,7 +10,7 @@ from collections import Counter
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from . import decks, ngspice
+from . import decks, netlist, ngspice
 from . import design as design_file
 
 STEP_PS = 25
@@ -227,10 +227,10 @@ def load_deck(point, models):
 
 
 def cut_subckt(text, name):
-    match = re.search(rf"^\.subckt {name}\b.*?^\.ends {name}\s*$", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if not match:
-        raise TimingError(f"the deck holds no .subckt {name}")
-    return match.group(0) + "\n"
+    try:
+        return netlist.subcircuit(text, name, "the deck")[0] + "\n"
+    except netlist.NetlistError as error:
+        raise TimingError(str(error)) from None
 
 
 def models_of(run_deck):
