@@ -1,8 +1,5 @@
 import dataclasses
-import json
-import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -10,8 +7,10 @@ from pathlib import Path
 import pytest
 
 from mouse_tuner import design, layout, netlist
-from mouse_tuner.layout import geometry, gilbert_quad
 from mouse_tuner.design import Design, DesignError, Switch
+from mouse_tuner.layout import geometry, gilbert_quad
+
+from layout_tools import draw, gencells, read_gds
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -21,20 +20,6 @@ DEVICE = "sky130_fd_pr__nfet_01v8_lvt"
 RANGE_CASES = ["quad_2x1p0_0p35.toml", "quad_8x5p0_0p5.toml", "quad_2x5p0_0p5.toml",
                "quad_8x1p0_0p35.toml", "quad_6x3p33_0p5.toml", "quad_2x2p37_0p35.toml"]
 DRAWN = [ROOT / DESIGN] + [CASES / case for case in RANGE_CASES]
-
-GENCELL = re.compile(r"^box values (\S+)um (\S+)um \S+ \S+\n"
-                     r"magic::gencell sky130::(\S+) (\S+) (.*)$", re.MULTILINE)
-
-
-def gencells(tcl):
-    devices = []
-    for x, y, device, name, parameters in GENCELL.findall(tcl):
-        words = parameters.split()
-        devices.append({"x": float(x), "y": float(y), "device": device, "name": name,
-                        **dict(zip(words[::2], words[1::2]))})
-    assert len(devices) == tcl.count("magic::gencell"), "a gencell call that the pattern missed"
-    return devices
-
 
 def point(fingers=4, finger_width_um=2.5, length_um=0.35):
     return Design(Path("test.toml"), False, Switch(DEVICE, fingers, finger_width_um, length_um))
@@ -193,44 +178,11 @@ def test_generate_fails_on_a_bad_design_file_and_writes_nothing(tmp_path, case, 
 
 # MAGIC
 
-KLAYOUT_READER = """
-import json, sys
-import klayout.db as db
-layout = db.Layout()
-layout.read(sys.argv[1])
-top = layout.top_cells()
-texts = set()
-for index in layout.layer_indexes():
-    for shape in top[0].shapes(index).each():
-        if shape.is_text():
-            texts.add(shape.text_string)
-print(json.dumps({"top": [cell.name for cell in top], "labels": sorted(texts),
-                  "instances": top[0].child_instances()}))
-"""
-
-
 @pytest.mark.magic
 @pytest.mark.parametrize("path", [ROOT / DESIGN, CASES / "quad_2x1p0_0p35.toml", CASES / "quad_8x5p0_0p5.toml"],
                          ids=lambda path: path.stem)
 def test_magic_writes_the_cell_with_its_devices_and_ports(tmp_path, path):
-    magic = shutil.which("magic")
-    assert magic, "magic is not on PATH"
-    reader = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
-    assert Path(reader).is_file(), f"{reader} (the Python with KLayout's module) is missing"
-    rcfile = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
-    assert rcfile.is_file(), f"{rcfile} is missing"
-
-    script = tmp_path / "layout" / "gilbert_quad.tcl"
-    script.parent.mkdir()
-    script.write_text(layout.quad_tcl(design.load(path)))
-    subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rcfile), "layout/gilbert_quad.tcl"],
-                   cwd=tmp_path, stdin=subprocess.DEVNULL, capture_output=True, timeout=300, check=True)
-    gds = tmp_path / "build" / "gds" / "gilbert_quad.gds"
-    assert gds.is_file()
-
-    read = subprocess.run([reader, "-c", KLAYOUT_READER, str(gds)], capture_output=True, text=True,
-                          timeout=120, check=True)
-    cell = json.loads(read.stdout)
+    cell = read_gds(draw(tmp_path, "gilbert_quad", layout.quad_tcl(design.load(path))))
     assert cell["top"] == ["gilbert_quad"]
     assert cell["labels"] == sorted(netlist.QUAD_PORTS)
     assert cell["instances"] == 12

@@ -1,7 +1,5 @@
 import json
-import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -11,23 +9,11 @@ from mouse_tuner import design, lna, netlist
 from mouse_tuner.design import DesignError
 from mouse_tuner.layout import lna_core
 
+from layout_tools import LABEL, draw, gencells_by_name, klayout_python
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 DESIGN = ROOT / "design" / "frontend.toml"
-
-GENCELL = re.compile(r"^box values (\S+)um (\S+)um \S+ \S+\n"
-                     r"magic::gencell sky130::(\S+) (\S+) (.*)$", re.MULTILINE)
-LABEL = re.compile(r"^box values (\S+)um (\S+)um (\S+)um (\S+)um\nlabel (\S+) c (\S+)$", re.MULTILINE)
-
-
-def gencells(tcl):
-    devices = {}
-    for x, y, device, name, parameters in GENCELL.findall(tcl):
-        words = parameters.split()
-        devices[name] = {"x": float(x), "y": float(y), "device": device, **dict(zip(words[::2], words[1::2]))}
-    assert len(devices) == tcl.count("magic::gencell")
-    return devices
-
 
 @pytest.fixture(scope="module")
 def point():
@@ -42,7 +28,7 @@ def tcl(point):
 # DEVICES
 
 def test_devices_are_those_of_the_design_file(point, tcl):
-    devices = gencells(tcl)
+    devices = gencells_by_name(tcl)
     assert sorted(devices) == ["m1", "m2", "mb", "rb"]
     lna_point = point.lna
     for name, fingers, width, length in (("m1", lna_point.m1_fingers, lna_point.m1_finger_width_um,
@@ -61,7 +47,7 @@ def test_devices_are_those_of_the_design_file(point, tcl):
 
 
 def test_m1_and_its_mirror_have_gates_contacted_at_both_ends_and_sit_in_one_row(tcl):
-    devices = gencells(tcl)
+    devices = gencells_by_name(tcl)
     for name in ("m1", "mb"):
         assert (devices[name]["topc"], devices[name]["botc"]) == ("1", "1"), name
     assert devices["mb"]["y"] == devices["m1"]["y"]
@@ -108,29 +94,12 @@ def test_a_design_the_writer_cannot_draw_is_refused(case, message):
 
 # MAGIC AND THE DRAWN GATE
 
-def _tools():
-    magic = shutil.which("magic")
-    assert magic, "magic is not on PATH"
-    reader = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
-    assert Path(reader).is_file(), f"{reader} (the Python with KLayout's module) is missing"
-    rcfile = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
-    assert rcfile.is_file(), f"{rcfile} is missing"
-    return magic, reader, rcfile
-
-
 @pytest.mark.magic
 def test_magic_draws_the_cell_and_m1_gate_resistance_reads_back_as_the_sizer_has_it(tmp_path, point, tcl):
-    magic, reader, rcfile = _tools()
-    script = tmp_path / "layout" / "lna_core.tcl"
-    script.parent.mkdir()
-    script.write_text(tcl)
-    subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rcfile), "layout/lna_core.tcl"],
-                   cwd=tmp_path, stdin=subprocess.DEVNULL, capture_output=True, timeout=300, check=True)
-    gds = tmp_path / "build" / "gds" / "lna_core.gds"
-    assert gds.is_file()
+    gds = draw(tmp_path, "lna_core", tcl)
 
     box = [f"{value:g}" for value in lna_core.m1_box(point)]
-    read = subprocess.run([reader, str(ROOT / "mouse_tuner" / "layout" / "gate.py"), str(gds), "--box", *box,
+    read = subprocess.run([klayout_python(), str(ROOT / "mouse_tuner" / "layout" / "gate.py"), str(gds), "--box", *box,
                            "--label", "RF_IN"],
                           capture_output=True, text=True, timeout=120, check=True)
     gate = json.loads(read.stdout)

@@ -1,9 +1,5 @@
 import dataclasses
-import json
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -13,6 +9,8 @@ from mouse_tuner.design import DesignError
 from mouse_tuner.layout import reference as drawn_reference
 from mouse_tuner.layout.geometry import RESISTOR_HEAD, RESISTOR_PAD, RESISTOR_SPACING
 
+from layout_tools import LABEL, draw, gencells_by_name, read_gds
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 DESIGN = ROOT / "design" / "frontend.toml"
@@ -21,19 +19,7 @@ PFET = "sky130_fd_pr__pfet_01v8_lvt"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 GRID_UM = 0.005
 
-GENCELL = re.compile(r"^box values (\S+)um (\S+)um \S+ \S+\n"
-                     r"magic::gencell sky130::(\S+) (\S+) (.*)$", re.MULTILINE)
 PAINT = re.compile(r"^box values (\S+)um (\S+)um (\S+)um (\S+)um\npaint (\S+)$", re.MULTILINE)
-LABEL = re.compile(r"^box values (\S+)um (\S+)um (\S+)um (\S+)um\nlabel (\S+) c (\S+)$", re.MULTILINE)
-
-
-def gencells(tcl):
-    devices = {}
-    for x, y, device, name, parameters in GENCELL.findall(tcl):
-        words = parameters.split()
-        devices[name] = {"x": float(x), "y": float(y), "device": device, **dict(zip(words[::2], words[1::2]))}
-    assert len(devices) == tcl.count("magic::gencell"), "a gencell call that the pattern missed"
-    return devices
 
 
 def paints(tcl, layer):
@@ -64,7 +50,7 @@ def centroid(units):
 
 def test_devices_are_those_of_the_design_file():
     table = sizes(design.load(DESIGN))
-    devices = gencells(layout.reference_tcl(design.load(DESIGN)))
+    devices = gencells_by_name(layout.reference_tcl(design.load(DESIGN)))
 
     mn1, mn2 = group(devices, "mn1"), group(devices, "mn2")
     nfet_dummies = group(devices, "dummy_n_(left|right)")
@@ -119,7 +105,7 @@ def _schematic_rref(loaded):
 
 def test_rref_is_one_resistor_of_the_schematic_length():
     loaded = design.load(DESIGN)
-    rref = gencells(layout.reference_tcl(loaded))["rref"]
+    rref = gencells_by_name(layout.reference_tcl(loaded))["rref"]
     schematic = _schematic_rref(loaded)
     assert rref["nx"] == "1"
     assert rref["l"] == schematic["l"]
@@ -128,7 +114,7 @@ def test_rref_is_one_resistor_of_the_schematic_length():
 
 @pytest.mark.parametrize("length_um", [43.62, 20.005, 101.3, 5.0])
 def test_rref_is_one_resistor_at_any_length(length_um):
-    rref = gencells(layout.reference_tcl(point(rref_length_um=length_um)))["rref"]
+    rref = gencells_by_name(layout.reference_tcl(point(rref_length_um=length_um)))["rref"]
     assert rref["nx"] == "1"
     drawn_nm, length_nm = round(float(rref["l"]) * 1000), round(length_um * 1000)
     assert drawn_nm % 10 == 0
@@ -137,7 +123,7 @@ def test_rref_is_one_resistor_at_any_length(length_um):
 
 @pytest.mark.parametrize("width_um, length_um", [(1.41, 43.62), (0.35, 8.0), (1.41, 101.3)])
 def test_rref_dummies_sit_either_side_of_it(width_um, length_um):
-    devices = gencells(layout.reference_tcl(point(rref_width_um=width_um, rref_length_um=length_um)))
+    devices = gencells_by_name(layout.reference_tcl(point(rref_width_um=width_um, rref_length_um=length_um)))
     rref, left, right = devices["rref"], devices["dummy_r_left"], devices["dummy_r_right"]
     pitch = width_um + RESISTOR_SPACING / 1000
     assert left["y"] == rref["y"] == right["y"]
@@ -172,7 +158,7 @@ def _pads(resistor):
 
 def test_rref_dummies_have_both_ends_on_vss():
     tcl = layout.reference_tcl(design.load(DESIGN))
-    devices = gencells(tcl)
+    devices = gencells_by_name(tcl)
     pads = {name: _pads(devices[name]) for name in ("rref", "dummy_r_left", "dummy_r_right")}
     boxes = paints(tcl, "m1") + [pad for both in pads.values() for pad in both]
     ring_corner = next(box for box in boxes if box[0] <= 0.25 <= box[2] and box[1] <= 0.25 <= box[3])
@@ -189,7 +175,7 @@ def test_rref_dummies_have_both_ends_on_vss():
 
 @pytest.mark.parametrize("k, p_fingers", [(4, 2), (6, 2), (8, 4)])
 def test_units_are_in_common_centroid_with_dummies_at_both_ends(k, p_fingers):
-    devices = gencells(layout.reference_tcl(point(k=k, p_fingers=p_fingers)))
+    devices = gencells_by_name(layout.reference_tcl(point(k=k, p_fingers=p_fingers)))
 
     nfet_row = sorted(group(devices, "mn1") + group(devices, "mn2") + group(devices, "dummy_n_(left|right)"),
                       key=lambda unit: unit["x"])
@@ -248,7 +234,7 @@ def test_ports_are_labelled_on_metal_at_the_cell_edge():
 
 def _msu_gate_drop(tcl):
     """MSU's gate x and the metal3 that takes the gate down to its net."""
-    msu = gencells(tcl)["msu"]
+    msu = gencells_by_name(tcl)["msu"]
     gate_x = msu["x"] + 0.29 + float(msu["l"]) / 2
     drops = [box for box in paints(tcl, "m3") if (box[0] + box[2]) / 2 == pytest.approx(gate_x)
              and box[1] < msu["y"] < box[3]]
@@ -264,7 +250,7 @@ def _via_at(tcl, x, y):
 def test_startup_gate_is_on_the_startup_net_with_msd_and_msp():
     assert reference.STARTUP_GATE == "startup"
     tcl = layout.reference_tcl(design.load(DESIGN))
-    devices = gencells(tcl)
+    devices = gencells_by_name(tcl)
     gate_x, drop = _msu_gate_drop(tcl)
     track_y = drop[1]
     msd_drain_x = devices["msd"]["x"] + 0.145
@@ -311,43 +297,10 @@ def test_design_file_without_the_reference_is_refused():
 
 # MAGIC
 
-KLAYOUT_READER = """
-import json, sys
-import klayout.db as db
-layout = db.Layout()
-layout.read(sys.argv[1])
-top = layout.top_cells()
-texts = set()
-for index in layout.layer_indexes():
-    for shape in top[0].shapes(index).each():
-        if shape.is_text():
-            texts.add(shape.text_string)
-print(json.dumps({"top": [cell.name for cell in top], "labels": sorted(texts),
-                  "instances": top[0].child_instances()}))
-"""
-
-
 @pytest.mark.magic
 def test_magic_writes_the_cell_with_its_devices_and_ports(tmp_path):
-    magic = shutil.which("magic")
-    assert magic, "magic is not on PATH"
-    reader = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
-    assert Path(reader).is_file(), f"{reader} (the Python with KLayout's module) is missing"
-    rcfile = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
-    assert rcfile.is_file(), f"{rcfile} is missing"
-
     tcl = layout.reference_tcl(design.load(DESIGN))
-    script = tmp_path / "layout" / "reference.tcl"
-    script.parent.mkdir()
-    script.write_text(tcl)
-    subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rcfile), "layout/reference.tcl"],
-                   cwd=tmp_path, stdin=subprocess.DEVNULL, capture_output=True, timeout=300, check=True)
-    gds = tmp_path / "build" / "gds" / "reference.gds"
-    assert gds.is_file()
-
-    read = subprocess.run([reader, "-c", KLAYOUT_READER, str(gds)], capture_output=True, text=True,
-                          timeout=120, check=True)
-    cell = json.loads(read.stdout)
+    cell = read_gds(draw(tmp_path, "reference", tcl))
     assert cell["top"] == ["reference"]
     assert cell["labels"] == sorted(reference.PORTS)
-    assert cell["instances"] == len(gencells(tcl))
+    assert cell["instances"] == len(gencells_by_name(tcl))
