@@ -97,8 +97,10 @@ gate label to the device. Distributed along the finger, the poly and the two con
 it the noise figure at ss read 3.59 dB after extraction, 0.55 dB over the schematic. We therefore
 extract lna_core with "c" and put M1's gate resistance from the drawn layout into the study as a
 resistor between RF_IN and M1's gates. The resistance of the straps and of the RF_DEG bus is then
-left out. By hand it is about 0.14 Ω in the gate straps (26 squares of metal1 in each, fed at
-both ends) and about 0.2 Ω in the RF_DEG bus (metal2 and metal3 in parallel, fed from one end).
+left out. From the metals' sheet resistance (0.125 Ω per square for metal1 and metal2, 0.047 Ω
+for metal3) and a load spread evenly along each wire, it is about 0.14 Ω in the gate straps (26
+squares of metal1 in each, fed at both ends) and about 0.2 Ω in the RF_DEG bus (metal2 and metal3
+in parallel, fed from one end).
 The rc extraction gave RF_DEG 1.55 Ω, all of it in resistors of 100 Ω and more at the source
 strips, the same lumping. The reference holds DC bias and large MIMs, where wire resistance
 changes no figure, so it is extracted with "c" too.
@@ -180,6 +182,6 @@ is not known yet.
 - The noise figure at ss keeps 0.11 dB after extraction of lna_core alone. The crossing
   stack_high had 0.38 dB on the schematic, so it will likely miss after extraction.
 - Cex is not drawn. The writer refuses a design with one.
-- The resistance of the gate straps and the RF_DEG bus is a hand estimate, not extracted.
+- The resistance of the gate straps and the RF_DEG bus is estimated from sheet resistance, not extracted.
 - MB has no dummies of its own, and the pfet copies of the reference (MPB, MPT and the
   replicas) are still in the front end's schematic and are not drawn.
