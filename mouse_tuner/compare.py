@@ -6,7 +6,7 @@ import numbers
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from . import decks, figures, frontend_bench, lna_bench, netlist, ngspice, reference, spectrum
+from . import decks, figures, frontend_bench, lna_bench, mixer, netlist, ngspice, reference, spectrum
 from . import design as design_file
 
 DESIGN = "design/frontend.toml"
@@ -25,15 +25,15 @@ IGN vss g_n dc 0 ac 0
 """
 
 # PREDICTED FIGURES
-PREDICTED = {
-    "prediction.tt": ("s11_915_db", "s11_band_db", "conversion_gain_db", "iip3_dbm", "lo_margin_db",
-                      "noise_figure_db"),
-    "prediction.hot_low": ("supply_current_ma",),
-    "detail.tt": ("lna_gain_db", "lna_iip3_dbm", "pair_iip3_dbm", "cascade_nf_db", "rg_ohm", "nf_without_rg_db",
-                  "gate_amplitude_v", "low_gate_amplitude_v", "gate_2lo_p_re_ohm", "gate_2lo_p_im_ohm",
-                  "gate_2lo_n_re_ohm", "gate_2lo_n_im_ohm"),
-    "detail.ff": ("feedthrough_nominal_dbc",),
-}
+CORNERS = ("tt", "ss", "ff")
+AT_EVERY_CORNER = {"prediction": ("s11_band_db", "conversion_gain_db", "iip3_dbm"),
+                   "detail": ("lna_iip3_dbm", "pair_iip3_dbm", "cascade_nf_db", "zin_915_re_ohm", "zin_915_im_ohm")}
+PREDICTED = {f"{table}.{corner}": keys for corner in CORNERS for table, keys in AT_EVERY_CORNER.items()}
+PREDICTED["prediction.tt"] += ("lo_margin_db", "noise_figure_db")
+PREDICTED["prediction.hot_low"] = ("supply_current_ma",)
+PREDICTED["detail.tt"] += ("lna_gain_db", "rg_ohm", "nf_without_rg_db", "gate_amplitude_v", "low_gate_amplitude_v",
+                           "gate_2lo_p_re_ohm", "gate_2lo_p_im_ohm", "gate_2lo_n_re_ohm", "gate_2lo_n_im_ohm")
+PREDICTED["detail.ff"] += ("feedthrough_nominal_dbc",)
 
 
 class CompareError(Exception):
@@ -60,34 +60,36 @@ class Rule:
 
 @dataclass(frozen=True)
 class Row:
-    corner: str
+    corners: tuple
     unit: str
     rule: Rule
     note: str = ""
 
 
 ROWS = {
-    "s11_915_db": Row("tt", "dB", Rule(1.0)),
-    "s11_band_db": Row("tt", "dB", Rule(1.0)),
-    "conversion_gain_db": Row("tt", "dB", Rule(0.5)),
-    "lna_gain_db": Row("tt", "dB", Rule(0.5)),
-    "iip3_dbm": Row("tt", "dBm", Rule(1.5)),
-    "lna_iip3_dbm": Row("tt", "dBm", Rule(1.5)),
-    "pair_iip3_dbm": Row("tt", "dBm", Rule(1.5)),
-    "lo_margin_db": Row("tt", "dB", Rule(0.2)),
-    "gate_amplitude_v": Row("tt", "V", Rule(0.05, relative=True)),
-    "low_gate_amplitude_v": Row("tt", "V", Rule(0.05, relative=True)),
-    "feedthrough_nominal_dbc": Row("ff", "dBc", Rule(6.0),
+    "zin_915_ohm": Row(CORNERS, "ohm", Rule(5.0),
+                       "Zin at 915 MHz is compared as the magnitude of the complex difference, and its predicted "
+                       "and simulated columns are magnitudes."),
+    "s11_band_db": Row(CORNERS, "dB", Rule(1.0)),
+    "conversion_gain_db": Row(CORNERS, "dB", Rule(0.5)),
+    "lna_gain_db": Row(("tt",), "dB", Rule(0.5)),
+    "iip3_dbm": Row(CORNERS, "dBm", Rule(1.0)),
+    "lna_iip3_dbm": Row(CORNERS, "dBm", Rule(1.0)),
+    "pair_iip3_dbm": Row(CORNERS, "dBm", Rule(1.0)),
+    "lo_margin_db": Row(("tt",), "dB", Rule(0.2)),
+    "gate_amplitude_v": Row(("tt",), "V", Rule(0.05, relative=True)),
+    "low_gate_amplitude_v": Row(("tt",), "V", Rule(0.05, relative=True)),
+    "feedthrough_nominal_dbc": Row(("ff",), "dBc", Rule(6.0),
                                    "The model holds only a small systematic part of the LO feedthrough and no "
                                    "mismatch, so it is compared to 6 dB."),
-    "gate_2lo_p_ohm": Row("tt", "ohm", Rule(0.2, relative=True)),
-    "gate_2lo_n_ohm": Row("tt", "ohm", Rule(0.2, relative=True)),
-    "gate_2lo_ratio": Row("tt", "", Rule(0.2, relative=True)),
-    "supply_current_ma": Row("hot_low", "mA", Rule(0.03, relative=True)),
-    "rg_term_db": Row("tt", "dB", Rule(0.3, relative=True, floor=0.02)),
-    "cascade_nf_db": Row("tt", "dB", Rule(1.0),
-                         "The simulation contains the quad and RD, which the model leaves out."),
+    "gate_2lo_p_ohm": Row(("tt",), "ohm", Rule(0.2, relative=True)),
+    "gate_2lo_n_ohm": Row(("tt",), "ohm", Rule(0.2, relative=True)),
+    "gate_2lo_ratio": Row(("tt",), "", Rule(0.2, relative=True)),
+    "supply_current_ma": Row(("hot_low",), "mA", Rule(0.03, relative=True)),
+    "rg_term_db": Row(("tt",), "dB", Rule(0.3, relative=True, floor=0.02)),
+    "cascade_nf_db": Row(CORNERS, "dB", Rule(1.0)),
 }
+ITEMS = tuple(f"{name}.{corner}" for name, row in ROWS.items() for corner in row.corners)
 
 
 @dataclass(frozen=True)
@@ -99,10 +101,15 @@ class Comparison:
     simulated: float
     rule: Rule
     note: str = ""
+    distance: float = math.nan  # for complex figures, the magnitude of their difference
+
+    @property
+    def item(self):
+        return f"{self.name}.{self.corner}"
 
     @property
     def difference(self):
-        return self.simulated - self.predicted
+        return self.simulated - self.predicted if math.isnan(self.distance) else self.distance
 
     @property
     def allowed(self):
@@ -134,11 +141,18 @@ def _finite(value, what):
     return float(value)
 
 
-def compare(name, predicted, simulated):
+def compare(name, corner, predicted, simulated):
     row = ROWS[name]
-    predicted = _finite(predicted, f"{name}: the predicted value")
-    simulated = _finite(simulated, f"{name}: the simulated value")
-    return Comparison(name, row.corner, row.unit, predicted, simulated, row.rule, row.note)
+    if isinstance(predicted, complex) or isinstance(simulated, complex):
+        predicted, simulated = complex(predicted), complex(simulated)
+        for part, value in (("predicted", predicted), ("simulated", simulated)):
+            _finite(value.real, f"{name} at {corner}: the {part} real part")
+            _finite(value.imag, f"{name} at {corner}: the {part} imaginary part")
+        return Comparison(name, corner, row.unit, abs(predicted), abs(simulated), row.rule, row.note,
+                          abs(simulated - predicted))
+    predicted = _finite(predicted, f"{name} at {corner}: the predicted value")
+    simulated = _finite(simulated, f"{name} at {corner}: the simulated value")
+    return Comparison(name, corner, row.unit, predicted, simulated, row.rule, row.note)
 
 
 # ARITHMETIC
@@ -147,11 +161,11 @@ def pair_iip3_dbm(total_dbm, lna_dbm):
     """The pair's IIP3 at the RF port, from the front end's and the LNA's own, as the cascade sum in power."""
     total_dbm = _finite(total_dbm, "the front end's IIP3")
     lna_dbm = _finite(lna_dbm, "the LNA's IIP3")
-    rest = 10 ** (-total_dbm / 10) - 10 ** (-lna_dbm / 10)
-    if rest <= 0:
+    pair = mixer.remainder_iip3_dbm(total_dbm, lna_dbm)
+    if math.isnan(pair):
         raise CompareError(f"the LNA's IIP3 of {lna_dbm:.3f} dBm is not above the front end's {total_dbm:.3f} dBm, "
                            f"so no pair term can be inferred")
-    return -10 * math.log10(rest)
+    return pair
 
 
 def magnitude(real, imaginary):
@@ -231,24 +245,25 @@ class Job:
 
 
 def jobs(corners, rg_ohm):
-    missing = [name for name in ("tt", "ff") if name not in corners]
+    missing = [name for name in CORNERS if name not in corners]
     if missing:
         raise CompareError(f"no corner {', '.join(missing)} among {', '.join(corners)}")
-    tt, ff = corners["tt"], corners["ff"]
+    tt = corners["tt"]
     convert = ("convert.txt",)
     noise = ("noise.txt", "noise_gain.txt")
     # longest first, because the pool takes them in order
     return [
-        Job("twotone_tt", "twotone", tt, ("twotone.txt", "lna_twotone.txt"), ("lna_out",), "twotone"),
+        *(Job(f"twotone_{name}", "twotone", corners[name], ("twotone.txt", "lna_twotone.txt"), ("lna_out",),
+              "twotone") for name in CORNERS),
         Job("switching_tt", "switching", tt,
             ("switching_full.txt", "switching_low.txt", "gate_full.txt", "gate_low.txt"), ("lo_gp",), "switching"),
-        Job("convert_tt", "convert", tt, convert),
-        Job("convert_ff", "convert", ff, convert),
+        *(Job(f"convert_{name}", "convert", corners[name], convert) for name in CORNERS),
         Job("convert_hot_low", "convert", reference.HOT_LOW, convert),
         Job("noise_tt", "noise", tt, noise),
-        Job("match_tt", "match", tt, ("match.txt",)),
+        *(Job(f"match_{name}", "match", corners[name], ("match.txt",)) for name in CORNERS),
         Job("noise_tt_rg", "noise", tt, noise, rg_ohm=rg_ohm),
-        Job("cascade_tt", "noise", tt, (), ("x_p", "x_n"), "cascade", figures=("h", "onoise")),
+        *(Job(f"cascade_{name}", "noise", corners[name], (), ("x_p", "x_n"), "cascade", figures=("h", "onoise"))
+          for name in CORNERS),
         Job("gates_tt", "noise", tt, (), ("g_p", "g_n"), "gates", figures=("zp_re", "zp_im", "zn_re", "zn_im")),
     ]
 
@@ -322,48 +337,43 @@ def gate_amplitude(path):
 
 
 def read_figures(runs):
-    """The simulated figures from the folders and logs of the finished runs, by name."""
+    """The simulated figures from the folders and logs of the finished runs, by FIGURE.CORNER."""
+    found = {}
     try:
-        convert = {name: figures.convert_figures(runs[name].folder)
-                   for name in ("convert_tt", "convert_ff", "convert_hot_low")}
-        twotone = figures.twotone_figures(runs["twotone_tt"].folder)
+        for name in CORNERS:
+            convert = figures.convert_figures(runs[f"convert_{name}"].folder)
+            twotone = figures.twotone_figures(runs[f"twotone_{name}"].folder)
+            match = figures.match_figures(runs[f"match_{name}"].folder)
+            found.update({f"gain_db.{name}": convert["gain_db"], f"idd_ma.{name}": convert["idd_ma"],
+                          f"lo_if_dbc.{name}": convert["lo_if_dbc"], f"iip3_dbm.{name}": twotone["iip3_dbm"],
+                          f"s11_915_db.{name}": match["s11_db"], f"s11_band_db.{name}": match["s11_band_db"],
+                          f"zin_915_re_ohm.{name}": match["zin_re_915"], f"zin_915_im_ohm.{name}": match["zin_im_915"]})
+        found["idd_ma.hot_low"] = figures.convert_figures(runs["convert_hot_low"].folder)["idd_ma"]
         switching = figures.switching_figures(runs["switching_tt"].folder)
         noise = figures.noise_figures(runs["noise_tt"].folder)
-        match = figures.match_figures(runs["match_tt"].folder)
         noise_rg = figures.noise_figures(runs["noise_tt_rg"].folder)
     except figures.FigureError as error:
         raise CompareError(str(error)) from None
-    lna = lna_iip3(runs["twotone_tt"].folder / "lna_twotone.txt")
+    for name in CORNERS:
+        found[f"lna_iip3_dbm.{name}"] = lna_iip3(runs[f"twotone_{name}"].folder / "lna_twotone.txt")["iip3_dbm"]
+        found[f"cascade_nf_db.{name}"] = cascade_nf_db(runs[f"cascade_{name}"].printed)
     gates = runs["gates_tt"].printed
     impedances = gate_impedances(gates)
-    found = {
-        "s11_915_db": match["s11_db"],
-        "s11_band_db": match["s11_band_db"],
-        "gain_db": convert["convert_tt"]["gain_db"],
-        "idd_tt_ma": convert["convert_tt"]["idd_ma"],
-        "lo_if_ff_dbc": convert["convert_ff"]["lo_if_dbc"],
-        "idd_hot_low_ma": convert["convert_hot_low"]["idd_ma"],
-        "iip3_dbm": twotone["iip3_dbm"],
-        "iip3_low_dbm": twotone["iip3_low_dbm"],
-        "iip3_high_dbm": twotone["iip3_high_dbm"],
-        "lna_iip3_dbm": lna["iip3_dbm"],
-        "lna_iip3_low_dbm": lna["iip3_low_dbm"],
-        "lna_iip3_high_dbm": lna["iip3_high_dbm"],
-        "lo_margin_db": switching["lo_margin_db"],
-        "gate_amplitude_v": gate_amplitude(runs["switching_tt"].folder / "gate_full.txt"),
-        "low_gate_amplitude_v": gate_amplitude(runs["switching_tt"].folder / "gate_low.txt"),
-        "h_915": noise["h_915"],
-        "lna_gain_db": lna_gain_db(noise["h_915"]),
-        "nf_db": noise["nf_db"],
-        "nf_rg_db": noise_rg["nf_db"],
-        "cascade_nf_db": cascade_nf_db(runs["cascade_tt"].printed),
-        "gate_2lo_p_re_ohm": _printed(gates, "zp_re"),
-        "gate_2lo_p_im_ohm": _printed(gates, "zp_im"),
-        "gate_2lo_n_re_ohm": _printed(gates, "zn_re"),
-        "gate_2lo_n_im_ohm": _printed(gates, "zn_im"),
-        "gate_2lo_p_ohm": impedances["p"],
-        "gate_2lo_n_ohm": impedances["n"],
-    }
+    found.update({
+        "lo_margin_db.tt": switching["lo_margin_db"],
+        "gate_amplitude_v.tt": gate_amplitude(runs["switching_tt"].folder / "gate_full.txt"),
+        "low_gate_amplitude_v.tt": gate_amplitude(runs["switching_tt"].folder / "gate_low.txt"),
+        "h_915.tt": noise["h_915"],
+        "lna_gain_db.tt": lna_gain_db(noise["h_915"]),
+        "nf_db.tt": noise["nf_db"],
+        "nf_rg_db.tt": noise_rg["nf_db"],
+        "gate_2lo_p_re_ohm.tt": _printed(gates, "zp_re"),
+        "gate_2lo_p_im_ohm.tt": _printed(gates, "zp_im"),
+        "gate_2lo_n_re_ohm.tt": _printed(gates, "zn_re"),
+        "gate_2lo_n_im_ohm.tt": _printed(gates, "zn_im"),
+        "gate_2lo_p_ohm.tt": impedances["p"],
+        "gate_2lo_n_ohm.tt": impedances["n"],
+    })
     return {name: float(value) for name, value in found.items()}
 
 
@@ -384,34 +394,42 @@ def comparisons(predicted, simulated):
     def impedance(side):
         return magnitude(given(f"detail.tt.gate_2lo_{side}_re_ohm"), given(f"detail.tt.gate_2lo_{side}_im_ohm"))
 
+    def zin(corner):
+        return (complex(given(f"detail.{corner}.zin_915_re_ohm"), given(f"detail.{corner}.zin_915_im_ohm")),
+                complex(found(f"zin_915_re_ohm.{corner}"), found(f"zin_915_im_ohm.{corner}")))
+
     values = {
-        "s11_915_db": lambda: (given("prediction.tt.s11_915_db"), found("s11_915_db")),
-        "s11_band_db": lambda: (given("prediction.tt.s11_band_db"), found("s11_band_db")),
-        "conversion_gain_db": lambda: (given("prediction.tt.conversion_gain_db"), found("gain_db")),
-        "lna_gain_db": lambda: (given("detail.tt.lna_gain_db"), found("lna_gain_db")),
-        "iip3_dbm": lambda: (given("prediction.tt.iip3_dbm"), found("iip3_dbm")),
-        "lna_iip3_dbm": lambda: (given("detail.tt.lna_iip3_dbm"), found("lna_iip3_dbm")),
-        "pair_iip3_dbm": lambda: (given("detail.tt.pair_iip3_dbm"),
-                                  pair_iip3_dbm(found("iip3_dbm"), found("lna_iip3_dbm"))),
-        "lo_margin_db": lambda: (given("prediction.tt.lo_margin_db"), found("lo_margin_db")),
-        "gate_amplitude_v": lambda: (given("detail.tt.gate_amplitude_v"), found("gate_amplitude_v")),
-        "low_gate_amplitude_v": lambda: (given("detail.tt.low_gate_amplitude_v"), found("low_gate_amplitude_v")),
-        "feedthrough_nominal_dbc": lambda: (given("detail.ff.feedthrough_nominal_dbc"), found("lo_if_ff_dbc")),
-        "gate_2lo_p_ohm": lambda: (impedance("p"), found("gate_2lo_p_ohm")),
-        "gate_2lo_n_ohm": lambda: (impedance("n"), found("gate_2lo_n_ohm")),
-        "gate_2lo_ratio": lambda: (ratio(impedance("p"), impedance("n")),
-                                   ratio(found("gate_2lo_p_ohm"), found("gate_2lo_n_ohm"))),
-        "supply_current_ma": lambda: (given("prediction.hot_low.supply_current_ma"), found("idd_hot_low_ma")),
-        "rg_term_db": lambda: (given("prediction.tt.noise_figure_db") - given("detail.tt.nf_without_rg_db"),
-                               found("nf_rg_db") - found("nf_db")),
-        "cascade_nf_db": lambda: (given("detail.tt.cascade_nf_db"), found("cascade_nf_db")),
+        "zin_915_ohm": zin,
+        "s11_band_db": lambda corner: (given(f"prediction.{corner}.s11_band_db"), found(f"s11_band_db.{corner}")),
+        "conversion_gain_db": lambda corner: (given(f"prediction.{corner}.conversion_gain_db"),
+                                              found(f"gain_db.{corner}")),
+        "lna_gain_db": lambda corner: (given("detail.tt.lna_gain_db"), found("lna_gain_db.tt")),
+        "iip3_dbm": lambda corner: (given(f"prediction.{corner}.iip3_dbm"), found(f"iip3_dbm.{corner}")),
+        "lna_iip3_dbm": lambda corner: (given(f"detail.{corner}.lna_iip3_dbm"), found(f"lna_iip3_dbm.{corner}")),
+        "pair_iip3_dbm": lambda corner: (given(f"detail.{corner}.pair_iip3_dbm"),
+                                         pair_iip3_dbm(found(f"iip3_dbm.{corner}"), found(f"lna_iip3_dbm.{corner}"))),
+        "lo_margin_db": lambda corner: (given("prediction.tt.lo_margin_db"), found("lo_margin_db.tt")),
+        "gate_amplitude_v": lambda corner: (given("detail.tt.gate_amplitude_v"), found("gate_amplitude_v.tt")),
+        "low_gate_amplitude_v": lambda corner: (given("detail.tt.low_gate_amplitude_v"),
+                                                found("low_gate_amplitude_v.tt")),
+        "feedthrough_nominal_dbc": lambda corner: (given("detail.ff.feedthrough_nominal_dbc"),
+                                                   found("lo_if_dbc.ff")),
+        "gate_2lo_p_ohm": lambda corner: (impedance("p"), found("gate_2lo_p_ohm.tt")),
+        "gate_2lo_n_ohm": lambda corner: (impedance("n"), found("gate_2lo_n_ohm.tt")),
+        "gate_2lo_ratio": lambda corner: (ratio(impedance("p"), impedance("n")),
+                                          ratio(found("gate_2lo_p_ohm.tt"), found("gate_2lo_n_ohm.tt"))),
+        "supply_current_ma": lambda corner: (given("prediction.hot_low.supply_current_ma"), found("idd_ma.hot_low")),
+        "rg_term_db": lambda corner: (given("prediction.tt.noise_figure_db") - given("detail.tt.nf_without_rg_db"),
+                                      found("nf_rg_db.tt") - found("nf_db.tt")),
+        "cascade_nf_db": lambda corner: (given(f"detail.{corner}.cascade_nf_db"), found(f"cascade_nf_db.{corner}")),
     }
     results, failures = [], []
-    for name, pair in values.items():
-        try:
-            results.append(compare(name, *pair()))
-        except CompareError as error:
-            failures.append(Failure(name, ROWS[name].corner, str(error)))
+    for name, row in ROWS.items():
+        for corner in row.corners:
+            try:
+                results.append(compare(name, corner, *values[name](corner)))
+            except CompareError as error:
+                failures.append(Failure(name, corner, str(error)))
     return results, failures
 
 
@@ -449,7 +467,8 @@ def report(outcome):
     lines = [f"Predictions of {outcome.design} against simulation of the generated front end", "", table(outcome), ""]
     lines.append("The difference is the simulated value less the predicted one. A tolerance in per cent is a "
                  "fraction of the simulated value.")
-    lines += [f"{item.name}: {item.note}" for item in outcome.results if item.note]
+    lines += [f"{name}: {note}" for name, note in dict.fromkeys((item.name, item.note) for item in outcome.results)
+              if note]
     lines.append("")
     lines.append(f"{len(outcome.results) - len(misses)} comparisons held, {len(misses)} missed, "
                  f"{len(outcome.failures)} could not be made")

@@ -424,17 +424,21 @@ def read_expansion(folder, vgs, vds, vsb):
     return terms
 
 
+def sweep_expansions(requests):
+    """Run one expansion sweep per request (corner, Fet, (vgs, vds, vsb), folder) and fit each."""
+    outputs = tuple(f"sweep{index}.txt" for index in range(len(_grid("vds", 0.0))))
+    ngspice.run_all([(expansion_deck(corner, fet, *bias_point), folder, outputs, ("points",))
+                     for corner, fet, bias_point, folder in requests])
+    return [read_expansion(folder, *bias_point) for _, _, bias_point, folder in requests]
+
+
 def _sweep_all(point, corners, biases, workdir, round_name):
     fets = {"m1": Fet(point.m1_fingers, point.m1_finger_width_um, point.m1_length_um),
             "m2": Fet(point.m2_fingers, point.m2_finger_width_um, point.m2_length_um)}
-    outputs = tuple(f"sweep{index}.txt" for index in range(len(_grid("vds", 0.0))))
-    jobs, keys = [], []
-    for (name, device), bias_point in biases.items():
-        folder = Path(workdir) / f"expansion_{round_name}_{name}_{device}"
-        jobs.append((expansion_deck(corners[name], fets[device], *bias_point), folder, outputs, ("points",)))
-        keys.append(((name, device), folder, bias_point))
-    ngspice.run_all(jobs)
-    return {key: read_expansion(folder, *bias_point) for key, folder, bias_point in keys}
+    keys = list(biases)
+    requests = [(corners[name], fets[device], biases[(name, device)],
+                 Path(workdir) / f"expansion_{round_name}_{name}_{device}") for name, device in keys]
+    return dict(zip(keys, sweep_expansions(requests)))
 
 
 def measure_expansions(point, corners, states, workdir):
@@ -608,20 +612,28 @@ def iip3(point, state, match, expansion, case="nominal"):
     across VSB, so the conductances of M1 and M2 are taken from the same sweeps as their
     expansions. Their capacitances stay those of the tables, which hold the overlap terms.
     """
-    b = state["bias"]
-    swept = replace(b, m1=(sweep_conductance(expansion["m1"]["id"]),) + b.m1[1:],
-                    m2=(sweep_conductance(expansion["m2"]["id"]),) + b.m2[1:])
-    net, gate = build(point, dict(state, bias=swept), match, case)
+    net, gate = build(point, swept_state(state, expansion), match, case)
     elements = (fet_elements(expansion["m1"], "cascode", gate, "rf_deg", "vss")
                 + fet_elements(expansion["m2"], "lna_out", "vss", "cascode", "vss"))
+    return intercepts(net, elements, ("lna_out", "vss"))
+
+
+def swept_state(state, expansion):
+    """The state with M1's and M2's conductances taken from their expansions."""
+    b = state["bias"]
+    return dict(state, bias=replace(b, m1=(sweep_conductance(expansion["m1"]["id"]),) + b.m1[1:],
+                                    m2=(sweep_conductance(expansion["m2"]["id"]),) + b.m2[1:]))
+
+
+def intercepts(net, elements, output):
+    """IIP3 at the RF port for the product at output below and above the two tones, and the worse."""
     amplitude = emf_amplitude(TONE_DBM, RS_OHM)
     f1, f2 = F0_HZ, F0_HZ + SPACING_HZ
     sides = {}
     for name, (f_main, f_other) in {"low": (f1, f2), "high": (f2, f1)}.items():
-        fundamental, product = third_order(net, {"rf_src": 1 / RS_OHM}, elements, ("lna_out", "vss"),
-                                           f_main, f_other, amplitude)
+        fundamental, product = third_order(net, {"rf_src": 1 / RS_OHM}, elements, output, f_main, f_other, amplitude)
         if product == 0:
-            raise ModelError("the LNA has no third-order product at this bias")
+            raise ModelError("no third-order product at this bias")
         sides[name] = TONE_DBM + 10 * math.log10(abs(fundamental) / abs(product))
     sides["worse"] = min(sides["low"], sides["high"])
     return sides

@@ -1,8 +1,9 @@
-"""The doubly balanced mixer from the gm/ID tables: conversion gain, quad switching, IIP3 of the
-degenerated RF pair and the LO feedthrough."""
+"""The doubly balanced mixer from the gm/ID tables: conversion gain, quad switching, IIP3 with the
+LNA and the LO feedthrough."""
 
 import math
 from dataclasses import dataclass, replace
+from pathlib import Path
 
 import numpy as np
 
@@ -27,7 +28,6 @@ RF_DBM = -40.0
 PHASES = 128  # points over one LO period
 LO_MARGIN_LIMIT_DB = 0.7  # a quad predicted above this is rejected
 SATURATION_MARGIN_V = 0.05
-PAIR_SWING_V = (0.005, 0.010, 0.015, 0.020, 0.025, 0.030)  # differential, for the pair's IIP3 fit
 SAMPLES = 40
 SAMPLE_SETS = 400
 SEED = 101
@@ -253,7 +253,7 @@ def _device(table, length, vgs, vds, vsb, width):
     return conductance * width, capacitance * width, table.at("STH", length, vgs, vds, vsb) * width
 
 
-def _attach_pair(net, lna_state, state, quad_state, twin=True):
+def _attach_pair(net, lna_state, state, quad_state, twin=True, pair_conductance=None):
     """The coupling capacitors, the pair with its gate bias, Rdeg, the tail and the twin, hung on
     lna_out of net. The quad's sources are its mean conductance, noiseless."""
     mixer, b, table = state.mixer, state.bias, state.table
@@ -272,6 +272,8 @@ def _attach_pair(net, lna_state, state, quad_state, twin=True):
         net.capacitor("twin", "vss", 1.0)
 
     pair = _device(table, mixer.pair_length_um, b.vgs_pair, mixer.pair_vds_v, b.v_source, mixer.pair_width_um)
+    if pair_conductance is not None:
+        pair = (pair_conductance,) + pair[1:]
     net.device("x_p", "g_p", "s_p", "vss", *pair)
     net.device("x_n", "g_n", "s_n", "vss", *pair)
     net.resistor("s_p", "tail", b.rdeg, temp)
@@ -332,66 +334,56 @@ def if_pole_hz(state, quad_state):
     return F_IF_HZ / math.sqrt(ratio) if ratio > 0 else math.inf
 
 
-# IIP3 OF THE DEGENERATED PAIR
+# IIP3 OF THE LNA WITH THE PAIR ON ITS OUTPUT
 
-def _side_current(state, gate, v_tail):
-    """Drain current of one pair device with its own Rdeg, for a gate and tail node voltage."""
-    mixer, b, table = state.mixer, state.bias, state.table
-    length, width = mixer.pair_length_um, mixer.pair_width_um
-
-    def error(current):
-        source = v_tail + current * b.rdeg
-        return width * table.at("ID", length, gate - source, b.v_x - source, source) - current
-
-    # the source may rise no closer to the drain than the table's least VDS, nor above the gate
-    high = min(4 * b.i_side, (b.v_x - table.axes["VDS"][0] - v_tail) / b.rdeg, (gate - v_tail) / b.rdeg)
-    if high <= 0:
-        return 0.0
-    if error(high) > 0:
-        # the device would take more than its drain allows; the tail's search moves away from here
-        return high
-    # The pair's third-order term is a few nA at the smallest swing of its fit, so the currents are
-    # solved to 1 fA to keep the fit the same from one machine's tables to the next.
-    return _solve(error, 0.0, high, f"pair current at {b.corner}", tolerance=1e-15)
+def pair_fet(mixer):
+    return lna.Fet(mixer.pair_fingers, mixer.pair_finger_width_um, mixer.pair_length_um)
 
 
-def pair_transfer(state, differential):
-    """Differential drain current of the pair for a differential gate voltage, the tail fixed in current."""
-    b = state.bias
-
-    def excess(v_tail):
-        return (_side_current(state, b.v_gate + differential / 2, v_tail)
-                + _side_current(state, b.v_gate - differential / 2, v_tail) - b.i_tail)
-
-    top = b.v_x - state.table.axes["VDS"][0]
-    v_tail = _solve(excess, max(0.0, b.v_tail - 0.2), min(b.v_tail + 0.2, top), f"pair tail node at {b.corner}")
-    return (_side_current(state, b.v_gate + differential / 2, v_tail)
-            - _side_current(state, b.v_gate - differential / 2, v_tail))
-
-
-def pair_iip3_volts(state):
-    """Amplitude of the differential gate voltage at the pair's intercept, sqrt(4/3 |a1/a3|)."""
-    swings = np.array(PAIR_SWING_V)
-    points = np.concatenate([-swings[::-1], swings])
-    currents = np.array([pair_transfer(state, value) for value in points])
-    # odd fit: a1 v + a3 v^3 + a5 v^5
-    matrix = np.column_stack([points, points**3, points**5])
-    a1, a3, _ = np.linalg.lstsq(matrix, currents, rcond=None)[0]
-    if a3 == 0:
-        return math.inf
-    return math.sqrt(4 / 3 * abs(a1 / a3))
+def measure_pair_expansions(states, corners, workdir):
+    """The pair device's expansion at every corner, about the bias at which ngspice's device
+    carries the side current. At the tables' VGS the swept device carried a tenth more, so the
+    first sweep's linear term moves the gate and the device is swept again there."""
+    names = list(states)
+    first = {name: (states[name].bias.vgs_pair, states[name].bias.v_x - states[name].bias.v_source,
+                    states[name].bias.v_source) for name in names}
+    fits = lna.sweep_expansions([(corners[name], pair_fet(states[name].mixer), first[name],
+                                  Path(workdir) / f"pair_first_{name}") for name in names])
+    limit = lna.EXPANSION_GRID["vgs"][0] * lna.EXPANSION_GRID["vgs"][1] / 2
+    second = {}
+    for name, terms in zip(names, fits):
+        shift = (states[name].bias.i_side - terms["id"][(0, 0, 0)]) / terms["id"][(1, 0, 0)]
+        if abs(shift) > limit:
+            raise ModelError(f"at {name} the pair's VGS from the tables is {1e3 * shift:.1f} mV off, beyond the sweep")
+        vgs, vds, vsb = first[name]
+        second[name] = (vgs + shift, vds, vsb)
+    fits = lna.sweep_expansions([(corners[name], pair_fet(states[name].mixer), second[name],
+                                  Path(workdir) / f"pair_second_{name}") for name in names])
+    return dict(zip(names, fits))
 
 
-def combined_iip3_dbm(lna_dbm, pair_dbm):
-    """Two stages whose third-order terms add in the same sense, both referred to the RF port."""
-    return -10 * math.log10(10 ** (-lna_dbm / 10) + 10 ** (-pair_dbm / 10))
+def iip3(lna_point, lna_state, match, state, quad_state, lna_expansion, pair_expansion, case="nominal"):
+    """IIP3 at lna_out and at the pair's drains, M1, M2 and both pair devices nonlinear in their
+    currents and charges. The pair's gate charge loads lna_out nonlinearly, so the LNA's term is
+    taken with the pair in place. The pair's own term is what the total leaves of the LNA's, as the
+    benches infer it."""
+    net, gate = lna.build(replace(lna_point, cmix_ff=0.0), lna.swept_state(lna_state, lna_expansion), match, case)
+    _attach_pair(net, lna_state, state, quad_state, pair_conductance=lna.sweep_conductance(pair_expansion["id"]))
+    elements = (lna.fet_elements(lna_expansion["m1"], "cascode", gate, "rf_deg", "vss")
+                + lna.fet_elements(lna_expansion["m2"], "lna_out", "vss", "cascode", "vss")
+                + lna.fet_elements(pair_expansion, "x_p", "g_p", "s_p", "vss")
+                + lna.fet_elements(pair_expansion, "x_n", "g_n", "s_n", "vss"))
+    found = {"lna": lna.intercepts(net, elements, ("lna_out", "vss")),
+             "total": lna.intercepts(net, elements, ("x_p", "x_n"))}
+    found["pair"] = remainder_iip3_dbm(found["total"]["worse"], found["lna"]["worse"])
+    return found
 
 
-def pair_iip3_dbm(state, response):
-    """The pair's intercept referred to the RF port through the LNA and the coupling."""
-    volts = pair_iip3_volts(state)
-    emf = volts / abs(response["gate"])
-    return 10 * math.log10(emf**2 / (8 * lna.RS_OHM) / 1e-3)
+def remainder_iip3_dbm(total_dbm, first_dbm):
+    """The second stage's IIP3 at the RF port from the total and the first stage's, as the cascade
+    sum in power. NaN when the first stage alone is worse than the total."""
+    rest = 10 ** (-total_dbm / 10) - 10 ** (-first_dbm / 10)
+    return -10 * math.log10(rest) if rest > 0 else math.nan
 
 
 # LO FEEDTHROUGH

@@ -3,7 +3,7 @@
 import math
 import time
 import tomllib
-from dataclasses import dataclass, replace
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from . import biasing, design, frontend_bench, lna, lookup, mismatch, mixer, network, ngspice, plot, reference
@@ -30,7 +30,8 @@ STARTUP_RUN_US = 1e6 * frontend_bench.STARTUP_STOP_S  # the startup bench's leng
 M1_FINGERS = (40, 48)
 M1_FINGER_WIDTH_UM = 5.0
 M1_LENGTH_UM = 0.35
-RL_OHM = (400.0, 500.0)
+RL_OHM = (300.0, 350.0, 400.0, 500.0)
+LNA_TRIES = 4  # LNA candidates given a mixer search, each with less gain than the last
 PAIR_OPTIONS = ((8, 7.0, 0.5), (8, 10.0, 0.5), (12, 10.0, 0.5))  # fingers, finger width, length: 28, 40 and 60 um^2
 GM_RDEG = (1.0, 1.5, 2.0)
 QUAD_GM_ID = (15.0, 18.0, 21.0, 24.0)  # at balance, at tt
@@ -95,6 +96,7 @@ class Context:
     devices: dict = None  # the reference's tables by process
     rref: dict = None  # its resistor at every corner
     runs: int = 0
+    pair_expansions: dict = field(default_factory=dict)  # by corner, pair device and bias
 
 
 def limits_of(path):
@@ -199,9 +201,11 @@ def size_lna(ctx, cmix_ff, total_scale=1.0):
                 match = search["chosen"]["match"]
                 states = lna_states(ctx, point, drawn, match)
                 rg = lna.gate_resistance(point)
-                nf = {name: lna.response(point, state, match, lna.F0_HZ, rg_ohm=rg)["nf_db"]
-                      for name, state in states.items()}
-                found.append({"point": point, "match": match, "drawn": drawn, "nf": nf, "search": search})
+                responses = {name: lna.response(point, state, match, lna.F0_HZ, rg_ohm=rg)
+                             for name, state in states.items()}
+                found.append({"point": point, "match": match, "drawn": drawn, "search": search,
+                              "nf": {name: value["nf_db"] for name, value in responses.items()},
+                              "gain": {name: value["gain_db"] for name, value in responses.items()}})
     usable = [entry for entry in found if "match" in entry]
     if not usable:
         raise SizingError("no LNA candidate has an input network: " + found[0]["error"])
@@ -384,26 +388,29 @@ def supply_ma(ctx, point):
     return {name: tt * factor[name] for name in ctx.corners}, tt
 
 
-def evaluate(ctx, point, lna_iip3=None, tail_scale=1.0, m1_scale=1.0, detail=True, twin=True):
-    """Every row of the specification predicted at tt, ss and ff."""
+def evaluate(ctx, point, expansions=None, tail_scale=1.0, m1_scale=1.0, detail=True, twin=True):
+    """Every row of the specification predicted at tt, ss and ff. IIP3 needs the expansions of M1
+    and M2 at every corner, and is NaN without them."""
     rows, extra = {}, {}
     lna_point = point.lna
     states = lna_states(ctx, lna_point, point.drawn, point.match, scale=m1_scale)
     rg = lna.gate_resistance(lna_point)
     supply, supply_tt = supply_ma(ctx, point)
+    mixer_states = {name: _state(ctx, point.mixer, point.quad, name, tail_scale) for name in CORNERS}
+    pair = pair_expansions(ctx, mixer_states) if expansions else None
     for name in CORNERS:
         state = states[name]
         match_rows = {case: lna.match_figures(lna_point, state, point.match, case) for case in lna.STACKS}
         lna_response = lna.response(lna_point, state, point.match, lna.F0_HZ, rg_ohm=rg)
-        mixer_state = _state(ctx, point.mixer, point.quad, name, tail_scale)
+        mixer_state = mixer_states[name]
         margin, full, low = mixer.lo_margin(mixer_state)
         response = mixer.rf_response(lna_point, state, point.match, mixer_state, full, mixer.F_RF_HZ, twin=twin)
         gain = mixer.conversion_gain_db(mixer_state, full, response, mixer.F_IF_HZ)
         high = mixer.rf_response(lna_point, state, point.match, mixer_state, full, mixer.F_RF_HIGH_HZ, twin=twin)
         droop = mixer.conversion_gain_db(mixer_state, full, high, mixer.F_IF_HIGH_HZ) - gain
-        pair_iip3 = mixer.pair_iip3_dbm(mixer_state, response)
-        lna_term = lna_iip3[name] if lna_iip3 else math.inf
-        iip3 = mixer.combined_iip3_dbm(lna_term, pair_iip3) if lna_iip3 else pair_iip3
+        intercepts = {"lna": {"worse": math.nan}, "total": {"worse": math.nan}, "pair": math.nan}
+        if expansions:
+            intercepts = mixer.iip3(lna_point, state, point.match, mixer_state, full, expansions[name], pair[name])
         ft = (mixer.feedthrough(lna_point, state, point.match, mixer_state, full, response["current"], twin)
               if detail else None)
         rows[name] = {
@@ -414,7 +421,7 @@ def evaluate(ctx, point, lna_iip3=None, tail_scale=1.0, m1_scale=1.0, detail=Tru
             "supply_current": supply[name],
             "lo_feedthrough": ft.worst_dbc if ft else math.nan,
             "noise_figure": lna_response["nf_db"],
-            "iip3": iip3,
+            "iip3": intercepts["total"]["worse"],
             "lo_margin": margin,
             "startup": startup_us(point, state),
         }
@@ -422,8 +429,8 @@ def evaluate(ctx, point, lna_iip3=None, tail_scale=1.0, m1_scale=1.0, detail=Tru
             "stacked": {case: (row["s11_915_db"], row["s11_band_db"]) for case, row in match_rows.items()
                         if case != "nominal"},
             "lna_gain_db": lna_response["gain_db"],
-            "lna_iip3_dbm": lna_term,
-            "pair_iip3_dbm": pair_iip3,
+            "lna_iip3_dbm": intercepts["lna"]["worse"],
+            "pair_iip3_dbm": intercepts["pair"],
             "cascade_nf_db": response["nf_db"],
             "feedthrough": ft,
             "gate_amplitude_v": full.gate_amplitude,
@@ -439,6 +446,7 @@ def evaluate(ctx, point, lna_iip3=None, tail_scale=1.0, m1_scale=1.0, detail=Tru
             "gate_impedances": {order: mixer.gate_impedances(lna_point, state, point.match, mixer_state, full, order,
                                                              twin) for order in (2, 4)},
             "quad_narrowed": mixer.narrowed_feedthrough(mixer_state, full, response["current"]) if detail else None,
+            "zin_915": match_rows["nominal"]["zin"][915],
             "rg_ohm": rg,
             "nf_without_rg_db": lna.response(lna_point, state, point.match, lna.F0_HZ)["nf_db"],
         }
@@ -497,13 +505,29 @@ def budget_margins(ctx, rows, extra):
 
 # SEARCH
 
-def lna_iip3(ctx, point, match, drawn, scale=1.0):
+def lna_expansions(ctx, point, match, drawn, scale=1.0):
+    """M1's and M2's expansions at every corner."""
     states = lna_states(ctx, point, drawn, match, scale)
     corners = {name: ctx.corners[name] for name in CORNERS}
     folder = ctx.workdir / f"expansions_{point.m1_fingers}_{point.m1_current_ma * scale:g}_{point.rl_ohm:g}"
-    expansions = lna.measure_expansions(point, corners, states, folder)
     ctx.runs += 4 * len(CORNERS)
-    return {name: lna.iip3(point, states[name], match, expansions[name])["worse"] for name in CORNERS}
+    return lna.measure_expansions(point, corners, states, folder)
+
+
+def pair_expansions(ctx, states):
+    """The pair device's expansion at every corner, swept once for each device and bias."""
+    def key(name):
+        b = states[name].bias
+        return (name, mixer.pair_fet(states[name].mixer), round(b.vgs_pair, 6), round(b.v_x - b.v_source, 6),
+                round(b.v_source, 6))
+
+    missing = {name: state for name, state in states.items() if key(name) not in ctx.pair_expansions}
+    if missing:
+        folder = ctx.workdir / f"pair_{len(ctx.pair_expansions)}"
+        found = mixer.measure_pair_expansions(missing, ctx.corners, folder)
+        ctx.runs += 2 * len(missing)
+        ctx.pair_expansions.update({key(name): terms for name, terms in found.items()})
+    return {name: ctx.pair_expansions[key(name)] for name in states}
 
 
 @dataclass
@@ -533,7 +557,7 @@ def quad_check(lo_margin_db):
     return mixer.LO_MARGIN_LIMIT_DB - lo_margin_db
 
 
-def _candidate(ctx, lna_entry, twin_ff, iip3, pair, gm_rdeg, quad_gm_id, tail_ma, log):
+def _candidate(ctx, lna_entry, twin_ff, expansions, pair, gm_rdeg, quad_gm_id, tail_ma, log):
     lna_point, match, drawn = lna_entry["point"], lna_entry["match"], lna_entry["drawn"]
     label = f"pair {pair[0]}x{pair[1]:g}/{pair[2]:g}, gm*Rdeg {gm_rdeg:g}, quad gm/ID {quad_gm_id:g}"
     try:
@@ -542,7 +566,7 @@ def _candidate(ctx, lna_entry, twin_ff, iip3, pair, gm_rdeg, quad_gm_id, tail_ma
         states = lna_states(ctx, lna_point, drawn, match)
         mixer_point, reached = set_rd_and_cif(ctx, lna_point, states["ss"], match, mixer_point, quad)
         point = Point(lna_point, match, drawn, mixer_point, quad)
-        rows, extra = evaluate(ctx, point, iip3)
+        rows, extra = evaluate(ctx, point, expansions)
     except (ModelError, lookup.TableError) as error:
         log(f"  {label}: {error}")
         return None
@@ -563,16 +587,22 @@ def search(ctx, total_ma=TOTAL_MA, log=print):
         log(f"  M1 {point.m1_fingers}x{point.m1_finger_width_um:g}, {point.m1_current_ma:g} mA, RL {point.rl_ohm:g}: "
             f"NF at ss {entry['nf']['ss']:.2f} dB, supply at 85 C low R {hot_supply_estimate(ctx, point, scale):.3f} mA, Lg {entry['match'].lg_nh:g} nH, Ls {entry['match'].ls_nh:g} nH")
 
-    best = None
-    for entry in lna_candidates[:2]:
+    # IIP3 follows the LNA's gain dB for dB, so when the best mixer behind one LNA misses it, the
+    # next LNA tried is the best for noise among those with at least that much less gain
+    best, most_gain, tries = None, math.inf, 0
+    for entry in lna_candidates:
+        if tries == LNA_TRIES or (best and best.score >= 0):
+            break
+        if max(entry["gain"].values()) > most_gain:
+            continue
+        tries += 1
         lna_point, match = entry["point"], entry["match"]
         states = lna_states(ctx, lna_point, entry["drawn"], match)
         twin = _round(twin_capacitance_ff(lna_point, states["tt"], match), 1.0)
-        iip3 = lna_iip3(ctx, lna_point, match, entry["drawn"])
-        log(f"mixer candidates behind M1 {lna_point.m1_fingers} fingers, RL {lna_point.rl_ohm:g} ohm "
-            f"(LNA IIP3 {', '.join(f'{value:.1f}' for value in iip3.values())} dBm)")
+        expansions = lna_expansions(ctx, lna_point, match, entry["drawn"])
+        log(f"mixer candidates behind M1 {lna_point.m1_fingers} fingers, RL {lna_point.rl_ohm:g} ohm")
         first_quad = QUAD_GM_ID[(len(QUAD_GM_ID) - 1) // 2]
-        found = [_candidate(ctx, entry, twin, iip3, pair, gm_rdeg, first_quad, tail_ma, log)
+        found = [_candidate(ctx, entry, twin, expansions, pair, gm_rdeg, first_quad, tail_ma, log)
                  for pair in PAIR_OPTIONS for gm_rdeg in GM_RDEG]
         found = [item for item in found if item]
         if not found:
@@ -583,17 +613,25 @@ def search(ctx, total_ma=TOTAL_MA, log=print):
         gm_rdeg = float(leader.label.split("gm*Rdeg ")[1].split(",")[0])
         for quad_gm_id in QUAD_GM_ID:
             if quad_gm_id != first_quad:
-                item = _candidate(ctx, entry, twin, iip3, pair, gm_rdeg, quad_gm_id, tail_ma, log)
+                item = _candidate(ctx, entry, twin, expansions, pair, gm_rdeg, quad_gm_id, tail_ma, log)
                 if item:
                     found.append(item)
         leader = max(found, key=lambda item: item.score)
         if best is None or leader.score > best.score:
             best = leader
-        if best.score >= 0:
-            break
+        most_gain = gain_ceiling(entry["gain"], leader.rows)
     if best is None:
         raise SizingError("no mixer candidate could be biased")
     return refine(ctx, best, tail_ma, log)
+
+
+def gain_ceiling(gain, rows):
+    """The most gain, at its highest corner, that the next LNA tried may have: this LNA's less the
+    worst corner's IIP3 shortfall against the budget."""
+    values = [rows[name]["iip3"] for name in CORNERS]
+    if not all(math.isfinite(value) for value in values):
+        raise SizingError(f"IIP3 of {values} has a value that is not a finite number")
+    return max(gain.values()) - max(max(IIP3_DBM - value for value in values), 0.0)
 
 
 def refine(ctx, chosen, tail_ma, log):
@@ -612,8 +650,7 @@ def refine(ctx, chosen, tail_ma, log):
     mixer_point = replace(point.mixer, twin_ff=twin)
     mixer_point, reached = set_rd_and_cif(ctx, lna_point, states["ss"], match, mixer_point, point.quad)
     final = Point(lna_point, match, drawn, mixer_point, point.quad)
-    iip3 = lna_iip3(ctx, lna_point, match, drawn)
-    rows, extra = evaluate(ctx, final, iip3)
+    rows, extra = evaluate(ctx, final, lna_expansions(ctx, lna_point, match, drawn))
     log(f"refined: mixer input {cmix:g} fF at lna_out, twin {twin:g} fF, Lg {match.lg_nh:g} nH, Ls {match.ls_nh:g} nH")
     return Candidate(final, rows, extra, _score(ctx, rows, extra), reached, chosen.label)
 
@@ -664,10 +701,10 @@ def misses_of(ctx, rows):
     return found
 
 
-def mirror_halved(ctx, point, iip3):
+def mirror_halved(ctx, point):
     """The worst corner's conversion gain with M1's current halved, as the mirror_halved fault does
     by doubling the reference device's fingers."""
-    rows, _ = evaluate(ctx, point, iip3, m1_scale=0.5, detail=False)
+    rows, _ = evaluate(ctx, point, m1_scale=0.5, detail=False)
     worst = min(CORNERS, key=lambda name: rows[name]["conversion_gain"])
     limit = ctx.limits["conversion_gain"][1]
     return {"corner": worst, "conversion_gain_db": round(rows[worst]["conversion_gain"], 3),
@@ -710,6 +747,8 @@ def detail_of(extra):
         "low_gate_amplitude_v": extra["low_gate_amplitude_v"],
         "feedthrough_nominal_dbc": feedthrough.nominal_dbc if feedthrough else math.nan,
         "feedthrough_median_dbc": feedthrough.median_dbc if feedthrough else math.nan,
+        "zin_915_re_ohm": extra["zin_915"].real,
+        "zin_915_im_ohm": extra["zin_915"].imag,
         "if_pole_mhz": extra["if_pole_mhz"],
         "gm_rdeg": extra["gm_rdeg"],
         "gate_2lo_p_re_ohm": impedance_p.real,
@@ -765,12 +804,10 @@ def size(tables_folder, limits_path, overrides_path, workdir, total_ma=TOTAL_MA,
     if overrides:
         sections = design.apply_overrides(sections_of(ctx, point), overrides, str(overrides_path))
         point = point_of(ctx, sections)
-    iip3 = {name: chosen.extra[name]["lna_iip3_dbm"] for name in CORNERS}
     rows, extra = chosen.rows, chosen.extra
     if overrides:
-        iip3 = lna_iip3(ctx, point.lna, point.match, point.drawn)
-        rows, extra = evaluate(ctx, point, iip3)
-    fault = mirror_halved(ctx, point, iip3)
+        rows, extra = evaluate(ctx, point, lna_expansions(ctx, point.lna, point.match, point.drawn))
+    fault = mirror_halved(ctx, point)
     misses = misses_of(ctx, rows)
     if misses and not best:
         worst = {}
@@ -864,8 +901,8 @@ TRADE_RL_OHM = (250.0, 300.0, 350.0, 400.0, 450.0, 500.0, 600.0)
 TRADE_GM_RDEG = (0.5, 1.0, 1.5, 2.0, 2.5, 3.0)
 
 
-def _trade_row(ctx, point, iip3, label, value, twin=True):
-    rows, extra = evaluate(ctx, point, iip3, twin=twin)
+def _trade_row(ctx, point, expansions, label, value, twin=True):
+    rows, extra = evaluate(ctx, point, expansions, twin=twin)
     return {
         "sweep": label, "value": value,
         "lna_gain_ss_db": extra["ss"]["lna_gain_db"],
@@ -884,24 +921,24 @@ def trade(ctx, point, log=print):
     for rl in TRADE_RL_OHM:
         lna_point = replace(point.lna, rl_ohm=rl)
         moved = replace(point, lna=lna_point, drawn=lna_drawn(ctx, lna_point))
-        iip3 = lna_iip3(ctx, lna_point, point.match, moved.drawn)
-        found.append(_trade_row(ctx, moved, iip3, "rl_ohm", rl))
+        expansions = lna_expansions(ctx, lna_point, point.match, moved.drawn)
+        found.append(_trade_row(ctx, moved, expansions, "rl_ohm", rl))
         log(f"  RL {rl:g} ohm: {found[-1]}")
-    iip3 = lna_iip3(ctx, point.lna, point.match, point.drawn)
+    expansions = lna_expansions(ctx, point.lna, point.match, point.drawn)
     gm = _state(ctx, point.mixer, point.quad, "tt").bias.gm_pair
     for gm_rdeg in TRADE_GM_RDEG:
         moved = replace(point, mixer=replace(point.mixer, rdeg_ohm=round(gm_rdeg / gm, -1)))
-        found.append(_trade_row(ctx, moved, iip3, "gm_rdeg", gm_rdeg))
+        found.append(_trade_row(ctx, moved, expansions, "gm_rdeg", gm_rdeg))
         log(f"  gm*Rdeg {gm_rdeg:g}: {found[-1]}")
     for fingers, width, length in PAIR_OPTIONS:
         moved = replace(point, mixer=replace(point.mixer, pair_fingers=fingers, pair_finger_width_um=width,
                                              pair_length_um=length))
         try:
-            found.append(_trade_row(ctx, moved, iip3, "pair_area_um2", fingers * width * length))
+            found.append(_trade_row(ctx, moved, expansions, "pair_area_um2", fingers * width * length))
         except (ModelError, lookup.TableError) as error:
             log(f"  pair {fingers} x {width:g} / {length:g}: {error}")
-    found.append(_trade_row(ctx, point, iip3, "twin", 1.0))
-    found.append(_trade_row(ctx, point, iip3, "twin", 0.0, twin=False))
+    found.append(_trade_row(ctx, point, expansions, "twin", 1.0))
+    found.append(_trade_row(ctx, point, expansions, "twin", 0.0, twin=False))
     return found
 
 

@@ -14,7 +14,7 @@ DESIGN = CASES / "compare_design.toml"
 
 # A SIMULATED VALUE OF EVERY COMPARISON
 SIMULATED = {
-    "s11_915_db": -24.18,
+    "zin_915_ohm": 51.9,
     "s11_band_db": -18.41,
     "conversion_gain_db": 19.05,
     "lna_gain_db": 23.37,
@@ -33,13 +33,13 @@ SIMULATED = {
     "cascade_nf_db": 7.56,
 }
 ALLOWED = {
-    "s11_915_db": 1.0,
+    "zin_915_ohm": 5.0,
     "s11_band_db": 1.0,
     "conversion_gain_db": 0.5,
     "lna_gain_db": 0.5,
-    "iip3_dbm": 1.5,
-    "lna_iip3_dbm": 1.5,
-    "pair_iip3_dbm": 1.5,
+    "iip3_dbm": 1.0,
+    "lna_iip3_dbm": 1.0,
+    "pair_iip3_dbm": 1.0,
     "lo_margin_db": 0.2,
     "gate_amplitude_v": 0.011,
     "low_gate_amplitude_v": 0.00775,
@@ -62,24 +62,29 @@ def simulated_from(values):
     """Simulated figures that equal the predictions of values exactly."""
     impedance = {side: abs(complex(values[f"detail.tt.gate_2lo_{side}_re_ohm"],
                                    values[f"detail.tt.gate_2lo_{side}_im_ohm"])) for side in "pn"}
-    total, lna = values["prediction.tt.iip3_dbm"], values["detail.tt.lna_iip3_dbm"]
+    found = {}
+    for corner in compare.CORNERS:
+        found.update({
+            f"zin_915_re_ohm.{corner}": values[f"detail.{corner}.zin_915_re_ohm"],
+            f"zin_915_im_ohm.{corner}": values[f"detail.{corner}.zin_915_im_ohm"],
+            f"s11_band_db.{corner}": values[f"prediction.{corner}.s11_band_db"],
+            f"gain_db.{corner}": values[f"prediction.{corner}.conversion_gain_db"],
+            f"iip3_dbm.{corner}": values[f"prediction.{corner}.iip3_dbm"],
+            f"lna_iip3_dbm.{corner}": values[f"detail.{corner}.lna_iip3_dbm"],
+            f"cascade_nf_db.{corner}": values[f"detail.{corner}.cascade_nf_db"],
+        })
     return {
-        "s11_915_db": values["prediction.tt.s11_915_db"],
-        "s11_band_db": values["prediction.tt.s11_band_db"],
-        "gain_db": values["prediction.tt.conversion_gain_db"],
-        "lna_gain_db": values["detail.tt.lna_gain_db"],
-        "iip3_dbm": total,
-        "lna_iip3_dbm": lna,
-        "lo_margin_db": values["prediction.tt.lo_margin_db"],
-        "gate_amplitude_v": values["detail.tt.gate_amplitude_v"],
-        "low_gate_amplitude_v": values["detail.tt.low_gate_amplitude_v"],
-        "lo_if_ff_dbc": values["detail.ff.feedthrough_nominal_dbc"],
-        "gate_2lo_p_ohm": impedance["p"],
-        "gate_2lo_n_ohm": impedance["n"],
-        "idd_hot_low_ma": values["prediction.hot_low.supply_current_ma"],
-        "nf_db": values["detail.tt.nf_without_rg_db"],
-        "nf_rg_db": values["prediction.tt.noise_figure_db"],
-        "cascade_nf_db": values["detail.tt.cascade_nf_db"],
+        **found,
+        "lna_gain_db.tt": values["detail.tt.lna_gain_db"],
+        "lo_margin_db.tt": values["prediction.tt.lo_margin_db"],
+        "gate_amplitude_v.tt": values["detail.tt.gate_amplitude_v"],
+        "low_gate_amplitude_v.tt": values["detail.tt.low_gate_amplitude_v"],
+        "lo_if_dbc.ff": values["detail.ff.feedthrough_nominal_dbc"],
+        "gate_2lo_p_ohm.tt": impedance["p"],
+        "gate_2lo_n_ohm.tt": impedance["n"],
+        "idd_ma.hot_low": values["prediction.hot_low.supply_current_ma"],
+        "nf_db.tt": values["detail.tt.nf_without_rg_db"],
+        "nf_rg_db.tt": values["prediction.tt.noise_figure_db"],
     }
 
 
@@ -117,7 +122,7 @@ def test_allowed_band(name):
 @pytest.mark.parametrize("factor, held", ((0.999, True), (1.001, False)))
 def test_tolerance_edges(name, simulated, sign, factor, held):
     allowed = compare.ROWS[name].rule.allowed(simulated)
-    item = compare.compare(name, simulated - sign * factor * allowed, simulated)
+    item = compare.compare(name, "tt", simulated - sign * factor * allowed, simulated)
     assert item.held is held
     assert item.difference == pytest.approx(sign * factor * allowed)
 
@@ -132,9 +137,33 @@ def test_gate_term_takes_the_larger_band():
 @pytest.mark.parametrize("value", (math.nan, math.inf, None, "1.0", True))
 def test_unusable_value_is_refused(value):
     with pytest.raises(CompareError, match="not a finite number"):
-        compare.compare("conversion_gain_db", value, 19.0)
+        compare.compare("conversion_gain_db", "tt", value, 19.0)
     with pytest.raises(CompareError, match="not a finite number"):
-        compare.compare("conversion_gain_db", 19.0, value)
+        compare.compare("conversion_gain_db", "tt", 19.0, value)
+
+
+@pytest.mark.parametrize("turn", (1, 1j, -1, -1j))
+@pytest.mark.parametrize("factor, held", ((0.999, True), (1.001, False)))
+def test_impedance_is_held_as_a_complex_difference(turn, factor, held):
+    predicted = complex(48.0, -3.0)
+    item = compare.compare("zin_915_ohm", "ss", predicted, predicted + turn * factor * 5.0)
+    assert item.held is held
+    assert item.difference == pytest.approx(factor * 5.0)
+    assert item.predicted == pytest.approx(abs(predicted))
+
+
+def test_impedance_within_the_band_in_magnitude_but_not_in_phase_misses():
+    item = compare.compare("zin_915_ohm", "tt", complex(50.0, 10.0), complex(50.0, -10.0))
+    assert item.predicted == pytest.approx(item.simulated)
+    assert not item.held
+
+
+@pytest.mark.parametrize("value", (complex(math.nan, 0.0), complex(50.0, math.inf)))
+def test_unusable_impedance_is_refused(value):
+    with pytest.raises(CompareError, match="not a finite number"):
+        compare.compare("zin_915_ohm", "ff", value, 50.0 + 0j)
+    with pytest.raises(CompareError, match="not a finite number"):
+        compare.compare("zin_915_ohm", "ff", 50.0 + 0j, value)
 
 
 # ARITHMETIC
@@ -216,7 +245,7 @@ def test_unusable_design_stops_the_command_before_any_run(tmp_path):
 def test_missing_corner_fails():
     corner = ngspice.Corner("tt", "tt", 1.8, 27.0)
     with pytest.raises(CompareError, match="no corner ff"):
-        compare.jobs({"tt": corner}, 3.0)
+        compare.jobs({"tt": corner, "ss": corner}, 3.0)
 
 
 # COMPARISONS
@@ -225,7 +254,7 @@ def test_equal_figures_all_hold():
     values = predicted()
     results, failures = compare.comparisons(values, simulated_from(values))
     assert not failures
-    assert [item.name for item in results] == list(compare.ROWS)
+    assert [item.item for item in results] == list(compare.ITEMS)
     assert all(item.held for item in results)
     pair = next(item for item in results if item.name == "pair_iip3_dbm")
     assert pair.simulated == pytest.approx(compare.pair_iip3_dbm(values["prediction.tt.iip3_dbm"],
@@ -234,25 +263,28 @@ def test_equal_figures_all_hold():
 
 def test_miss_is_listed_with_its_numbers():
     values = predicted()
-    simulated = dict(simulated_from(values), gain_db=values["prediction.tt.conversion_gain_db"] + 0.6)
+    simulated = simulated_from(values)
+    simulated["gain_db.tt"] = values["prediction.tt.conversion_gain_db"] + 0.6
     results, failures = compare.comparisons(values, simulated)
     outcome = compare.Outcome("case", results, failures)
-    missed = [item.name for item in results if not item.held]
-    assert missed == ["conversion_gain_db"]
+    missed = [item.item for item in results if not item.held]
+    assert missed == ["conversion_gain_db.tt"]
     line = next(line for line in compare.table(outcome).splitlines() if line.startswith("conversion_gain_db"))
     assert line.split()[3:6] == ["17.9080", "18.5080", "0.6000"]
     assert line.endswith("MISS")
-    assert "16 comparisons held, 1 missed, 0 could not be made" in compare.report(outcome)
+    assert f"{len(compare.ITEMS) - 1} comparisons held, 1 missed, 0 could not be made" in compare.report(outcome)
 
 
 def test_comparison_that_cannot_be_made_fails_alone():
     values = predicted()
-    simulated = dict(simulated_from(values), lna_iip3_dbm=values["prediction.tt.iip3_dbm"] - 1.0)
-    del simulated["cascade_nf_db"]
-    simulated["lo_margin_db"] = math.nan
+    simulated = simulated_from(values)
+    simulated["lna_iip3_dbm.tt"] = values["prediction.tt.iip3_dbm"] - 1.0
+    del simulated["cascade_nf_db.ss"]
+    simulated["lo_margin_db.tt"] = math.nan
     results, failures = compare.comparisons(values, simulated)
-    assert {item.name for item in failures} == {"pair_iip3_dbm", "cascade_nf_db", "lo_margin_db"}
-    assert len(results) == len(compare.ROWS) - 3
+    assert {(item.name, item.corner) for item in failures} == {("pair_iip3_dbm", "tt"), ("cascade_nf_db", "ss"),
+                                                              ("lo_margin_db", "tt")}
+    assert len(results) == len(compare.ITEMS) - 3
     text = compare.report(compare.Outcome("case", results, failures))
     assert "pair_iip3_dbm" in text and "FAIL, the LNA's IIP3" in text
     assert "3 could not be made" in text
@@ -262,10 +294,10 @@ def test_report_files(tmp_path):
     values = predicted()
     results, failures = compare.comparisons(values, simulated_from(values))
     report, data = compare.write(compare.Outcome("case", results, failures, {"gain_db": 17.9}), tmp_path)
-    assert report.read_text().count("held") == len(compare.ROWS) + 1
+    assert report.read_text().count("held") == len(compare.ITEMS) + 1
     rows = json.loads(data.read_text())["comparisons"]
-    assert [row["name"] for row in rows] == list(compare.ROWS)
-    assert rows[0]["rule"] == "1 dB" and rows[0]["held"] is True
+    assert [f"{row['name']}.{row['corner']}" for row in rows] == list(compare.ITEMS)
+    assert rows[0]["rule"] == "5 ohm" and rows[0]["held"] is True
 
 
 # WAVEFORMS
@@ -334,12 +366,12 @@ def outcome(tmp_path_factory):
 
 @pytest.mark.ngspice
 @pytest.mark.parametrize("name", [pytest.param(name, marks=pytest.mark.xfail(strict=True, reason=XFAIL[name]))
-                                  if name in XFAIL else name for name in compare.ROWS])
+                                  if name in XFAIL else name for name in compare.ITEMS])
 def test_simulated_comparison(outcome, name):
-    failure = next((item for item in outcome.failures if item.name == name), None)
+    failure = next((item for item in outcome.failures if f"{item.name}.{item.corner}" == name), None)
     if failure:
         pytest.fail(f"{name} could not be compared: {failure.reason}")
-    item = next(item for item in outcome.results if item.name == name)
+    item = next(item for item in outcome.results if item.item == name)
     assert item.held, (f"{name}: simulated {item.simulated:.4f} against {item.predicted:.4f} predicted, "
                        f"{item.difference:.4f} off with {item.allowed:.4f} allowed")
 
@@ -347,4 +379,4 @@ def test_simulated_comparison(outcome, name):
 @pytest.mark.ngspice
 def test_every_comparison_was_made(outcome):
     assert not outcome.failures, "; ".join(f"{item.name}: {item.reason}" for item in outcome.failures)
-    assert [item.name for item in outcome.results] == list(compare.ROWS)
+    assert [item.item for item in outcome.results] == list(compare.ITEMS)

@@ -82,52 +82,63 @@ def test_random_part_follows_the_if_pole_as_the_table_does():
     assert wide - narrow == pytest.approx(-38.3 + 42.7, abs=1.0)
 
 
-@pytest.mark.parametrize("first, second", [(-10.0, -14.0), (-14.0, -10.0)])
-def test_combined_iip3_in_both_orders(first, second):
-    both = mixer.combined_iip3_dbm(first, second)
-    assert both == pytest.approx(-10 * math.log10(10 ** 1.0 + 10 ** 1.4))
-    assert both < min(first, second)
+def test_remainder_of_a_cascade():
+    pair = mixer.remainder_iip3_dbm(-20.0, -10.0)
+    assert pair == pytest.approx(-10 * math.log10(90))
+    assert -10 * math.log10(10 ** (-pair / 10) + 10 ** (10 / 10)) == pytest.approx(-20.0)
 
 
-def test_combined_iip3_of_equal_stages_is_3_db_lower():
-    assert mixer.combined_iip3_dbm(-12.0, -12.0) == pytest.approx(-15.01, abs=0.01)
+@pytest.mark.parametrize("total, first", ((-20.0, -20.0), (-10.0, -20.0)))
+def test_remainder_when_the_first_stage_is_not_above_the_total_is_nan(total, first):
+    assert math.isnan(mixer.remainder_iip3_dbm(total, first))
 
 
-class Exponential:
-    """A device in weak inversion: ID/W = I0 exp(VGS/(n UT)), with no VDS or VSB term."""
-    axes = {"VDS": np.array([0.05, 1.26]), "VGS": np.array([0.0, 1.26]), "VSB": np.array([0.0, 0.8])}
-
-    def __init__(self, slope_v):
-        self.slope_v = slope_v
-
-    def at(self, name, length, vgs, vds, vsb=0.0):
-        assert name == "ID"
-        return 1e-9 * math.exp(vgs / self.slope_v)
+def test_remainder_is_not_symmetric():
+    assert not math.isnan(mixer.remainder_iip3_dbm(-20.0, -12.0))
+    assert math.isnan(mixer.remainder_iip3_dbm(-12.0, -20.0))
 
 
-def test_pair_iip3_of_a_weak_inversion_pair_is_4_n_ut():
-    # i = I tanh(v/(2 n UT)) gives a1 = I/(2 n UT), a3 = -I/(3 (2 n UT)^3), so A = 4 n UT
-    slope = 0.035
-    table = Exponential(slope)
-    i_tail = 1e-4
-    vgs = slope * math.log(i_tail / 2 / (1e-9 * 10.0))
-    bias = SimpleNamespace(corner="tt", i_tail=i_tail, i_side=i_tail / 2, rdeg=1e-3, v_tail=0.2, v_x=0.6,
-                           v_gate=0.2 + vgs)
-    state = SimpleNamespace(mixer=SimpleNamespace(pair_length_um=0.5, pair_width_um=10.0), bias=bias, table=table)
-    assert mixer.pair_iip3_volts(state) == pytest.approx(4 * slope, rel=0.03)
+@pytest.fixture(scope="module")
+def intercepts(sized, tmp_path_factory):
+    """The expansions of M1, M2 and the pair at tt, with the pair's linear terms alone beside them."""
+    ctx, point = sized.ctx, sized.point
+    folder = tmp_path_factory.mktemp("expansions")
+    corners = {"tt": ctx.corners["tt"]}
+    lna_terms = lna.measure_expansions(point.lna, corners, {"tt": sized.lna["tt"]}, folder)["tt"]
+    pair = mixer.measure_pair_expansions({"tt": sized.mixer["tt"]}, corners, folder)["tt"]
+    linear = {name: {power: value if sum(power) <= 1 else 0.0 for power, value in terms.items()}
+              for name, terms in pair.items()}
+    return SimpleNamespace(lna=lna_terms, pair=pair, linear=linear)
 
 
-def test_degeneration_raises_the_pairs_intercept():
-    table = Exponential(0.035)
-    i_tail = 1e-4
-    vgs = 0.035 * math.log(i_tail / 2 / (1e-9 * 10.0))
-    values = []
-    for rdeg in (1e-3, 1400.0):  # gm*Rdeg of 0 and 2
-        bias = SimpleNamespace(corner="tt", i_tail=i_tail, i_side=i_tail / 2, rdeg=rdeg, v_tail=0.2, v_x=0.7,
-                               v_gate=0.2 + vgs + i_tail / 2 * rdeg)
-        state = SimpleNamespace(mixer=SimpleNamespace(pair_length_um=0.5, pair_width_um=10.0), bias=bias, table=table)
-        values.append(mixer.pair_iip3_volts(state))
-    assert values[1] > 2 * values[0]
+def _iip3(sized, lna_terms, pair_terms):
+    state = sized.mixer["tt"]
+    quad = mixer.gate_amplitude(state, mixer.LO_V)
+    return mixer.iip3(sized.point.lna, sized.lna["tt"], sized.point.match, state, quad, lna_terms, pair_terms)
+
+
+@pytest.mark.ngspice
+def test_pair_is_swept_where_it_carries_the_side_current(sized, intercepts):
+    assert intercepts.pair["id"][(0, 0, 0)] == pytest.approx(sized.mixer["tt"].bias.i_side, rel=0.005)
+
+
+@pytest.mark.ngspice
+def test_pair_input_lowers_the_lna_term(sized, intercepts):
+    # on the schematic, cutting the pair's coupling capacitor raised IIP3 at lna_out by 4.8 dB
+    loaded = _iip3(sized, intercepts.lna, intercepts.pair)
+    linear = _iip3(sized, intercepts.lna, intercepts.linear)
+    assert linear["lna"]["worse"] - loaded["lna"]["worse"] > 3.0
+    assert loaded["total"]["worse"] < loaded["lna"]["worse"] - 6.0
+    assert loaded["pair"] == pytest.approx(mixer.remainder_iip3_dbm(loaded["total"]["worse"],
+                                                                    loaded["lna"]["worse"]))
+
+
+@pytest.mark.ngspice
+def test_a_linear_pair_leaves_the_lna_alone_at_the_drains(sized, intercepts):
+    # with the pair linear, the products at its drains are the LNA's, carried through a linear
+    # network, so both outputs give the same intercept within the coupling's feed-forward
+    linear = _iip3(sized, intercepts.lna, intercepts.linear)
+    assert linear["total"]["worse"] == pytest.approx(linear["lna"]["worse"], abs=0.3)
 
 
 # SWITCHING
@@ -263,22 +274,6 @@ def test_twin_makes_the_gate_impedances_alike_at_twice_the_lo(sized):
     twin = mixer.gate_impedances(point.lna, lna_state, point.match, state, quad, 2)
     grounded = mixer.gate_impedances(point.lna, lna_state, point.match, state, quad, 2, twin=False)
     assert abs(twin[0] - twin[1]) < 0.2 * abs(twin[0] - grounded[1])
-
-
-def test_pair_intercept_does_not_move_with_the_last_digits_of_a_table(sized):
-    # tables swept on another machine differ in about the tenth digit
-    state = sized.mixer["ss"]
-    table = state.table
-    before = mixer.pair_iip3_volts(state)
-    original = table._arrays["ID"]
-    try:
-        table._arrays["ID"] = original * (1 + 1e-9)
-        table._column.cache_clear()
-        after = mixer.pair_iip3_volts(state)
-    finally:
-        table._arrays["ID"] = original
-        table._column.cache_clear()
-    assert abs(20 * math.log10(after / before)) < 1e-3
 
 
 # QUAD_NARROWED FAULT

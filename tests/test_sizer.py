@@ -1,3 +1,4 @@
+import math
 import re
 import shutil
 import subprocess
@@ -106,6 +107,26 @@ def test_quad_check_on_both_sides_of_0p7_db(lo_margin, kept):
 
 def limits_only():
     return SimpleNamespace(limits=sizer.limits_of(LIMITS))
+
+
+@pytest.mark.parametrize("iip3", [(-20.5, -19.2, -19.0), (-19.0, -19.2, -20.5)])
+def test_gain_ceiling_takes_the_worst_iip3_in_either_order(iip3):
+    rows = {name: {"iip3": value} for name, value in zip(sizer.CORNERS, iip3)}
+    gain = {"tt": 21.0, "ss": 20.0, "ff": 21.5}
+    assert sizer.gain_ceiling(gain, rows) == pytest.approx(21.5 - (sizer.IIP3_DBM + 20.5))
+
+
+@pytest.mark.parametrize("worst, ceiling", [(0.01, 21.5), (-0.01, 21.49)])
+def test_gain_ceiling_on_both_sides_of_the_budget(worst, ceiling):
+    rows = {name: {"iip3": sizer.IIP3_DBM + 1.0} for name in sizer.CORNERS}
+    rows["ss"]["iip3"] = sizer.IIP3_DBM + worst
+    assert sizer.gain_ceiling({"tt": 21.5}, rows) == pytest.approx(ceiling)
+
+
+def test_gain_ceiling_without_iip3_fails():
+    rows = {name: {"iip3": math.nan if name == "ff" else -19.0} for name in sizer.CORNERS}
+    with pytest.raises(sizer.SizingError, match="not a finite number"):
+        sizer.gain_ceiling({"tt": 21.0}, rows)
 
 
 def test_margins_of_a_max_row_and_a_min_row_on_both_sides():

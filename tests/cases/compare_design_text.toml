@@ -32,7 +32,31 @@ gate_2lo_p_re_ohm = 133.1121
 gate_2lo_p_im_ohm = -214.3255
 gate_2lo_n_re_ohm = 128.3611
 gate_2lo_n_im_ohm = -214.5681
+zin_915_re_ohm = 51.2
+zin_915_im_ohm = -1.3
+
+[prediction.ss]
+s11_band_db = -17.804
+conversion_gain_db = 16.981
+iip3_dbm = -15.213
+
+[detail.ss]
+lna_iip3_dbm = -4.2013
+pair_iip3_dbm = -14.8154
+cascade_nf_db = 6.0221
+zin_915_re_ohm = 44.7
+zin_915_im_ohm = 6.1
+
+[prediction.ff]
+s11_band_db = -18.973
+conversion_gain_db = 18.534
+iip3_dbm = -17.402
 
 [detail.ff]
+lna_iip3_dbm = -7.4977
+pair_iip3_dbm = -16.9012
+cascade_nf_db = 3.9318
+zin_915_re_ohm = 56.9
+zin_915_im_ohm = -3.2
 lna_gain_db = 23.7889
 feedthrough_nominal_dbc = -80.8236

@@ -28,3 +28,24 @@ Every fault is caught at every corner. Without the faults the same rows read −
 - startup_removed: the core stays in its zero-current state, and the supply current at the end of the run is 4.5 nA at tt, 15 nA at ss and 2.3 nA at ff, far under the floor of 0.34 mA, so the bench reports the run length. The reference starts by leakage only after about 250 µs at 85 °C with low resistors. With a 1 ms supply ramp (doc/crossings.md) the fault is caught at tt and ff, and not at ss and at 85 °C with low resistors, where the reference leaves its zero-current state during the ramp.
 
 The figures were read from the fault runs' folders under build/signoff/frontend/faults with `mouse_tuner.figures` and `mouse_tuner.schematic_plots.feedthrough`.
+
+## Random fault draw
+
+Beside the three planted faults, eight single-line changes to the generated netlist were drawn at random and run with `signoff run signoff/frontend.toml --only spec` on copies of the project at commit 891de8b, one copy per change. The figures below are those of that run and were not made again here. A change is caught when a row fails at some corner.
+
+| Change | Result | Worst figure moved |
+|---|---|---|
+| XM8 width halved | caught | lo_feedthrough −34.5 dBc at ff |
+| XM8 with 7 of its 8 fingers (finger width kept) | survived | lo_feedthrough −43.7 dBc at ff |
+| XRRQ length halved | survived | lo_margin 0.50 dB at ff, conversion gain 16.17 dB at ff |
+| XCDP area halved | survived | no row moved by 0.01 dB |
+| XM6 gate on LO_P | caught | conversion gain 5.3 dB at ss |
+| XM7 gate on LO_P | caught | conversion gain 13.4 dB at ff |
+| XMP2 with 1 of its 2 fingers (finger width kept) | caught | supply current 2.29 mA at ff |
+| XRDEGP length halved | caught | lo_feedthrough −27.1 dBc at ff |
+
+The three survivors:
+
+- XM8 with 7 of its 8 fingers leaves one switch an eighth narrow. The worst feedthrough of 40 samples was −43.7 dBc at ff, against −45.3 dBc without the change at 183d258 (above), and kept 3.7 dB of margin. The quad_narrowed fault is the same defect at 2 of 8 fingers, and it fails the row. A one-finger loss is within the margin that the sizer keeps for the feedthrough, so no row should fail on it.
+- XRRQ at half its length halves the drop across the quad's gate bias replica resistor, so the quad's gates sit lower and its sources leave the pair less VDS. lo_margin read 0.50 dB at ff against its 1 dB limit, and the conversion gain 16.17 dB at ff against 16.69 dB without the change at 183d258. lo_margin is the row that shows this defect, and the front end still meets it, so no row should fail.
+- XCDP at half its area is 1 pF on the pair's gate bias line, which feeds the gates through 50 kΩ. At 915 MHz and at the IF both values are a short against 50 kΩ, so no row should see it, and none moved.
