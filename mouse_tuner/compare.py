@@ -87,7 +87,8 @@ ROWS = {
     "gate_2lo_ratio": Row(("tt",), "", Rule(0.2, relative=True)),
     "supply_current_ma": Row(("hot_low",), "mA", Rule(0.03, relative=True)),
     "rg_term_db": Row(("tt",), "dB", Rule(0.3, relative=True, floor=0.02)),
-    "cascade_nf_db": Row(CORNERS, "dB", Rule(1.0)),
+    "cascade_nf_db": Row(CORNERS, "dB", Rule(1.0),
+                         "Both hold the quad at its balanced operating point, with the LO sources silent."),
 }
 ITEMS = tuple(f"{name}.{corner}" for name, row in ROWS.items() for corner in row.corners)
 
@@ -262,10 +263,14 @@ def jobs(corners, rg_ohm):
         Job("noise_tt", "noise", tt, noise),
         *(Job(f"match_{name}", "match", corners[name], ("match.txt",)) for name in CORNERS),
         Job("noise_tt_rg", "noise", tt, noise, rg_ohm=rg_ohm),
-        *(Job(f"cascade_{name}", "noise", corners[name], (), ("x_p", "x_n"), "cascade", figures=("h", "onoise"))
-          for name in CORNERS),
+        *(cascade_job(corners[name]) for name in CORNERS),
         Job("gates_tt", "noise", tt, (), ("g_p", "g_n"), "gates", figures=("zp_re", "zp_im", "zn_re", "zn_im")),
     ]
+
+
+def cascade_job(corner):
+    """The noise bench read at the pair's drains, the LO sources silent."""
+    return Job(f"cascade_{corner.name}", "noise", corner, (), ("x_p", "x_n"), "cascade", figures=("h", "onoise"))
 
 
 def _seconds(value):

@@ -3,6 +3,7 @@ LNA and the LO feedthrough."""
 
 import math
 from dataclasses import dataclass, replace
+from numbers import Real
 from pathlib import Path
 
 import numpy as np
@@ -255,7 +256,8 @@ def _device(table, length, vgs, vds, vsb, width):
 
 def _attach_pair(net, lna_state, state, quad_state, twin=True, pair_conductance=None):
     """The coupling capacitors, the pair with its gate bias, Rdeg, the tail and the twin, hung on
-    lna_out of net. The quad's sources are its mean conductance, noiseless."""
+    lna_out of net. The quad's sources are its mean conductance, noiseless, unless quad_state is
+    None, in which case the pair's drains are left open for the quad."""
     mixer, b, table = state.mixer, state.bias, state.table
     temp = state.corner.temp + 273.15
     coupling = state.mim(mixer.cc_ff)
@@ -280,8 +282,47 @@ def _attach_pair(net, lna_state, state, quad_state, twin=True, pair_conductance=
     net.resistor("s_n", "tail", b.rdeg, temp)
     net.device("tail", "vss", "vss", "vss",
                *_device(table, mixer.tail_length_um, b.vgs_tail, b.v_tail, 0.0, mixer.tail_width_um))
+    if quad_state is None:
+        return
     for node in ("x_p", "x_n"):
         net.admittance(node, "vss", lambda omega, g=quad_state.gq, c=quad_state.cx: g + 1j * omega * c)
+
+
+# Drain, gate and source of M5 to M8, as cells/gilbert_quad.spice has them
+QUAD_SWITCHES = (("if_p", "lo_gp", "x_p"), ("if_n", "lo_gn", "x_p"), ("if_p", "lo_gn", "x_n"), ("if_n", "lo_gp", "x_n"))
+
+
+def _attach_quad(net, state):
+    """The four switches at balance, each carrying a quarter of the tail current, with their own
+    noise, the LO coupling and bias at their gates, and RD, CIF, the 1 pF load and RD's end at
+    their drains. VDD, lo_bias and the LO sources are AC ground."""
+    mixer, b, table, quad = state.mixer, state.bias, state.table, state.quad
+    if not b.rd > 0:
+        raise ModelError(f"RD at {b.corner} is {b.rd!r} ohm, not a positive resistance")
+    if "rd" not in state.lengths:
+        raise ModelError(f"the mixer at {b.corner} has no drawn length of RD")
+    temp = state.corner.temp + 273.15
+    switch = _device(table, quad.length_um, b.vgs_quad, b.vds_quad, b.v_x, quad.width_um)
+    for drain, gate, source in QUAD_SWITCHES:
+        net.device(drain, gate, source, "vss", *switch)
+
+    # gate network
+    coupling = state.mim(mixer.clo_ff)
+    rlo = state.resistance("rlo")
+    for gate, port in (("lo_gp", "lo_p"), ("lo_gn", "lo_n")):
+        net.capacitor(gate, port, coupling)
+        net.resistor(port, "vss", LO_SOURCE_OHM, temp)
+        net.resistor(gate, "vss", rlo, temp)
+        net.capacitor(gate, "vss", mixer.cwire_lo_ff * 1e-15)
+
+    # source wiring and IF loads
+    for node in ("x_p", "x_n"):
+        net.capacitor(node, "vss", mixer.cwire_x_ff * 1e-15)
+    load = (state.mim(mixer.cif_ff) + IF_LOAD_F
+            + state.kit.end_capacitance(kit_name("rd", mixer.rd_width_um), state.lengths["rd"]))
+    for node in ("if_p", "if_n"):
+        net.resistor(node, "vss", b.rd, temp)
+        net.capacitor(node, "vss", load)
 
 
 def build(lna_point, lna_state, match, state, quad_state, case="nominal", twin=True):
@@ -290,6 +331,24 @@ def build(lna_point, lna_state, match, state, quad_state, case="nominal", twin=T
     net, gate = lna.build(replace(lna_point, cmix_ff=0.0), lna_state, match, case)
     _attach_pair(net, lna_state, state, quad_state, twin)
     return net, gate
+
+
+def build_with_quad(lna_point, lna_state, match, state, case="nominal", twin=True):
+    """The LNA's network with the pair on lna_out and the quad at balance on the pair's drains, as
+    the noise bench holds them with the LO sources silent."""
+    net, gate = lna.build(replace(lna_point, cmix_ff=0.0), lna_state, match, case)
+    _attach_pair(net, lna_state, state, None, twin)
+    _attach_quad(net, state)
+    return net, gate
+
+
+def cascade_nf_db(lna_point, lna_state, match, state, frequency=F_RF_HZ, case="nominal", twin=True):
+    """The noise figure at the pair's drains (x_p, x_n) with the quad at balance and RD in place."""
+    if isinstance(frequency, bool) or not isinstance(frequency, Real) or not 0 < frequency < math.inf:
+        raise ModelError(f"the noise figure needs a positive frequency, not {frequency!r}")
+    net, _ = build_with_quad(lna_point, lna_state, match, state, case, twin)
+    nf, _ = noise_figure_db(net, 2 * math.pi * frequency, {"rf_src": 1 / lna.RS_OHM}, ("x_p", "x_n"))
+    return nf
 
 
 def input_capacitance(state, quad_state, lna_state):

@@ -431,7 +431,7 @@ def evaluate(ctx, point, expansions=None, tail_scale=1.0, m1_scale=1.0, detail=T
             "lna_gain_db": lna_response["gain_db"],
             "lna_iip3_dbm": intercepts["lna"]["worse"],
             "pair_iip3_dbm": intercepts["pair"],
-            "cascade_nf_db": response["nf_db"],
+            "cascade_nf_db": mixer.cascade_nf_db(lna_point, state, point.match, mixer_state, twin=twin),
             "feedthrough": ft,
             "gate_amplitude_v": full.gate_amplitude,
             "low_gate_amplitude_v": low.gate_amplitude,

@@ -7,9 +7,10 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from mouse_tuner import design, lna, mismatch, mixer, sizer
+from mouse_tuner import compare, design, lna, mismatch, mixer, ngspice, sizer
 from mouse_tuner.lna import ModelError
-from mouse_tuner.spectrum import emf_amplitude
+from mouse_tuner.network import Network
+from mouse_tuner.spectrum import BOLTZMANN, emf_amplitude
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -309,3 +310,118 @@ def test_narrowed_switch_needs_a_ratio_over_one(sized, ratio):
     quad = mixer.gate_amplitude(state, mixer.LO_V)
     with pytest.raises(ModelError, match="ratio must exceed 1"):
         mixer.narrowed_feedthrough(state, quad, 1e-3, ratio)
+
+
+# CASCADE NOISE WITH THE QUAD
+
+def _quad_alone(state):
+    net = Network()
+    mixer._attach_quad(net, state)
+    net.resistor("vss", "0", 1e-3)
+    return net
+
+
+def _noise_across(net, frequency, nodes):
+    injections, densities = net.noise_injections()
+    solved = net.solve(2 * math.pi * frequency, *injections)
+    return math.sqrt(sum(abs(voltages.across(*nodes)) ** 2 * density for voltages, density in zip(solved, densities)))
+
+
+def test_balanced_quad_noise_at_its_sources_by_hand(sized):
+    # At balance a differential swing of the sources leaves the gates and the IF nodes still, so
+    # each source node sees two switches with grounded gates and drains. Each switch's noise
+    # current then gives i/Y across the sources, Y = 2 y_ss + jw Cwire, four of them in power.
+    state = sized.mixer["tt"]
+    b, table, quad = state.bias, state.table, state.quad
+    omega = 2 * math.pi * mixer.F_RF_HZ
+    conductance, capacitance = table.matrix(quad.length_um, b.vgs_quad, b.vds_quad, b.v_x)
+    y_ss = (conductance[2, 2] + 1j * omega * capacitance[2, 2]) * quad.width_um
+    sth = table.at("STH", quad.length_um, b.vgs_quad, b.vds_quad, b.v_x) * quad.width_um
+    hand = 2 * math.sqrt(sth) / abs(2 * y_ss + 1j * omega * state.mixer.cwire_x_ff * 1e-15)
+    found = _noise_across(_quad_alone(state), mixer.F_RF_HZ, ("x_p", "x_n"))
+    assert found == pytest.approx(hand, rel=1e-6)
+
+
+def test_rd_noise_reaches_the_if_node_and_cancels_across_the_sources(sized):
+    state = sized.mixer["tt"]
+    net = _quad_alone(state)
+    net.devices = [(nodes, conductance, capacitance, 0.0) for nodes, conductance, capacitance, _ in net.devices]
+    if_nodes = {net.node("if_p"), net.node("if_n")}
+    net.branches = [(a, b, function, noise if {a, b} & if_nodes else 0.0) for a, b, function, noise in net.branches]
+    quad = mixer.gate_amplitude(state, mixer.LO_V)
+    hand = math.sqrt(4 * BOLTZMANN * (state.corner.temp + 273.15) / state.bias.rd) * abs(
+        mixer.if_impedance(state, quad, mixer.F_IF_HZ))
+    # the switches' drains, which if_impedance takes as capacitance only, leave it 1.7 % lower
+    assert _noise_across(net, mixer.F_IF_HZ, ("if_p", "vss")) == pytest.approx(hand, rel=0.03)
+    quad_noise = _noise_across(_quad_alone(state), mixer.F_RF_HZ, ("x_p", "x_n"))
+    assert _noise_across(net, mixer.F_RF_HZ, ("x_p", "x_n")) < 1e-6 * quad_noise
+
+
+def test_quad_noise_adds_to_the_noise_factor_about_as_the_hand_form_gives(sized):
+    # The four switches' noise over the source's at the pair's drains, each drain loaded by two
+    # switches, the wiring and the pair's own y_dd. Rdeg and the pair's Cgd leave the hand form
+    # about 9 % above the network at this point.
+    state, lna_state, point = sized.mixer["tt"], sized.lna["tt"], sized.point
+    b, table, quad, pair = state.bias, state.table, state.quad, state.mixer
+    omega = 2 * math.pi * mixer.F_RF_HZ
+    quad_state = mixer.gate_amplitude(state, mixer.LO_V)
+    without = mixer.rf_response(point.lna, lna_state, point.match, state, quad_state, mixer.F_RF_HZ)["nf_db"]
+    found = mixer.cascade_nf_db(point.lna, lna_state, point.match, state)
+
+    net, _ = mixer.build_with_quad(point.lna, lna_state, point.match, state)
+    (signal,) = net.solve(omega, {"rf_src": 1 / lna.RS_OHM})
+    conductance, capacitance = table.matrix(quad.length_um, b.vgs_quad, b.vds_quad, b.v_x)
+    y_ss = (conductance[2, 2] + 1j * omega * capacitance[2, 2]) * quad.width_um
+    conductance, capacitance = table.matrix(pair.pair_length_um, b.vgs_pair, pair.pair_vds_v, b.v_source)
+    y_dd = (conductance[0, 0] + 1j * omega * capacitance[0, 0]) * pair.pair_width_um
+    sth = table.at("STH", quad.length_um, b.vgs_quad, b.vds_quad, b.v_x) * quad.width_um
+    drain = 2 * y_ss + y_dd + 1j * omega * pair.cwire_x_ff * 1e-15
+    source = abs(signal.across("x_p", "x_n")) ** 2 * 4 * BOLTZMANN * 290.0 * lna.RS_OHM
+    hand = 4 * sth / abs(drain) ** 2 / source
+    assert 10 ** (found / 10) - 10 ** (without / 10) == pytest.approx(hand, rel=0.15)
+
+
+@pytest.mark.parametrize("frequency", [0.0, -915e6, math.nan, math.inf, "915e6", None, True])
+def test_cascade_noise_needs_a_positive_frequency(sized, frequency):
+    state, lna_state, point = sized.mixer["tt"], sized.lna["tt"], sized.point
+    with pytest.raises(ModelError, match="positive frequency"):
+        mixer.cascade_nf_db(point.lna, lna_state, point.match, state, frequency)
+
+
+def test_cascade_noise_refuses_an_unusable_rd(sized):
+    state, lna_state, point = sized.mixer["tt"], sized.lna["tt"], sized.point
+    for rd in (math.nan, 0.0, -1600.0):
+        broken = replace(state, bias=replace(state.bias, rd=rd))
+        with pytest.raises(ModelError, match="not a positive resistance"):
+            mixer.cascade_nf_db(point.lna, lna_state, point.match, broken)
+    missing = replace(state, lengths={name: value for name, value in state.lengths.items() if name != "rd"})
+    with pytest.raises(ModelError, match="no drawn length of RD"):
+        mixer.cascade_nf_db(point.lna, lna_state, point.match, missing)
+
+
+# CASCADE NOISE AGAINST THE NOISE BENCH
+
+@pytest.fixture(scope="module")
+def designed(tmp_path_factory):
+    """design/frontend.toml as the sizer reads it, and its noise bench at the pair's drains at tt,
+    ss and ff."""
+    path = ROOT / "design" / "frontend.toml"
+    ctx = sizer.context(TABLES, LIMITS, tmp_path_factory.mktemp("designed"))
+    point = sizer.point_of(ctx, tomllib.loads(path.read_text()))
+    states = sizer.lna_states(ctx, point.lna, point.drawn, point.match)
+    folder = tmp_path_factory.mktemp("cascade")
+    design_point = design.load(path)
+    planned = [compare.cascade_job(ctx.corners[name]) for name in sizer.CORNERS]
+    runs = ngspice.run_all([(compare.deck(design_point, job), folder / job.name, job.outputs, job.figures)
+                            for job in planned])
+    simulated = {job.corner.name: compare.cascade_nf_db(run.printed) for job, run in zip(planned, runs)}
+    return SimpleNamespace(ctx=ctx, point=point, lna=states, simulated=simulated)
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("corner", sizer.CORNERS)
+def test_cascade_noise_against_the_noise_bench(designed, corner):
+    point = designed.point
+    state = sizer._state(designed.ctx, point.mixer, point.quad, corner)
+    found = mixer.cascade_nf_db(point.lna, designed.lna[corner], point.match, state)
+    assert found == pytest.approx(designed.simulated[corner], abs=compare.ROWS["cascade_nf_db"].rule.tolerance)
