@@ -144,7 +144,15 @@ The sizer's figure is the median over 400 sets of the worst of 40 draws, so a si
 | ratio of the two | 1.0089 | 1.0052 | −0.4 % | 20 % | held |
 | supply at 85 °C, 1.26 V, ss, low resistors (mA) | 0.878 | 0.933 | +5.9 % | 3 % | missed |
 | Rg term of the noise figure (dB) | 0.114 | 0.120 | +0.007 | 0.036 | held |
-| noise figure at the pair's drains (dB) | 6.42 | 9.41 | +3.00 | 1 | missed |
+| noise figure at the pair's drains (dB) | 9.26 | 9.41 | +0.15 | 1 | held |
+
+The last row is from a later run, after the quad's switches were added to the model of the noise figure at the pair's drains. The other rows of that run did not move. The same figure at ss and ff is held against the noise bench in `tests/test_mixer.py`.
+
+| Corner | Predicted (dB) | Simulated (dB) | Difference (dB) |
+|---|---|---|---|
+| tt | 9.26 | 9.41 | +0.15 |
+| ss | 10.31 | 9.99 | −0.32 |
+| ff | 7.86 | 8.22 | +0.36 |
 
 The rows themselves at every corner, the sizer's prediction (design/frontend.toml at a041d66, noise figure with Rg) beside the signoff run's figure (without Rg):
 
@@ -167,7 +175,6 @@ The misses are kept as strict xfails in `tests/test_compare.py` with these numbe
 - IIP3 is 4.0 dB under the prediction, and both terms miss by about 4 dB. The LNA's own term measured at `lna_out` is not the LNA's alone: at the point of commit bbe70cf, with the coupling capacitor to M3 cut to 2 µm square in one exploration run (a netlist line substituted, not kept), IIP3 at `lna_out` rose from −9.5 dBm to −4.7 dBm, within 1.2 dB of the model's −5.9 dBm. The pair's input therefore loads `lna_out` nonlinearly, while the model takes it as a linear capacitance, and the inferred pair term carries the same error. The total follows the gain into the mixer, as the RL runs above show.
 - The nominal feedthrough at ff is 14.8 dB above the sizer's systematic part, and 18 dB under the worst sample, so the random part still sets the row.
 - The supply current at 85 °C with low resistors is 0.933 mA against 0.878 mA predicted. The pfet copies carry more than nominal. At the point of bbe70cf it was 1.018 mA, over the row's limit, and the crossings' mend brought it under (doc/crossings.md).
-- The noise figure at the pair's drains holds the quad and RD in the simulation, which the model leaves out.
 
 ## Touchstone file
 

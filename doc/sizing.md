@@ -48,7 +48,7 @@ The supply current at tt is made of M1 (0.500 mA), its mirror branch (0.025), th
 | LNA gain at lna_out (dB) | 23.77 | 23.46 | 23.79 |
 | LNA IIP3, its own (dBm) | −6.1 | −4.2 | −7.5 |
 | Pair IIP3 at the RF port (dBm) | −16.0 | −14.8 | −16.9 |
-| Noise figure of the LNA and the pair's input (dB) | 5.04 | 6.02 | 3.93 |
+| Noise figure at the pair's drains, quad at balance (dB) | 7.52 | 8.67 | 6.09 |
 | LO amplitude at the quad's gates (V) | 0.22 | 0.22 | 0.21 |
 | IF pole (MHz) | 15.4 | 12.0 | 20.3 |
 | Feedthrough, nominal (dBc) | −71.2 | −65.0 | −80.8 |
@@ -60,13 +60,15 @@ The supply current at tt is made of M1 (0.500 mA), its mirror branch (0.025), th
 
 With M1's mirror ratio halved (the mirror_halved fault), the conversion gain falls to 13.18 dB at ss, so the fault is predicted to be caught by conversion_gain with 1.8 dB to spare.
 
-The noise figure of the LNA and the pair's input together is 6.0 dB at ss, 3.3 dB above the LNA's row. The row does not see it, because `.noise` reads `lna_out`. The twin's resistor, both Rdeg and the pair's own drain noise make it up. The quad and RD are left out of that figure, so the cascade is worse still. We list it as the first thing to improve once the benches exist.
+The noise figure at the pair's drains is 8.7 dB at ss, 5.9 dB above the LNA's row. The row does not see it, because `.noise` reads `lna_out`. Without the quad's own noise it would be 6.0 dB, made up of the twin's resistor, both Rdeg and the pair's drain noise. The four switches add the other 2.6 dB.
 
 ## The mixer model
 
 - Conversion gain is the fundamental of the quad's commutating function at the LO's gate amplitude, times the differential RF current that reaches the switches, times the IF load at 2 MHz. The RF current comes from one nodal network of the LNA with its package, the coupling capacitors, the pair with both gate impedances (lna_out on M3 and the twin on M4), Rdeg, the tail and the quad's mean source conductance and capacitance.
 - The quad is solved quasi-statically over 128 points of a sine at its gates, from the tables. The gate amplitude is the LO behind 100 Ω and the coupling capacitor against two switch gates, the wiring and the bias resistor. lo_margin is the loss of that gain when the LO falls to 0.177 V. A quad predicted above 0.7 dB is rejected.
 - The pair's IIP3 comes from its DC transfer with Rdeg and body effect from the tables, fitted in odd powers of the differential gate voltage. It is referred to the RF port through the network and combined with the LNA's own IIP3 as two terms of the same sign.
+- The cascade noise figure (`cascade_nf_db`) is read across the pair's drains in a second network, in which the four switches sit at their balanced operating point with their own channel noise, as in the noise bench with the LO silent. Their gates see the LO coupling, the 100 Ω port and the bias resistor, and their drains see RD, CIF, the 1 pF load and RD's end. The gain path keeps the quad's mean source conductance.
+- At balance the noise of RD, of the LO port and of the bias resistor reaches both source nodes alike, so it drops out of the differential figure. Only the switches' channel noise adds, 2.2 dB to 2.9 dB at the two points and three corners run here. The switches' loading moves the signal and the noise alike and leaves the figure within 0.001 dB.
 - The systematic feedthrough is the quad's source swing at 2 and 4 times the LO, coupled through the pair's Cgd to gates whose impedances differ, mixed down by the third and fifth harmonics of the commutating function.
 - The random part draws the pair's threshold difference, the Rdeg pair's dR times the side current and each switch pair's threshold difference from the kit's own mismatch terms (5.456 mV·µm for the lvt nfet, and the body and head terms of res_high_po). The pair and Rdeg parts pass through the pair's DC transconductance and the quad's fundamental. The quad's offsets change the fundamental only in second order, which is fitted from the switching model. 400 sets of 40 samples with a fixed seed give the median of the worst of 40, added in amplitude to the systematic part.
 - Rdeg's width is the narrowest kit width whose pair offset is at most half the pair's threshold spread.
@@ -92,6 +94,8 @@ The noise figure of the LNA and the pair's input together is 6.0 dB at ss, 3.3 d
 | Pair area | 40 µm² | 23.46 | 2.76 | 5.85 | −18.01 | 17.77 | −49.5 |
 | No twin | | 23.46 | 2.76 | 5.62 | −17.93 | 17.52 | −36.7 |
 
+The column of the noise figure with the pair, and the twin's cost in it below, come from the runs before the quad's noise was added to `cascade_nf_db`. They hold the LNA and the pair only, so the switches' 2 dB to 3 dB is missing from them. The study has not been run again since.
+
 - Gain taken out of the LNA buys IIP3 and costs feedthrough nearly dB for dB. From RL 600 Ω to 250 Ω the LNA loses 4.7 dB of gain, IIP3 gains 4.6 dB and the worst feedthrough rises by 5.3 dB. The margins of IIP3 and feedthrough meet near RL = 250 Ω (6.3 dB and 5.8 dB), where conversion_gain already fails at 13.2 dB. Conversion gain crosses its limit near RL = 330 Ω, so it binds before the other two meet.
 - Degeneration trades IIP3 against conversion gain at the RD of the point. gm·Rdeg of 0.5 misses IIP3 (−20.2 dBm), and 2.5 misses the gain. The search took gm·Rdeg 1.0 with RD set for 17 dB at ss, and the extra gain went into RD's headroom rather than into IIP3. The worst feedthrough improves by about 1 dB per unit of gm·Rdeg, because Rdeg degenerates the pair's DC offset fully while the source's capacitance bypasses part of it at RF.
 - A larger pair lowers the random feedthrough (−48.7 dBc at 28 µm², −50.2 dBc at 60 µm²) and costs conversion gain through its input capacitance on lna_out.
@@ -107,6 +111,9 @@ These were run in `tests/test_mixer.py` and `tests/test_reference.py`, and by th
 | Switching | a large LO against 4/π and 4/(3π) | within 2 % and 10 % |
 | Gate amplitude | the closed-form capacitive divider behind 100 Ω | within 2 % |
 | Conversion gain | (b1/2)·gm/(1 + gm·Rdeg)·RD with the LNA's output and the quad's loss | within 1.5 dB |
+| Quad noise across the pair's drains | √(4·S_th)/\|2·y_ss + jωC_wire\| for the balanced quad alone, S_th of one switch | within 10⁻⁶ |
+| RD's noise at the IF node | √(4kT/RD)·\|Z_IF\| at 2 MHz | within 3 % (1.7 % low) |
+| Cascade noise figure | the noise bench at the pair's drains at tt, ss and ff (`tests/test_mixer.py`, ngspice) | within 1 dB |
 | Random feedthrough, worst of 40 | the plan's table (three rows, 15 mV at the pair's gate) | within 3 dB |
 | Random feedthrough, median | the same table | missed by 3.1 dB to 3.8 dB, listed |
 | DR-7 quad (gm/ID 8, 0.12 mA a switch, 0.4 pF) | the 0.7 dB rejection level | 0.89 dB, rejected |
@@ -132,5 +139,5 @@ A table sweep of all 55 (VDS, VSB) points in one deck took 205 s for a single le
 - The VGS stacks at −40 °C are checked on the ff tables only, because the tables hold ss at 85 °C alone. The ss crossing at −40 °C is left to the crossings.
 - The resistor mismatch terms are read at the nominal resistor corner at every corner.
 - Startup is predicted as the 10 µs ramp plus three time constants of RB·Cb. The reference itself settles before the ramp ends in its own transient at tt, ss, ff and hot_low.
-- The cascade noise figure of 6.0 dB at ss has no row, and nothing in the search lowers it yet.
+- The cascade noise figure at the pair's drains has no row, and nothing in the search lowers it yet.
 - A clean-clone CI run at 632b395 wrote the pair's IIP3 at ss as −14.93 dBm where every run here gave −14.82 dBm, and failed on the difference. The pair's currents were solved to 1 nA then, and the cubic term of the fit is about 46 nA at its largest swing, so the solver's stopping point moved it. They are now solved to 1 fA. Runs here with freshly swept tables, and with the tables' currents moved by one part in 10⁹, give the same file.
