@@ -188,25 +188,41 @@ def _switch_pair(state, gate_a, gate_b):
     return source, currents(source)
 
 
+def _phase(state, drive):
+    """Source voltage, both currents and the summed source conductance, source capacitance and
+    gate capacitance of a switch pair whose gates sit drive above and below their bias."""
+    b, quad, table = state.bias, state.quad, state.table
+    gate_a, gate_b = b.v_lo_gate + drive, b.v_lo_gate - drive
+    source, (current_a, current_b) = _switch_pair(state, gate_a, gate_b)
+    conductance = capacitance = gate = 0.0
+    for gate_v in (gate_a, gate_b):
+        g_matrix, c_matrix = table.matrix(quad.length_um, gate_v - source, b.v_if - source, source)
+        conductance += g_matrix[2, 2] * quad.width_um
+        capacitance += c_matrix[2, 2] * quad.width_um
+        gate += c_matrix[1, 1] * quad.width_um
+    return source, current_a, current_b, conductance, capacitance, gate
+
+
 def switching(state, amplitude, offset=0.0):
     """The quad under a sine at its gates (amplitude per pin) with a threshold offset between the
     two switches of a pair: the commutating function's odd harmonics and the source node."""
     b, quad, table, mixer = state.bias, state.quad, state.table, state.mixer
     theta = 2 * math.pi * np.arange(PHASES) / PHASES
     split, sources, gq, cx, cgg = [], [], [], [], []
+    solved = {}
     for angle in theta:
         # an offset of the first switch's threshold moves its drive like a differential input
         drive = amplitude * math.sin(angle) - offset / 2
-        gate_a, gate_b = b.v_lo_gate + drive, b.v_lo_gate - drive
-        source, (current_a, current_b) = _switch_pair(state, gate_a, gate_b)
+        # phases of equal drive, and without an offset of opposite drive, share one solve
+        flipped = offset == 0 and drive < 0
+        key = round(abs(drive) if offset == 0 else drive, 12)
+        if key not in solved:
+            solved[key] = _phase(state, -drive if flipped else drive)
+        source, current_a, current_b, conductance, capacitance, gate = solved[key]
+        if flipped:
+            current_a, current_b = current_b, current_a
         split.append((current_a - current_b) / b.i_side)
         sources.append(source)
-        conductance = capacitance = gate = 0.0
-        for gate_v in (gate_a, gate_b):
-            g_matrix, c_matrix = table.matrix(quad.length_um, gate_v - source, b.v_if - source, source)
-            conductance += g_matrix[2, 2] * quad.width_um
-            capacitance += c_matrix[2, 2] * quad.width_um
-            gate += c_matrix[1, 1] * quad.width_um
         gq.append(conductance)
         cx.append(capacitance)
         cgg.append(gate / 2)

@@ -571,8 +571,11 @@ def _candidate(ctx, lna_entry, twin_ff, expansions, pair, gm_rdeg, quad_gm_id, t
         log(f"  {label}: {error}")
         return None
     found = Candidate(point, rows, extra, _score(ctx, rows, extra), reached, label)
+    (corner, row), margin = min(margins(ctx, rows).items(), key=lambda item: item[1])
+    headroom = min((value, f"{part} at {name}") for name in CORNERS for part, value in extra[name]["headroom"].items())
     log(f"  {label}: RD {mixer_point.rd_ohm:g} ohm, CIF {mixer_point.cif_ff:g} fF, quad "
-        f"{quad.fingers}x{quad.finger_width_um:g}, least budget margin {found.score:.2f}")
+        f"{quad.fingers}x{quad.finger_width_um:g}, least budget margin {found.score:.2f}, least limit margin "
+        f"{margin:.2f} ({row} at {corner}), least headroom {headroom[0]:.3f} V ({headroom[1]})")
     return found
 
 
@@ -857,9 +860,12 @@ def report(data):
         bound, limit = ctx.limits[row]
         lines.append(f"{row + ' (' + ROW_UNITS[row] + ')':<28}" + "".join(f"{rows[name][row]:>10.2f}" for name in CORNERS)
                      + f"{('<= ' if bound == 'max' else '>= ') + format(limit, 'g'):>10}")
+        if row == "noise_figure":
+            lines.append(f"{'  at the pair drains (dB)':<28}" + "".join(f"{extra[name]['cascade_nf_db']:>10.2f}"
+                                                                         for name in CORNERS) + f"{'no row':>10}")
     details = [
-        ("LNA gain (dB)", "lna_gain_db"), ("LNA IIP3 (dBm)", "lna_iip3_dbm"), ("pair IIP3 (dBm)", "pair_iip3_dbm"),
-        ("gm*Rdeg", "gm_rdeg"), ("LNA and mixer NF (dB)", "cascade_nf_db"), ("LO at the quad gates (V)", "gate_amplitude_v"),
+        ("LNA gain (dB)", "lna_gain_db"), ("LNA IIP3, pair on (dBm)", "lna_iip3_dbm"),
+        ("pair IIP3, inferred (dBm)", "pair_iip3_dbm"), ("gm*Rdeg", "gm_rdeg"), ("LO at the quad gates (V)", "gate_amplitude_v"),
         ("IF pole (MHz)", "if_pole_mhz"), ("mixer input at lna_out (fF)", "cmix_ff"),
     ]
     lines += ["", "DETAIL"]
