@@ -167,6 +167,7 @@ class Switching:
     gq: float  # mean source conductance of one switch pair
     cx: float  # mean capacitance at a quad source node, the pair's drain and wiring included
     cgg: float  # mean gate capacitance of one switch
+    cs: float  # mean source capacitance of one switch pair and the wiring, the pair's drain left out
 
 
 def _switch_pair(state, gate_a, gate_b):
@@ -229,8 +230,9 @@ def switching(state, amplitude, offset=0.0):
     split = np.array(split)
     harmonics = tuple(float(2 / PHASES * np.sum(split * np.sin(order * theta))) for order in (1, 3, 5))
     drain = table.at("CDD", mixer.pair_length_um, b.vgs_pair, mixer.pair_vds_v, b.v_source) * mixer.pair_width_um
+    wiring = mixer.cwire_x_ff * 1e-15
     return Switching(amplitude, harmonics, np.array(sources), float(np.mean(gq)),
-                     float(np.mean(cx)) + drain + mixer.cwire_x_ff * 1e-15, float(np.mean(cgg)))
+                     float(np.mean(cx)) + drain + wiring, float(np.mean(cgg)), float(np.mean(cx)) + wiring)
 
 
 def gate_amplitude(state, lo_volts):
@@ -273,7 +275,10 @@ def _device(table, length, vgs, vds, vsb, width):
 def _attach_pair(net, lna_state, state, quad_state, twin=True, pair_conductance=None):
     """The coupling capacitors, the pair with its gate bias, Rdeg, the tail and the twin, hung on
     lna_out of net. The quad's sources are its mean conductance, noiseless, unless quad_state is
-    None, in which case the pair's drains are left open for the quad."""
+    None, in which case the pair's drains are left open for the quad.
+
+    The pair's own matrix already holds its drain capacitance, so the source nodes take the
+    switches' capacitance and the wiring only (cs, not cx)."""
     mixer, b, table = state.mixer, state.bias, state.table
     temp = state.corner.temp + 273.15
     coupling = state.mim(mixer.cc_ff)
@@ -301,7 +306,7 @@ def _attach_pair(net, lna_state, state, quad_state, twin=True, pair_conductance=
     if quad_state is None:
         return
     for node in ("x_p", "x_n"):
-        net.admittance(node, "vss", lambda omega, g=quad_state.gq, c=quad_state.cx: g + 1j * omega * c)
+        net.admittance(node, "vss", lambda omega, g=quad_state.gq, c=quad_state.cs: g + 1j * omega * c)
 
 
 # Drain, gate and source of M5 to M8, as cells/gilbert_quad.spice has them

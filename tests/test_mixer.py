@@ -226,6 +226,39 @@ def test_conversion_gain_against_a_hand_chain(sized):
     assert found == pytest.approx(hand, abs=1.5)
 
 
+def _pair_drain_capacitance(state):
+    b, point, table = state.bias, state.mixer, state.table
+    return table.at("CDD", point.pair_length_um, b.vgs_pair, point.pair_vds_v, b.v_source) * point.pair_width_um
+
+
+@pytest.mark.parametrize("corner", sizer.CORNERS)
+def test_source_node_capacitance_splits_into_the_pairs_drain_and_the_rest(sized, corner):
+    state = sized.mixer[corner]
+    quad = mixer.gate_amplitude(state, mixer.LO_V)
+    drain = _pair_drain_capacitance(state)
+    assert (quad.cx - quad.cs) * 1e15 == pytest.approx(drain * 1e15, rel=1e-9)
+    assert quad.cs > state.mixer.cwire_x_ff * 1e-15
+
+
+@pytest.mark.parametrize("corner", sizer.CORNERS)
+def test_pair_drain_capacitance_is_counted_once_at_the_source_nodes(sized, corner):
+    # The differential admittance at the quad's sources, the quad's conductance in place, with
+    # lna_out grounded. It must hold the pair's drain once (cs plus CDD, about 200 fF at tt); with
+    # CDD also in the source nodes' admittance it came out near 300 fF.
+    state = sized.mixer[corner]
+    quad = mixer.gate_amplitude(state, mixer.LO_V)
+    net = Network()
+    mixer._attach_pair(net, sized.lna[corner], state, quad)
+    net.resistor("lna_out", "vss", 1e-3)
+    net.resistor("vss", "0", 1e-3)
+    omega = 2 * math.pi * mixer.F_RF_HZ
+    (voltages,) = net.solve(omega, {"x_p": 1.0, "x_n": -1.0})
+    admittance = 2 / voltages.across("x_p", "x_n")
+    femtofarad = admittance.imag / omega * 1e15
+    assert femtofarad == pytest.approx((quad.cs + _pair_drain_capacitance(state)) * 1e15, rel=0.1)
+    assert admittance.real == pytest.approx(quad.gq, rel=0.2)
+
+
 def test_twin_balances_the_gates(sized):
     state, lna_state = sized.mixer["ff"], sized.lna["ff"]
     quad = mixer.gate_amplitude(state, mixer.LO_V)
