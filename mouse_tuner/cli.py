@@ -220,6 +220,34 @@ def _compare(arguments):
         raise SystemExit(f"mouse-tuner: {len(outcome.failures)} comparisons could not be made")
 
 
+def _gain_stages(arguments):
+    from . import gain_stages, sizer
+
+    try:
+        point = design_file.load(arguments.design)
+        ctx = sizer.context(arguments.tables, arguments.limits, Path(arguments.workdir) / "sizing")
+        model_point = gain_stages.model_point(ctx, point)
+        corners = ngspice.corners(arguments.limits)
+        simulated = gain_stages.run(point, {name: corners[name] for name in gain_stages.CORNERS}, arguments.workdir,
+                                    arguments.parallel)
+        tail_ma = {name: printed["op_tail_ma"] for name, (_, printed) in simulated.items()}
+        sized = gain_stages.model(ctx, model_point)
+        at_tail = gain_stages.model(ctx, model_point, tail_ma=tail_ma)
+    except (gain_stages.StageError, ngspice.SimulationError, design_file.DesignError, *sizer.ERRORS) as error:
+        raise SystemExit(f"mouse-tuner: {error}") from None
+    sections = []
+    for name in gain_stages.CORNERS:
+        stages, printed = simulated[name]
+        sections.append(f"{name}, tail {printed['op_tail_ma']:.4f} mA simulated\n"
+                        + gain_stages.table([("model", sized[name]), ("model, sim tail", at_tail[name]),
+                                             ("simulated", stages)]))
+    text = "\n\n".join(sections) + "\n"
+    print(text, end="")
+    path = Path(arguments.workdir) / "report.txt"
+    design_file.write_atomic(path, text)
+    print(f"wrote {path}")
+
+
 def _crossings(arguments):
     from . import crossings
 
@@ -341,6 +369,15 @@ def main(argv=None):
     port.add_argument("--workdir", default="build/touchstone")
     port.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
     port.set_defaults(run=_touchstone)
+
+    staged = commands.add_parser("gain-stages", help="the conversion gain stage by stage, model against probes on "
+                                                     "the convert transient at tt, ss and ff")
+    staged.add_argument("--design", default="design/frontend.toml")
+    staged.add_argument("--tables", default="build/tables")
+    staged.add_argument("--limits", default="signoff/frontend.limits.toml")
+    staged.add_argument("--workdir", default="build/gain_stages")
+    staged.add_argument("--parallel", type=int, default=None, help="runs at a time, all cores by default")
+    staged.set_defaults(run=_gain_stages)
 
     crossed = commands.add_parser("crossings", help="run every bench at each crossing and hold it against every limit")
     crossed.add_argument("--design", default="design/frontend.toml")

@@ -39,4 +39,18 @@ let z{{ side }}_im = imag(z{{ side }})
 print z{{ side }}_re z{{ side }}_im
 alter @ig{{ side }}[acmag]=0
 {% endfor %}
+{% elif kind == "stages" %}
+op
+{% for name, expression in printed %}
+let {{ name }} = {{ expression }}
+echo "{{ name }} = $&{{ name }}"
+{% endfor %}
+* The 1 us window holds whole periods of every tone, the LO and both IFs.
+tran {{ step }} {{ stop }} {{ start }} {{ step }}
+linearize {{ raw | join(" ") }}
+{% for name, expression in vectors %}
+let stage_{{ name }} = {{ expression }}
+{% endfor %}
+wrdata stages.txt {% for name, expression in vectors %}stage_{{ name }}{{ " " if not loop.last }}{% endfor %}
+
 {% endif %}
