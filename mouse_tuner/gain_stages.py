@@ -106,6 +106,8 @@ def read(folder):
         raise StageError(str(error)) from None
     if len(wave.columns) != len(VECTORS):
         raise StageError(f"{path}: {len(wave.columns)} vectors, expected {len(VECTORS)}")
+    if abs(wave.step - STEP_S) > spectrum.STEP_TOLERANCE * STEP_S:
+        raise StageError(f"{path}: the time step is {wave.step:.12g} s, not {STEP_S:.12g} s")
     start = frontend_bench.SETTLE_S
     window = round(WINDOW_S / STEP_S) * wave.step
     emf = spectrum.emf_amplitude(frontend_bench.CONVERT_DBM)
@@ -119,6 +121,9 @@ def read(folder):
 
     rf = {name: at(name, RF_HZ) for name in ("lna_out", "gate", "source", "source_current")}
     drain, out = at("drain_current", IF_HZ), at("if_out", IF_HZ)
+    for name, value in (("RF current into the quad", rf["source_current"]), ("IF current", drain), ("IF", out)):
+        if not value > 0:
+            raise StageError(f"{path}: the {name} is {value:g} per volt of EMF, so the stages can't be divided")
     return Stages(**rf, drain_current=drain, if_out=out, b1=2 * drain / rf["source_current"],
                   if_ohm=out / drain, gain_db=20 * math.log10(2 * out))
 

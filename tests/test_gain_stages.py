@@ -87,6 +87,22 @@ def test_read_gives_each_stage_per_volt_of_emf(tmp_path):
     assert found.gain_db == pytest.approx(20 * math.log10(7.2), abs=1e-6)
 
 
+def test_read_refuses_a_silent_if(tmp_path):
+    time = _time()
+    columns = [_tones(time, [(915e6, EMF, 0.0)])] * 4 + [np.zeros_like(time)] * 2
+    with pytest.raises(gain_stages.StageError, match="the IF current is 0"):
+        gain_stages.read(_write(tmp_path / gain_stages.RESULT, time, columns).parent)
+
+
+def test_read_refuses_another_time_step(tmp_path):
+    # the convert bench's own step, 24.9 ps, over the same window
+    step = frontend_bench.CONVERT_STEP_S
+    time = frontend_bench.SETTLE_S + step * np.arange(round(gain_stages.WINDOW_S / step) + 1)
+    path = _write(tmp_path / gain_stages.RESULT, time, [np.ones_like(time)] * 6)
+    with pytest.raises(gain_stages.StageError, match="the time step is"):
+        gain_stages.read(path.parent)
+
+
 def test_read_refuses_a_file_with_other_vectors(tmp_path):
     time = _time()
     path = _write(tmp_path / gain_stages.RESULT, time, [np.zeros_like(time)] * 5)
