@@ -255,8 +255,16 @@ def test_pair_drain_capacitance_is_counted_once_at_the_source_nodes(sized, corne
     (voltages,) = net.solve(omega, {"x_p": 1.0, "x_n": -1.0})
     admittance = 2 / voltages.across("x_p", "x_n")
     femtofarad = admittance.imag / omega * 1e15
-    assert femtofarad == pytest.approx((quad.cs + _pair_drain_capacitance(state)) * 1e15, rel=0.1)
+    expected = (quad.cs + _pair_drain_capacitance(state)) * 1e15
+    assert femtofarad == pytest.approx(expected, rel=0.1)
     assert admittance.real == pytest.approx(quad.gq, rel=0.2)
+
+    # CDD once more on each source node, as before, falls outside the band
+    for node in ("x_p", "x_n"):
+        net.capacitor(node, "vss", _pair_drain_capacitance(state))
+    (voltages,) = net.solve(omega, {"x_p": 1.0, "x_n": -1.0})
+    doubled = (2 / voltages.across("x_p", "x_n")).imag / omega * 1e15
+    assert doubled != pytest.approx(expected, rel=0.1)
 
 
 def test_twin_balances_the_gates(sized):
