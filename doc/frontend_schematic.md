@@ -124,24 +124,24 @@ The sizer's figure is the median over 400 sets of the worst of 40 draws, so a si
 
 ## Predictions against the benches
 
-`mouse-tuner compare` at commit 930f0bb (the design of a041d66), at tt unless stated. The difference is the simulation less the prediction.
+`mouse-tuner compare` at commit 400c115 (the design of a041d66, the predictions made again with the gain model of the next section), at tt unless stated. The difference is the simulation less the prediction.
 
 | Figure | Predicted | Simulated | Difference | Allowed | Result |
 |---|---|---|---|---|---|
 | S11 at 915 MHz (dB) | −32.70 | −26.42 | +6.27 | 1 | missed |
-| S11 over the band (dB) | −21.90 | −18.78 | +3.11 | 1 | missed |
-| conversion gain (dB) | 15.95 | 17.23 | +1.28 | 0.5 | missed |
-| LNA gain to `lna_out` (dB) | 21.33 | 20.92 | −0.41 | 0.5 | held |
-| IIP3 (dBm) | −14.51 | −18.54 | −4.04 | 1.5 | missed |
-| LNA's own IIP3 at `lna_out` (dBm) | −3.59 | −7.53 | −3.94 | 1.5 | missed |
-| pair's IIP3, inferred (dBm) | −14.14 | −18.19 | −4.05 | 1.5 | missed |
+| S11 over the band (dB) | −21.90 | −18.78 | +3.12 | 1 | missed |
+| conversion gain (dB) | 17.26 | 17.23 | −0.04 | 0.5 | held |
+| LNA gain to `lna_out` (dB) | 21.30 | 20.92 | −0.39 | 0.5 | held |
+| IIP3 (dBm) | −14.42 | −18.54 | −4.12 | 1.5 | missed |
+| LNA's own IIP3 at `lna_out` (dBm) | −3.58 | −7.53 | −3.94 | 1.5 | missed |
+| pair's IIP3, inferred (dBm) | −14.05 | −18.19 | −4.14 | 1.5 | missed |
 | lo_margin (dB) | 0.220 | 0.271 | +0.051 | 0.2 | held |
 | gate amplitude at 0.25 V of LO (V) | 0.2173 | 0.2205 | +1.5 % | 5 % | held |
 | gate amplitude at 0.177 V of LO (V) | 0.1530 | 0.1546 | +1.0 % | 5 % | held |
-| nominal feedthrough at ff (dBc) | −78.7 | −63.9 | +14.8 | 6 | missed |
-| M3's gate at 1.826 GHz, \|Z\| (Ω) | 221.7 | 218.4 | −1.5 % | 20 % | held |
-| M4's gate at 1.826 GHz, \|Z\| (Ω) | 219.8 | 217.3 | −1.1 % | 20 % | held |
-| ratio of the two | 1.0089 | 1.0052 | −0.4 % | 20 % | held |
+| nominal feedthrough at ff (dBc) | −79.6 | −63.9 | +15.7 | 6 | missed |
+| M3's gate at 1.826 GHz, \|Z\| (Ω) | 220.1 | 218.4 | −0.8 % | 20 % | held |
+| M4's gate at 1.826 GHz, \|Z\| (Ω) | 218.2 | 217.3 | −0.4 % | 20 % | held |
+| ratio of the two | 1.0085 | 1.0052 | −0.3 % | 20 % | held |
 | supply at 85 °C, 1.26 V, ss, low resistors (mA) | 0.878 | 0.933 | +5.9 % | 3 % | missed |
 | Rg term of the noise figure (dB) | 0.114 | 0.120 | +0.007 | 0.036 | held |
 | noise figure at the pair's drains (dB) | 9.26 | 9.41 | +0.15 | 1 | held |
@@ -154,27 +154,59 @@ The last row is from a later run, after the quad's switches were added to the mo
 | ss | 10.31 | 9.99 | −0.32 |
 | ff | 7.86 | 8.22 | +0.36 |
 
-The rows themselves at every corner, the sizer's prediction (design/frontend.toml at a041d66, noise figure with Rg) beside the signoff run's figure (without Rg):
+The rows themselves at every corner, the sizer's prediction (design/frontend.toml at commit 400c115, noise figure with Rg) beside the figure of the signoff run at a041d66 (without Rg):
 
 | Row | tt predicted | tt | ss predicted | ss | ff predicted | ff |
 |---|---|---|---|---|---|---|
 | s11_915 (dB) | −32.70 | −26.42 | −21.07 | −27.38 | −25.42 | −20.11 |
 | s11_band (dB) | −21.90 | −18.78 | −17.20 | −19.89 | −20.11 | −16.81 |
-| conversion_gain (dB) | 15.95 | 17.23 | 15.18 | 17.13 | 16.42 | 16.76 |
-| if_droop (dB) | −1.77 | −1.71 | −2.57 | −2.48 | −1.14 | −1.10 |
+| conversion_gain (dB) | 17.26 | 17.23 | 16.88 | 17.13 | 17.33 | 16.76 |
+| if_droop (dB) | −1.76 | −1.71 | −2.55 | −2.48 | −1.13 | −1.10 |
 | supply_current (mA) | 0.657 | 0.684 | 0.630 | 0.662 | 0.689 | 0.694 |
-| lo_feedthrough, worst of 40 (dBc) | −49.69 | −48.23 | −50.00 | −50.30 | −48.37 | −45.64 |
+| lo_feedthrough, worst of 40 (dBc) | −51.00 | −48.23 | −51.70 | −50.30 | −49.28 | −45.64 |
 | noise_figure (dB) | 2.37 | 2.43 | 3.00 | 3.04 | 1.75 | 1.81 |
-| iip3 (dBm) | −14.51 | −18.54 | −13.56 | −18.27 | −15.63 | −18.78 |
+| iip3 (dBm) | −14.42 | −18.54 | −13.46 | −18.27 | −15.58 | −18.78 |
 | lo_margin (dB) | 0.22 | 0.27 | 0.28 | 0.34 | 0.17 | 0.21 |
 | startup (µs) | 10.60 | 9.47 | 10.68 | 9.46 | 10.51 | 9.53 |
 
 The misses are kept as strict xfails in `tests/test_compare.py` with these numbers:
 - The match bench sees Zin = 51.9 − j4.5 Ω at 915 MHz at tt (from the touchstone file), near the sizer's null, where a few ohms read as several dB, so the band figure (3.1 dB off) says more. M1 carries more current than the sizer's (so gm·Ls/Ct is higher), and the schematic has none of the sizer's 20 fF of gate wiring. Both rows keep 6.8 dB or more of margin at every corner.
-- The conversion gain is 1.3 dB above the prediction, while the LNA's gain agrees within 0.41 dB. Part of it is current, since the supply at tt is 4 % above the sizer's.
-- IIP3 is 4.0 dB under the prediction, and both terms miss by about 4 dB. The LNA's own term measured at `lna_out` is not the LNA's alone: at the point of commit bbe70cf, with the coupling capacitor to M3 cut to 2 µm square in one exploration run (a netlist line substituted, not kept), IIP3 at `lna_out` rose from −9.5 dBm to −4.7 dBm, within 1.2 dB of the model's −5.9 dBm. The pair's input therefore loads `lna_out` nonlinearly, while the model takes it as a linear capacitance, and the inferred pair term carries the same error. The total follows the gain into the mixer, as the RL runs above show.
-- The nominal feedthrough at ff is 14.8 dB above the sizer's systematic part, and 18 dB under the worst sample, so the random part still sets the row.
+- The conversion gain now holds at tt (−0.04 dB) and at ss (+0.25 dB against `signoff sim` at 400c115, 17.13 dB). At ff the prediction is 0.57 dB above the simulated 16.76 dB, just past the 0.5 dB that `tests/test_gain_stages.py` allows, for the reasons in the next section.
+- IIP3 is 4.1 dB under the prediction, and both terms miss by about 4 dB. The LNA's own term measured at `lna_out` is not the LNA's alone: at the point of commit bbe70cf, with the coupling capacitor to M3 cut to 2 µm square in one exploration run (a netlist line substituted, not kept), IIP3 at `lna_out` rose from −9.5 dBm to −4.7 dBm, within 1.2 dB of the model's −5.9 dBm. The pair's input therefore loads `lna_out` nonlinearly, while the model takes it as a linear capacitance, and the inferred pair term carries the same error. The total follows the gain into the mixer, as the RL runs above show.
+- The nominal feedthrough at ff is 15.7 dB above the sizer's systematic part, and 18 dB under the worst sample, so the random part still sets the row.
 - The supply current at 85 °C with low resistors is 0.933 mA against 0.878 mA predicted. The pfet copies carry more than nominal. At the point of bbe70cf it was 1.018 mA, over the row's limit, and the crossings' mend brought it under (doc/crossings.md).
+
+## Conversion gain by stage
+
+`mouse-tuner gain-stages` runs the convert bench at tt, ss and ff with probes on `lna_out`, the pair's gates and the quad's sources, and with zero-volt sources in series with the quad's sources and drains, which only this run's copy of the cells carries. The transient is 1 µs long at 25 ps, so that both RF tones, the LO and both IFs make whole periods in it. Each stage is read per volt of EMF, at 915 MHz up to the quad's sources and at 2 MHz after it. b1 is the IF current out of the drains over the RF current into the sources, times two. The same stages come from the sizer's network for the same point, at the sizer's tail current and at the bench's.
+
+Before the change below (design of a041d66, the model of commit 53c4142), at tt:
+
+| Stage | Model | Bench | Bench less model |
+|---|---|---|---|
+| `lna_out` (V/V) | 5.740 | 5.660 | −0.12 dB |
+| g_p − g_n (V/V) | 4.909 | 4.864 | −0.08 dB |
+| current into the quad (mA/V) | 3.165 | 3.753 | +1.48 dB |
+| b1 | 1.251 | 1.222 | −0.21 dB |
+| IF impedance (Ω) | 1584.3 | 1584.5 | 0.00 dB |
+| conversion gain (dB) | 15.95 | 17.23 | +1.28 dB |
+
+The current into the quad was 1.48 dB, 2.16 dB and 0.55 dB above the model's at tt, ss and ff, and every other stage was within 0.4 dB. The model counted the pair's drain capacitance (CDD, 100 fF at tt) twice. The pair's own matrix in the network holds it, and the quad's source-node admittance held it again, so the source nodes carried about 300 fF at tt instead of 200 fF. The source nodes now take the switches' mean source capacitance and the wiring only (`Switching.cs`), and `cx`, the whole node, stays for lo_margin's share. That raised the prediction by 1.31 dB, 1.71 dB and 0.91 dB.
+
+After the change, by `mouse-tuner gain-stages` at commit 400c115 (gain in dB, the bench less the model in brackets):
+
+| Corner | Bench's tail (mA) | Model | Model at the bench's tail | Bench |
+|---|---|---|---|---|
+| tt | 0.1595 | 17.26 (−0.04) | 17.53 (−0.30) | 17.23 |
+| ss | 0.1551 | 16.88 (+0.25) | 17.23 (−0.10) | 17.13 |
+| ff | 0.1598 | 17.33 (−0.57) | 17.40 (−0.63) | 16.76 |
+
+The sizer's tail is 0.150 mA, 0.144 mA and 0.157 mA. The bench's larger tail current is worth 0.27 dB, 0.35 dB and 0.06 dB of gain. Holding the tail node and the pair's VDS at the bench's values as well (0.192 V and 0.135 V at tt) moves the prediction by less than 0.1 dB at every corner.
+
+What is left:
+- b1 at the bench is 0.21 dB under the model's at every corner. The quasi-static solve lets the quad's source follow the gates, so it swings 160 mV peak to peak at twice the LO. With the source node's 198 fF, a periodic solve of the same node swings 75 mV, and the switches' total current runs from 0.08 to 2.2 times the side current over the period. The bench's source nodes show the sidebands that this predicts (0.73 V/V at 911 MHz and 0.38 V/V at 2741 MHz against 0.84 V/V and 0.47 V/V). A conversion-matrix solve of the quad with that swing, its drains' feedback and the pair's output admittance (a script outside the repository, not kept) moved the gain by 0.2 dB or less (−0.34 dB, −0.30 dB and −0.53 dB against the bench at its tail current), so it was not put into the model.
+- At ff the LNA's output in the transient is 0.36 dB under the model's, which with b1 makes up the 0.57 dB. At tt and ss it is within 0.1 dB.
+- The sizer set CIF for its own RD before RD's override, and with the higher gain it chose RD 1230 Ω and CIF 7350 fF, which with RD at 1600 Ω gave −3.28 dB of IF droop at ss. CIF is therefore held at the signed-off 5950 fF by an override, and the cells did not change.
 
 ## Touchstone file
 

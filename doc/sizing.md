@@ -64,7 +64,7 @@ The noise figure at the pair's drains is 8.7 dB at ss, 5.9 dB above the LNA's ro
 
 ## The mixer model
 
-- Conversion gain is the fundamental of the quad's commutating function at the LO's gate amplitude, times the differential RF current that reaches the switches, times the IF load at 2 MHz. The RF current comes from one nodal network of the LNA with its package, the coupling capacitors, the pair with both gate impedances (lna_out on M3 and the twin on M4), Rdeg, the tail and the quad's mean source conductance and capacitance.
+- Conversion gain is the fundamental of the quad's commutating function at the LO's gate amplitude, times the differential RF current that reaches the switches, times the IF load at 2 MHz. The RF current comes from one nodal network of the LNA with its package, the coupling capacitors, the pair with both gate impedances (lna_out on M3 and the twin on M4), Rdeg, the tail and the quad's mean source conductance and capacitance. The pair's drain capacitance is in the pair's own matrix, so the quad's source nodes carry only the switches' capacitance and the wiring.
 - The quad is solved quasi-statically over 128 points of a sine at its gates, from the tables. The gate amplitude is the LO behind 100 Ω and the coupling capacitor against two switch gates, the wiring and the bias resistor. lo_margin is the loss of that gain when the LO falls to 0.177 V. A quad predicted above 0.7 dB is rejected.
 - The pair's IIP3 comes from its DC transfer with Rdeg and body effect from the tables, fitted in odd powers of the differential gate voltage. It is referred to the RF port through the network and combined with the LNA's own IIP3 as two terms of the same sign.
 - The cascade noise figure (`cascade_nf_db`) is read across the pair's drains in a second network, in which the four switches sit at their balanced operating point with their own channel noise, as in the noise bench with the LO silent. Their gates see the LO coupling, the 100 Ω port and the bias resistor, and their drains see RD, CIF, the 1 pF load and RD's end. The gain path keeps the quad's mean source conductance.
