@@ -235,3 +235,68 @@ def test_file_agrees_with_the_match_bench_at_915_mhz(tmp_path, monkeypatch, caps
     assert 20 * math.log10(abs(read.s[index, 0, 0])) == pytest.approx(found["s11_db"], abs=0.01)
     assert zin.real == pytest.approx(found["zin_re_915"], abs=0.01)
     assert zin.imag == pytest.approx(found["zin_im_915"], abs=0.01)
+
+
+# READING A TOUCHSTONE FILE
+
+def write_s1p(path, frequency, zin, z0=touchstone.Z0_OHM):
+    gamma = (np.asarray(zin) - z0) / (np.asarray(zin) + z0)
+    net = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"), s=gamma.reshape(-1, 1, 1), z0=z0,
+                       name="frontend")
+    path.write_text(touchstone.text(net))
+    return path
+
+
+def test_touchstone_file_reads_back_as_zin(tmp_path):
+    zin = series_rlc(GRID) + 3.0 * (GRID - 915e6) / 1e8  # a real part that moves, to catch a shifted grid
+    port = touchstone.read(write_s1p(tmp_path / "frontend_tt.s1p", GRID, zin), "tt")
+    assert port.corner == "tt"
+    assert np.allclose(port.zin, zin, rtol=1e-8)
+    assert port.zin_at(915e6) == pytest.approx(50.0, abs=1e-7)
+    assert port.zin_at(928e6) == pytest.approx(zin[128], rel=1e-8)
+    assert port.zin_at(902e6).imag < 0 < port.zin_at(928e6).imag
+
+
+def test_touchstone_point_off_the_grid_fails(tmp_path):
+    port = touchstone.read(write_s1p(tmp_path / "frontend_tt.s1p", GRID, series_rlc(GRID)), "tt")
+    with pytest.raises(TouchstoneError, match="no point at 1001 MHz"):
+        port.zin_at(1001e6)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("touchstone_garbled.s1p", "not a Touchstone file"),
+    ("touchstone_missing_value.s1p", "not a Touchstone file"),
+    ("touchstone_empty.s1p", "not a Touchstone file"),
+])
+def test_garbled_touchstone_file_fails(case, message):
+    with pytest.raises(TouchstoneError, match=re.escape(str(CASES / case)) + ".*" + message):
+        touchstone.read(CASES / case, "tt")
+
+
+def test_missing_touchstone_file_fails(tmp_path):
+    with pytest.raises(TouchstoneError, match="does not exist"):
+        touchstone.read(tmp_path / "frontend_tt.s1p", "tt")
+
+
+def test_touchstone_file_of_another_reference_fails(tmp_path):
+    path = write_s1p(tmp_path / "frontend_tt.s1p", GRID, series_rlc(GRID), z0=75.0)
+    with pytest.raises(TouchstoneError, match="referred to 75"):
+        touchstone.read(path, "tt")
+
+
+def test_touchstone_file_one_point_short_fails(tmp_path):
+    path = write_s1p(tmp_path / "frontend_tt.s1p", GRID[:-1], series_rlc(GRID[:-1]))
+    with pytest.raises(TouchstoneError, match="200 frequencies"):
+        touchstone.read(path, "tt")
+
+
+@pytest.mark.parametrize("real_ohm, good", [(1e-3, True), (-1e-3, False)])
+def test_touchstone_file_of_an_active_port_fails(tmp_path, real_ohm, good):
+    zin = series_rlc(GRID)
+    zin[13] = real_ohm + 20j
+    path = write_s1p(tmp_path / "frontend_tt.s1p", GRID, zin)
+    if good:
+        assert touchstone.read(path, "tt").zin_at(813e6) == pytest.approx(real_ohm + 20j, abs=1e-6)
+    else:
+        with pytest.raises(TouchstoneError, match="at 813 MHz, not a passive port's"):
+            touchstone.read(path, "tt")
