@@ -594,6 +594,12 @@ def match_figures(point, state, match, case="nominal"):
             "zin": {int(round(frequency / 1e6)): values[frequency] for frequency in EDGES_HZ}}
 
 
+def schematic_match(point, state, match, case="nominal"):
+    """The match of the schematic, which has none of the gate wiring (cwire_ff) that the point is
+    matched with, for the comparison with the match bench."""
+    return match_figures(replace(point, cwire_ff=0.0), state, match, case)
+
+
 def response(point, state, match, frequency, case="nominal", rg_ohm=0.0):
     """Output per unit EMF, the gate-source voltage per unit EMF, and the noise figure."""
     net, gate = build(point, state, match, case, rg_ohm)

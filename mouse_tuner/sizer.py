@@ -401,6 +401,7 @@ def evaluate(ctx, point, expansions=None, tail_scale=1.0, m1_scale=1.0, detail=T
     for name in CORNERS:
         state = states[name]
         match_rows = {case: lna.match_figures(lna_point, state, point.match, case) for case in lna.STACKS}
+        schematic = lna.schematic_match(lna_point, state, point.match)
         lna_response = lna.response(lna_point, state, point.match, lna.F0_HZ, rg_ohm=rg)
         mixer_state = mixer_states[name]
         margin, full, low = mixer.lo_margin(mixer_state)
@@ -449,6 +450,7 @@ def evaluate(ctx, point, expansions=None, tail_scale=1.0, m1_scale=1.0, detail=T
             "zin_915": match_rows["nominal"]["zin"][915],
             "rg_ohm": rg,
             "nf_without_rg_db": lna.response(lna_point, state, point.match, lna.F0_HZ)["nf_db"],
+            "schematic_match": schematic,
         }
     extra["hot_low"] = {"supply_current": supply["hot_low"]}
     extra["supply_tt_ma"] = supply_tt
@@ -739,6 +741,7 @@ def detail_of(extra):
     """The figures behind the rows that the benches are compared with."""
     impedance_p, impedance_n = extra["gate_impedances"][2]
     feedthrough = extra["feedthrough"]
+    schematic = extra["schematic_match"]
     values = {
         "lna_gain_db": extra["lna_gain_db"],
         "lna_iip3_dbm": extra["lna_iip3_dbm"],
@@ -758,6 +761,10 @@ def detail_of(extra):
         "gate_2lo_p_im_ohm": impedance_p.imag,
         "gate_2lo_n_re_ohm": impedance_n.real,
         "gate_2lo_n_im_ohm": impedance_n.imag,
+        "s11_915_schematic_db": schematic["s11_915_db"],
+        "s11_band_schematic_db": schematic["s11_band_db"],
+        **{f"zin_{frequency}_schematic_{part}_ohm": getattr(schematic["zin"][frequency], attribute)
+           for frequency in (902, 915, 928) for part, attribute in (("re", "real"), ("im", "imag"))},
     }
     return {key: round(float(value), 4) for key, value in values.items() if math.isfinite(value)}
 

@@ -362,3 +362,61 @@ def test_unknown_case_is_refused():
         STAND_IN_MATCH.stacked("package_medium")
     with pytest.raises(ModelError, match=message):
         lna.response(lna_point(), stand_in_state(), STAND_IN_MATCH, lna.F0_HZ, case="package_medium")
+
+
+# INPUT NETWORK AGAINST HAND CALCULATIONS
+
+# a package of a few fH and micro-ohms, so that the input is the textbook series network
+BARE_PACKAGE = lna.Package(bond_nh=1e-6, bond_ohm=1e-6, lead_pf=0.0, pad_pf=0.0, downbond_nh=1e-6,
+                           downbond_ohm=1e-6)
+
+
+def bare_state(m2_cgs=0.0):
+    """M1 with gm and Cgs only, no ESD, a 1 Tohm RB and a diode of 1 mS for the mirror."""
+    state = stand_in_state()
+    m2 = (*transistor(20e-3, m2_cgs), 0.0)
+    bias = dataclasses.replace(state["bias"], m2=m2, mirror=(*transistor(1e-3), 0.0))
+    kit = lna.Kit("tt", resistor={"rl": (0.0, 100.0, 0.0, 0.0), "rb": (1e12, 0.0, 0.0, 0.0)},
+                  mim=(2e-15, 0.0), esd={0.0: (0.0, 0.0, 0.0), 1.0: (0.0, 0.0, 0.0)})
+    return {**state, "bias": bias, "kit": kit, "kit_tt": kit}
+
+
+def test_input_is_the_series_network_of_the_hand_calculation(monkeypatch):
+    """Zin = 1/(jwCb) + jw(Lg + Ls) + RLg + RLs + 1/(jwCgs) + gm*(jwLs + RLs)/(jwCgs), with each
+    loss w0*L/Q at 915 MHz."""
+    monkeypatch.setitem(lna.PACKAGES, "nominal", BARE_PACKAGE)
+    point = lna_point(cwire_ff=0.0)
+    gm, cgs = 20e-3, 0.3e-12
+    lg, ls, cb = 27e-9, 2e-9, 22e-12
+    omega0 = 2 * math.pi * lna.F0_HZ
+    for frequency in (902e6, 915e6, 928e6):
+        omega = 2 * math.pi * frequency
+        degeneration = 1j * omega * ls + omega0 * ls / lna.Q
+        expected = (1 / (1j * omega * cb) + 1j * omega * lg + omega0 * lg / lna.Q + 1 / (1j * omega * cgs)
+                    + degeneration + gm * degeneration / (1j * omega * cgs))
+        found = lna.zin(point, bare_state(), STAND_IN_MATCH, frequency)
+        assert found == pytest.approx(expected, abs=1e-3)
+    # 133.33 ohm of gm*Ls/Cgs and 4.17 ohm of loss; 166.72 ohm of Lg and Ls against 579.80 ohm of
+    # Cgs, 7.91 ohm of Cb and 3.33 ohm of gm*RLs/(w*Cgs)
+    at_f0 = lna.zin(point, bare_state(), STAND_IN_MATCH, lna.F0_HZ)
+    assert at_f0.real == pytest.approx(137.50, abs=0.01)
+    assert at_f0.imag == pytest.approx(-424.31, abs=0.01)
+
+
+def test_schematic_match_drops_only_the_gate_wiring():
+    point, state = lna_point(cwire_ff=20.0), stand_in_state()
+    schematic = lna.schematic_match(point, state, STAND_IN_MATCH)
+    bare = lna.match_figures(lna_point(cwire_ff=0.0), state, STAND_IN_MATCH)
+    wired = lna.match_figures(point, state, STAND_IN_MATCH)
+    assert schematic == bare
+    assert schematic["zin"][915] != pytest.approx(wired["zin"][915], abs=0.1)
+    assert lna.schematic_match(lna_point(cwire_ff=0.0), state, STAND_IN_MATCH) == bare
+
+
+def test_gate_wiring_makes_the_input_less_capacitive():
+    """20 fF across the gate raises the reactance at 915 MHz, by 6.2 ohm at tt for the point of
+    commit 53c4142 with the full tables."""
+    state = stand_in_state()
+    bare = lna.zin(lna_point(cwire_ff=0.0), state, STAND_IN_MATCH, lna.F0_HZ)
+    wired = lna.zin(lna_point(cwire_ff=20.0), state, STAND_IN_MATCH, lna.F0_HZ)
+    assert wired.imag > bare.imag
