@@ -8,7 +8,7 @@ from .lna import ModelError
 
 GRID_UM = 0.005
 REPLICA_UA = 3.0
-DECOUPLING_FF = 2000.0  # on vcas, the pair's and the quad's gate bias
+DECOUPLING_FF = lna.DECOUPLING_FF  # on vcas, the pair's and the quad's gate bias
 BIAS_RESISTOR = "rgate"  # the bias resistors are drawn at its width, so the kit run has them
 DIODE_ITERATIONS = 30
 

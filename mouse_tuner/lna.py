@@ -37,6 +37,7 @@ ESD_TARGET_PF = 0.1  # both diodes of a pin together, at its DC voltage at tt
 ESD_SIDES_UM = (5.0, 10.0)
 ESD_VOLTAGES = tuple(round(0.05 * step, 2) for step in range(19))
 MIM_SIDES_UM = (10.0, 20.0)
+DECOUPLING_FF = 2000.0  # MIM on vcas, drawn square at tt
 RESISTOR_LENGTHS_UM = {"rl": (2.0, 10.0), "rb": (20.0, 100.0)}  # two of each, for R and C against length
 GRID_UM = 0.005
 
@@ -517,11 +518,11 @@ def gate_resistance(point):
             + CONTACT_POLY_OHM / (2 * fingers))
 
 
-def cex_at(kit_corner, kit_tt, cex_pf):
-    """Cex at a corner, drawn as a square MIM sized at tt."""
-    if cex_pf <= 0:
+def mim_at(kit_corner, kit_tt, picofarad):
+    """A square MIM sized at tt for picofarad, at a corner."""
+    if picofarad <= 0:
         return 0.0
-    side = (math.sqrt(cex_pf * 1e-12 / kit_tt.mim[0]) - kit_tt.mim[1])
+    side = (math.sqrt(picofarad * 1e-12 / kit_tt.mim[0]) - kit_tt.mim[1])
     return kit_corner.mim_capacitance(side, side)
 
 
@@ -560,7 +561,7 @@ def build(point, state, match, case="nominal", rg_ohm=0.0, source=True):
         gate = "m1_gate"
         net.resistor("rf_in", gate, rg_ohm, temp)
     net.capacitor("rf_in", "vss", point.cwire_ff * 1e-15)
-    cex = cex_at(kit, kit_tt, match.cex_pf)
+    cex = mim_at(kit, kit_tt, match.cex_pf)
     if cex > 0:
         net.capacitor("rf_in", "rf_deg", cex)
     rb = kit.resistance("rb", drawn.rb_length_um)
@@ -569,13 +570,19 @@ def build(point, state, match, case="nominal", rg_ohm=0.0, source=True):
     net.capacitor("mb_gate", "vss", rb_end)
     net.capacitor("rf_in", "vss", rb_end)
 
-    # devices: VDD and the cascode bias are AC ground on the die
+    # devices: VDD is AC ground on the die
     net.device("cascode", gate, "rf_deg", "vss", *b.m1)
-    net.device("lna_out", "vss", "cascode", "vss", *b.m2)
+    net.device("lna_out", "vcas", "cascode", "vss", *b.m2)
     net.device("mb_gate", "mb_gate", "vss", "vss", *b.mirror)
     net.resistor("lna_out", "vss", b.rl_ohm, temp)
     net.capacitor("lna_out", "vss", kit.end_capacitance("rl", drawn.rl_length_um))
     net.capacitor("lna_out", "vss", point.cmix_ff * 1e-15)
+
+    # cascode gate
+    # Only the decoupling MIM holds vcas. The replica diode (about 0.1 mS) and the pfet copy that
+    # feed it are left out, against the MIM's 11 mS at 915 MHz. Taking vcas as AC ground put the
+    # input 2.8 ohm off the match bench at tt.
+    net.capacitor("vcas", "vss", mim_at(kit, kit_tt, DECOUPLING_FF * 1e-3))
     return net, gate
 
 
@@ -620,7 +627,7 @@ def iip3(point, state, match, expansion, case="nominal"):
     """
     net, gate = build(point, swept_state(state, expansion), match, case)
     elements = (fet_elements(expansion["m1"], "cascode", gate, "rf_deg", "vss")
-                + fet_elements(expansion["m2"], "lna_out", "vss", "cascode", "vss"))
+                + fet_elements(expansion["m2"], "lna_out", "vcas", "cascode", "vss"))
     return intercepts(net, elements, ("lna_out", "vss"))
 
 
@@ -882,7 +889,7 @@ def predict(point, tables_folder="build/tables", workdir="build/lna", limits_pat
         at_f0 = response(point, state, match, F0_HZ)
         with_rg = response(point, state, match, F0_HZ, rg_ohm=rg)
         cgs = state["bias"].cgs1
-        ct = cgs + cex_at(state["kit"], kits["tt"], match.cex_pf)
+        ct = cgs + mim_at(state["kit"], kits["tt"], match.cex_pf)
         figures[name] = {
             "match": {case: match_figures(point, state, match, case) for case in STACKS},
             "gain_db": at_f0["gain_db"],
@@ -920,6 +927,7 @@ def bench_values(point, prediction, corner="tt", case="nominal", rg_ohm=0.0):
     drawn = prediction["drawn"]
     b = prediction["states"][corner]["bias"]
     package = PACKAGES[case_of(case)[0]]
+    decoupling = mim_side(kit_tt, DECOUPLING_FF * 1e-15)
     cex = None
     if prediction["match"].cex_pf > 0:
         side = mim_side(kit_tt, prediction["match"].cex_pf * 1e-12)
@@ -932,6 +940,7 @@ def bench_values(point, prediction, corner="tt", case="nominal", rg_ohm=0.0):
         "mb_fingers": point.mirror_fingers,
         "iref_ua": b.iref_a * 1e6,
         "vcas_v": point.vcas_v,
+        "decoupling": {"w_um": decoupling, "l_um": decoupling},
         "rl": {"w_um": point.rl_width_um, "l_um": drawn.rl_length_um},
         "rb": {"w_um": point.rb_width_um, "l_um": drawn.rb_length_um},
         "cex": cex,

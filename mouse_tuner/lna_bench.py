@@ -52,8 +52,8 @@ FETS = ("m1", "m2")
 FET_KEYS = ("fingers", "finger_width_um", "length_um")
 GEOMETRY_KEYS = ("w_um", "l_um")
 PACKAGE_KEYS = ("bond_nh", "bond_ohm", "lead_pf", "pad_pf", "downbond_nh", "downbond_ohm")
-KEYS = ("m1", "m2", "mb_fingers", "iref_ua", "vcas_v", "rl", "rb", "cex", "cmix_ff", "cwire_ff", "rg_ohm",
-        "lg_nh", "ls_nh", "q", "cb_pf", "package", "esd_in_um", "esd_deg_um")
+KEYS = ("m1", "m2", "mb_fingers", "iref_ua", "vcas_v", "decoupling", "rl", "rb", "cex", "cmix_ff", "cwire_ff",
+        "rg_ohm", "lg_nh", "ls_nh", "q", "cb_pf", "package", "esd_in_um", "esd_deg_um")
 POSITIVE = ("iref_ua", "lg_nh", "ls_nh", "q", "cb_pf", "esd_in_um", "esd_deg_um")
 NOT_NEGATIVE = ("cmix_ff", "cwire_ff", "rg_ohm")
 PACKAGE_POSITIVE = ("bond_nh", "bond_ohm", "downbond_nh", "downbond_ohm")
@@ -141,7 +141,7 @@ def check(values):
         checked[key] = _positive(values[key], key)
     for key in NOT_NEGATIVE:
         checked[key] = _not_negative(values[key], key)
-    for key in ("rl", "rb"):
+    for key in ("rl", "rb", "decoupling"):
         checked[key] = _geometry(values[key], key)
     checked["cex"] = None if values["cex"] is None else _geometry(values["cex"], "cex")
 
@@ -205,6 +205,7 @@ def deck(values, analysis, corner):
         rb={key: spice_number(value) for key, value in checked["rb"].items()},
         iref_ua=spice_number(checked["iref_ua"]),
         vcas_v=spice_number(checked["vcas_v"]),
+        decoupling={key: spice_number(value) for key, value in checked["decoupling"].items()},
         cmix_ff=spice_number(checked["cmix_ff"]),
         cwire_ff=spice_number(checked["cwire_ff"]),
         cb_pf=spice_number(checked["cb_pf"]),

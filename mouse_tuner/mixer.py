@@ -104,7 +104,7 @@ class State:
         return self.kit.resistance(kit_name(name, getattr(self.mixer, f"{name}_width_um")), self.lengths[name])
 
     def mim(self, femtofarad):
-        return lna.cex_at(self.kit, self.kit_tt, femtofarad * 1e-3)
+        return lna.mim_at(self.kit, self.kit_tt, femtofarad * 1e-3)
 
 
 def state_at(mixer, quad, corner, table, kit, kit_tt, lengths, i_tail):
@@ -450,7 +450,7 @@ def iip3(lna_point, lna_state, match, state, quad_state, lna_expansion, pair_exp
     net, gate = lna.build(replace(lna_point, cmix_ff=0.0), lna.swept_state(lna_state, lna_expansion), match, case)
     _attach_pair(net, lna_state, state, quad_state, pair_conductance=lna.sweep_conductance(pair_expansion["id"]))
     elements = (lna.fet_elements(lna_expansion["m1"], "cascode", gate, "rf_deg", "vss")
-                + lna.fet_elements(lna_expansion["m2"], "lna_out", "vss", "cascode", "vss")
+                + lna.fet_elements(lna_expansion["m2"], "lna_out", "vcas", "cascode", "vss")
                 + lna.fet_elements(pair_expansion, "x_p", "g_p", "s_p", "vss")
                 + lna.fet_elements(pair_expansion, "x_n", "g_n", "s_n", "vss"))
     found = {"lna": lna.intercepts(net, elements, ("lna_out", "vss")),

@@ -403,6 +403,23 @@ def test_input_is_the_series_network_of_the_hand_calculation(monkeypatch):
     assert at_f0.imag == pytest.approx(-424.31, abs=0.01)
 
 
+def test_cascode_gate_is_held_by_the_decoupling_mim(monkeypatch):
+    """Into M2's source, with its gate on Cd: Y = (gm2 + jwCgs2)*Cd/(Cgs2 + Cd), and gm2 + jwCgs2
+    with the gate at AC ground."""
+    monkeypatch.setitem(lna.PACKAGES, "nominal", BARE_PACKAGE)
+    gm2, cgs2 = 20e-3, 0.3e-12
+    state = bare_state(m2_cgs=cgs2)
+    decoupling = lna.mim_at(state["kit"], state["kit_tt"], lna.DECOUPLING_FF * 1e-3)
+    assert decoupling == pytest.approx(2e-12, rel=1e-12)
+    net, _ = lna.build(lna_point(), state, STAND_IN_MATCH)
+    omega = 2 * math.pi * lna.F0_HZ
+    (voltages,) = net.solve(omega, {"cascode": 1.0})
+    found = 1 / voltages.across("cascode", "vss")
+    expected = (gm2 + 1j * omega * cgs2) * decoupling / (cgs2 + decoupling)
+    assert found == pytest.approx(expected, rel=1e-6)
+    assert abs(found - (gm2 + 1j * omega * cgs2)) > 0.1 * abs(expected)
+
+
 def test_schematic_match_drops_only_the_gate_wiring():
     point, state = lna_point(cwire_ff=20.0), stand_in_state()
     schematic = lna.schematic_match(point, state, STAND_IN_MATCH)

@@ -133,6 +133,14 @@ def test_cex_is_left_out_when_none(tt):
     assert not lines_of(lna_bench.deck(changed("cex", None), "op", tt), "XCEX")
 
 
+def test_cascode_gate_is_fed_through_a_resistor_and_held_by_the_mim(tt):
+    text = lna_bench.deck(plausible(), "op", tt)
+    assert instance(text, "VCAS")[1:4] == ["vcas_dc", "vss", "1"]
+    assert instance(text, "RCAS")[1:4] == ["vcas_dc", "vcas", "10meg"]
+    assert instance(text, "XCDC")[1:] == ["vcas", "vss", "sky130_fd_pr__cap_mim_m3_1", "w=31.475", "l=31.475"]
+    assert instance(text, "XM2")[1:3] == ["lna_out", "vcas"]
+
+
 def test_only_the_noise_deck_silences_the_source(tt):
     for analysis in lna_bench.ANALYSES:
         source = instance(lna_bench.deck(plausible(), analysis, tt), "Rsrc")
@@ -151,7 +159,8 @@ def test_twotone_source_is_two_tones_of_available_power(tt):
 
 # REFUSALS
 
-@pytest.mark.parametrize("path", ["q", "cex", "package", "m1.length_um", "rb.l_um", "package.downbond_ohm"])
+@pytest.mark.parametrize("path", ["q", "cex", "package", "m1.length_um", "rb.l_um", "package.downbond_ohm",
+                                  "decoupling", "decoupling.w_um"])
 def test_missing_key_is_refused(path, tt):
     with pytest.raises(BenchError, match=f"no {re.escape(path)}"):
         lna_bench.deck(removed(path), "op", tt)

@@ -34,6 +34,10 @@ l_um = 30
 w_um = 10
 l_um = 10
 
+[decoupling]
+w_um = 31.475
+l_um = 31.475
+
 [package]
 bond_nh = 1.2
 bond_ohm = 0.2

@@ -53,6 +53,7 @@ M1's current at tt is the design value. At the other corners it follows T/R of a
 | M1, M2, mirror | | 4×4 terminal admittance from the tables, times the width |
 | RL, RB | | res_high_po, resistance and end capacitance measured at the corner |
 | Mixer input | `lna_out` to VSS | `cmix_ff` of the design (40 fF), ideal |
+| Cascode gate | `vcas` to VSS | the 2 pF decoupling MIM, square, sized at tt |
 
 The kit elements are measured by one ngspice run per corner (`templates/lna_elements.sp.j2`): two lengths of each resistor, two MIM squares and the ESD pair of two sizes at 19 DC voltages. Their values are then interpolated in length, size and voltage.
 
@@ -150,12 +151,42 @@ At that point the LNA's IIP3 falls from ff to ss while at the first point it ris
 
 ### Listed misses
 
-- IIP3 at ss at the first point (3.8 dB), and at ss and ff at the second point (2.2 dB and 1.9 dB). The bench at ss moved by 2.2 dB between −45 dBm and −35 dBm tones in a run made during the investigation (before commit 2c29fa1, not repeated at it), so part of that miss is the bench leaving the third-order regime that the model computes.
+- IIP3 at ss at the first point (3.8 dB), and at ss and ff at the second point (2.2 dB and 1.9 dB). Since M2's gate sits on its decoupling MIM, the second point on the slice tables gives −8.09 dBm against −10.15 dBm at ss and −2.92 dBm against −1.56 dBm at ff, so ff now holds. The bench at ss moved by 2.2 dB between −45 dBm and −35 dBm tones in a run made during the investigation (before commit 2c29fa1, not repeated at it), so part of that miss is the bench leaving the third-order regime that the model computes.
 - The 915 MHz S11 in a null. On the slice of the tables that the tests use, the match puts 915 MHz at −48.6 dB against −41.0 dB on the bench (|S11| of 0.004 against 0.009), so that one dB comparison misses while Zin agrees within 0.4 Ω. With the full tables it holds at −44.4 dB against −43.5 dB.
+
+## Against the schematic
+
+The match bench (`benches/match.sp`) runs the generated schematic, which has none of the 20 fF of gate wiring (`cwire_ff`) that the sizer matches the point with. The wiring belongs to the layout, so the prediction rows keep it. For the schematic the sizer also writes the same network without the wiring (`lna.schematic_match`) into `[detail.tt]`, `[detail.ss]` and `[detail.ff]`:
+
+| Key | Meaning |
+|---|---|
+| `s11_915_schematic_db` | S11 at 915 MHz without the gate wiring |
+| `s11_band_schematic_db` | worst S11 from 902 MHz to 928 MHz without the gate wiring |
+| `zin_902_schematic_re_ohm`, `zin_902_schematic_im_ohm` | Zin at 902 MHz without the gate wiring, at the source side of Cb |
+| `zin_915_schematic_re_ohm`, `zin_915_schematic_im_ohm` | the same at 915 MHz |
+| `zin_928_schematic_re_ohm`, `zin_928_schematic_im_ohm` | the same at 928 MHz |
+
+We took the sizer's Zin at 915 MHz apart against `doc/touchstone/frontend_{tt,ss,ff}.s1p` at the point of commit 53c4142 (Lg 43 nH, Ls 4.7 nH, Cb 10 pF, M1 at 0.46 mA). Each step changes one thing in the model, in this order, and the simulated M1 current and `vcas` come from an operating point of the match bench (`op` in the bench's deck). The differences are the step's change of the model's Zin, and of its band S11.
+
+| Step | tt | ss | ff |
+|---|---|---|---|
+| before: `vcas` at AC ground, with wiring, simulated less predicted | +4.09 − j5.06 Ω, +3.11 dB | +3.76 − j5.48 Ω, −2.69 dB | +3.70 − j4.00 Ω, +3.30 dB |
+| `vcas` held by its 2 pF MIM | +1.52 + j2.25 Ω, +1.74 dB | +1.42 + j1.68 Ω, +0.31 dB | +1.59 + j3.02 Ω, −0.03 dB |
+| no gate wiring | +2.50 − j6.23 Ω, +0.54 dB | +2.17 − j6.15 Ω, −3.80 dB | +2.96 − j6.24 Ω, +3.19 dB |
+| M1 at the simulated current (+0.5 %, +1.8 %, −3.2 %) | +0.11 Ω, 0.00 dB | +0.34 + j0.10 Ω, −0.26 dB | −0.88 + j0.13 Ω, −0.29 dB |
+| `vcas` at its simulated DC (0.929 V, 0.918 V, 0.922 V for 0.9 V) | +0.05 − j1.19 Ω, +0.90 dB | −0.04 − j1.03 Ω, +0.93 dB | +0.10 − j0.79 Ω, +0.38 dB |
+| left, simulated less model | −0.10 + j0.10 Ω, −0.07 dB | −0.13 − j0.08 Ω, +0.13 dB | −0.08 − j0.12 Ω, +0.04 dB |
+
+The M1 current and the DC of `vcas` belong to the bias network. The cascode replica is one finger of 1.305 µm, and in the bench it carries 3.10 µA at a VGS of 0.642 V, so `vcas` sits 29 mV above the sizer's 0.9 V at tt. Runs of the front end with `vcas` or the reference's pfet drain held at AC ground by a 1 F capacitor, and with the mixer's coupling capacitor replaced by `cmix_ff` (study decks, not kept), put the mixer's load and the pfet at 0.05 Ω or less, and `vcas` at 2.75 Ω (tt), 2.22 Ω (ss) and 3.43 Ω (ff), as the MIM step above gives.
+
+The MIM on `vcas` also lowers the LNA's gain by 0.28 dB and raises its noise figure by 0.06 dB at every corner. At tt the gain at `lna_out` without Rg is now 21.16 dB against 20.92 dB on the noise bench (21.45 dB before). The LNA-only testbench feeds `vcas` through 10 MΩ and holds it with the same MIM, so that it stays the model's network.
+
+With the MIM the predicted conversion gain at ss falls to 14.90 dB at the committed point (14.46 dB for the best point of the search) against the 15 dB row, while the schematic gives 17.13 dB there. `mouse-tuner size` therefore stops on that row until the conversion gain model is mended.
 
 ## What the model leaves out
 
 - Induced gate noise and its correlation with the drain noise. The noise figure agreed within 0.02 dB at tt all the same.
 - The noise and the current of the reference, which is not built. An ideal current source feeds the mirror in the bench.
 - Extraction. Wiring capacitance at the gate is the design's `cwire_ff`, and no wiring resistance is modelled but Rg.
+- The replica diode and the pfet copy on `vcas`. Only the decoupling MIM holds M2's gate, because the diode's 0.1 mS is small against the MIM's 11 mS at 915 MHz.
 - RB·Cb at power-up (DR-9). With Cb = 82 pF and RB = 30 kΩ it is 2.5 µs, and Cb is not yet chosen against the startup row.
