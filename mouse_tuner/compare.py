@@ -26,8 +26,10 @@ IGN vss g_n dc 0 ac 0
 
 # PREDICTED FIGURES
 CORNERS = ("tt", "ss", "ff")
-AT_EVERY_CORNER = {"prediction": ("s11_band_db", "conversion_gain_db", "iip3_dbm"),
-                   "detail": ("lna_iip3_dbm", "pair_iip3_dbm", "cascade_nf_db", "zin_915_re_ohm", "zin_915_im_ohm")}
+# The match is compared without the sizer's gate wiring, which the schematic does not have.
+AT_EVERY_CORNER = {"prediction": ("conversion_gain_db", "iip3_dbm"),
+                   "detail": ("lna_iip3_dbm", "pair_iip3_dbm", "cascade_nf_db", "s11_band_schematic_db",
+                              "zin_915_schematic_re_ohm", "zin_915_schematic_im_ohm")}
 PREDICTED = {f"{table}.{corner}": keys for corner in CORNERS for table, keys in AT_EVERY_CORNER.items()}
 PREDICTED["prediction.tt"] += ("lo_margin_db", "noise_figure_db")
 PREDICTED["prediction.hot_low"] = ("supply_current_ma",)
@@ -400,12 +402,13 @@ def comparisons(predicted, simulated):
         return magnitude(given(f"detail.tt.gate_2lo_{side}_re_ohm"), given(f"detail.tt.gate_2lo_{side}_im_ohm"))
 
     def zin(corner):
-        return (complex(given(f"detail.{corner}.zin_915_re_ohm"), given(f"detail.{corner}.zin_915_im_ohm")),
+        return (complex(given(f"detail.{corner}.zin_915_schematic_re_ohm"),
+                        given(f"detail.{corner}.zin_915_schematic_im_ohm")),
                 complex(found(f"zin_915_re_ohm.{corner}"), found(f"zin_915_im_ohm.{corner}")))
 
     values = {
         "zin_915_ohm": zin,
-        "s11_band_db": lambda corner: (given(f"prediction.{corner}.s11_band_db"), found(f"s11_band_db.{corner}")),
+        "s11_band_db": lambda corner: (given(f"detail.{corner}.s11_band_schematic_db"), found(f"s11_band_db.{corner}")),
         "conversion_gain_db": lambda corner: (given(f"prediction.{corner}.conversion_gain_db"),
                                               found(f"gain_db.{corner}")),
         "lna_gain_db": lambda corner: (given("detail.tt.lna_gain_db"), found("lna_gain_db.tt")),

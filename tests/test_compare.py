@@ -65,9 +65,9 @@ def simulated_from(values):
     found = {}
     for corner in compare.CORNERS:
         found.update({
-            f"zin_915_re_ohm.{corner}": values[f"detail.{corner}.zin_915_re_ohm"],
-            f"zin_915_im_ohm.{corner}": values[f"detail.{corner}.zin_915_im_ohm"],
-            f"s11_band_db.{corner}": values[f"prediction.{corner}.s11_band_db"],
+            f"zin_915_re_ohm.{corner}": values[f"detail.{corner}.zin_915_schematic_re_ohm"],
+            f"zin_915_im_ohm.{corner}": values[f"detail.{corner}.zin_915_schematic_im_ohm"],
+            f"s11_band_db.{corner}": values[f"detail.{corner}.s11_band_schematic_db"],
             f"gain_db.{corner}": values[f"prediction.{corner}.conversion_gain_db"],
             f"iip3_dbm.{corner}": values[f"prediction.{corner}.iip3_dbm"],
             f"lna_iip3_dbm.{corner}": values[f"detail.{corner}.lna_iip3_dbm"],

@@ -32,8 +32,9 @@ gate_2lo_p_re_ohm = 133.1121
 gate_2lo_p_im_ohm = -214.3255
 gate_2lo_n_re_ohm = 128.3611
 gate_2lo_n_im_ohm = -214.5681
-zin_915_re_ohm = 51.2
-zin_915_im_ohm = -1.3
+zin_915_schematic_re_ohm = 51.2
+zin_915_schematic_im_ohm = -1.3
+s11_band_schematic_db = -22.143
 
 [prediction.ss]
 s11_band_db = -17.804
@@ -44,8 +45,9 @@ iip3_dbm = -15.213
 lna_iip3_dbm = -4.2013
 pair_iip3_dbm = -14.8154
 cascade_nf_db = 6.0221
-zin_915_re_ohm = 44.7
-zin_915_im_ohm = 6.1
+zin_915_schematic_re_ohm = 44.7
+zin_915_schematic_im_ohm = 6.1
+s11_band_schematic_db = -17.655
 
 [prediction.ff]
 s11_band_db = -18.973
@@ -56,7 +58,8 @@ iip3_dbm = -17.402
 lna_iip3_dbm = -7.4977
 pair_iip3_dbm = -16.9012
 cascade_nf_db = 3.9318
-zin_915_re_ohm = 56.9
-zin_915_im_ohm = -3.2
+zin_915_schematic_re_ohm = 56.9
+zin_915_schematic_im_ohm = -3.2
+s11_band_schematic_db = -18.921
 lna_gain_db = 23.7889
 feedthrough_nominal_dbc = -80.8236
