@@ -1,6 +1,7 @@
 """The mouse-tuner command."""
 
 import argparse
+import json
 import sys
 from pathlib import Path
 
@@ -209,6 +210,16 @@ def _touchstone(arguments):
 def _compare(arguments):
     from . import compare
 
+    if arguments.bias:
+        try:
+            found = compare.bias(arguments.design, Path(arguments.workdir) / "bias", arguments.parallel)
+        except compare.CompareError as error:
+            raise SystemExit(f"mouse-tuner: {error}") from None
+        print(compare.bias_table(found), end="")
+        path = Path(arguments.workdir) / "bias" / "bias.json"
+        design_file.write_atomic(path, json.dumps(found, indent=1) + "\n")
+        print(f"wrote {path}")
+        return
     try:
         outcome = compare.run(arguments.design, arguments.workdir, arguments.parallel)
     except compare.CompareError as error:
@@ -361,6 +372,8 @@ def main(argv=None):
     compared.add_argument("--design", default="design/frontend.toml")
     compared.add_argument("--workdir", default="build/compare")
     compared.add_argument("--parallel", type=int, default=None, help="runs at a time, all cores by default")
+    compared.add_argument("--bias", action="store_true",
+                          help="the supply and the bias currents at tt, ss, ff and hot_low in place of the comparisons")
     compared.set_defaults(run=_compare)
 
     port = commands.add_parser("touchstone", help="write the front end's input S11 at each corner as Touchstone files")

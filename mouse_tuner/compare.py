@@ -286,6 +286,8 @@ def _mega(hertz):
 def control(kind):
     if not kind:
         return None
+    if kind == "bias":
+        return decks.render(CONTROL, kind=kind, figures=BIAS_FIGURES)
     if kind == "twotone":
         step, length = frontend_bench.TWOTONE_STEP_S, frontend_bench.TWOTONE_WINDOW_S
     else:
@@ -454,6 +456,70 @@ def run(design_path=DESIGN, workdir=WORKDIR, parallel=None, limits=ngspice.LIMIT
     simulated = read_figures({job.name: result for job, result in zip(planned, done)})
     results, failures = comparisons(predicted, simulated)
     return Outcome(str(design_path), results, failures, simulated)
+
+
+# BIAS CURRENTS
+
+def _drain(device, instance="xfe"):
+    return f"abs(@m.{instance}.{device}.msky130_fd_pr__{'pfet' if device.startswith(('xmp', 'xref.xmp')) else 'nfet'}_01v8_lvt[id]) * 1e6"
+
+
+def _node(net):
+    return f"v(xfe.{net}) - v(vss)"
+
+
+# Device currents in uA and node voltages in V at the operating point, without LO or RF drive
+BIAS_DEVICES = {"m1": "xlna.xm1", "mb": "xlna.xmb", "m9": "xm9", "m10": "xm10", "mpb": "xmpb", "mpt": "xmpt",
+                "mpp": "xmpp", "mpq": "xmpq", "mpc": "xmpc", "mp1": "xref.xmp1", "mp2": "xref.xmp2"}
+BIAS_NODES = ("pbias", "nbias", "m1_ref", "tail_ref", "pair_bias", "lo_bias", "vcas", "tail", "xlna.cascode")
+BIAS_FIGURES = (
+    ("idd_ma", "-i(VDD) * 1e3"),
+    *((f"{name}_ua", _drain(device)) for name, device in BIAS_DEVICES.items()),
+    *((f"{net.replace('xlna.', '')}_v", _node(net)) for net in BIAS_NODES),
+)
+BIAS_CORNERS = ("tt", "ss", "ff", "hot_low")
+
+
+def bias(design_path=DESIGN, workdir=WORKDIR, parallel=None, limits=ngspice.LIMITS, names=BIAS_CORNERS):
+    """The supply current and the bias currents of the front end at every corner, by corner name.
+
+    Each corner gets an op of the convert bench with the LO and RF sources at rest (the figures
+    named in BIAS_FIGURES) and the convert bench itself, whose mean supply current over the
+    window is idd_convert_ma.
+    """
+    try:
+        point = design_file.load(design_path)
+        known = dict(ngspice.corners(limits))
+        known.setdefault(reference.HOT_LOW.name, reference.HOT_LOW)
+        missing = [name for name in names if name not in known]
+        if missing:
+            raise CompareError(f"no corner {', '.join(missing)} among {', '.join(known)}")
+        planned = [Job(f"bias_{name}", "convert", known[name], (), kind="bias",
+                       figures=tuple(figure for figure, _ in BIAS_FIGURES)) for name in names]
+        planned += [Job(f"convert_{name}", "convert", known[name], ("convert.txt",)) for name in names]
+        done = ngspice.run_all([(deck(point, job), Path(workdir) / job.name, job.outputs, job.figures)
+                                for job in planned], parallel)
+    except (ngspice.SimulationError, design_file.DesignError) as error:
+        raise CompareError(str(error)) from None
+    runs = {job.name: result for job, result in zip(planned, done)}
+    found = {}
+    for name in names:
+        values = {figure: runs[f"bias_{name}"].figure(figure) for figure, _ in BIAS_FIGURES}
+        try:
+            values["idd_convert_ma"] = figures.convert_figures(runs[f"convert_{name}"].folder)["idd_ma"]
+        except figures.FigureError as error:
+            raise CompareError(str(error)) from None
+        found[name] = values
+    return found
+
+
+def bias_table(found):
+    """One row for each figure of bias() and one column for each corner."""
+    names = list(found)
+    rows = list(next(iter(found.values()))) if found else []
+    lines = [f"{'figure':<18}" + "".join(f"{name:>12}" for name in names)]
+    lines += [f"{row:<18}" + "".join(f"{found[name][row]:>12.4f}" for name in names) for row in rows]
+    return "\n".join(lines) + "\n"
 
 
 # REPORT

@@ -380,3 +380,29 @@ def test_simulated_comparison(outcome, name):
 def test_every_comparison_was_made(outcome):
     assert not outcome.failures, "; ".join(f"{item.name}: {item.reason}" for item in outcome.failures)
     assert [item.item for item in outcome.results] == list(compare.ITEMS)
+
+
+def test_bias_control_prints_every_figure():
+    text = compare.control("bias")
+    lines = text.splitlines()
+    assert lines[0] == "op"
+    for name, expression in compare.BIAS_FIGURES:
+        assert f"let {name} = {expression}" in lines
+        assert f'echo "{name} = $&{name}"' in lines
+    names = [name for name, _ in compare.BIAS_FIGURES]
+    assert len(names) == len(set(names))
+    assert "abs(@m.xfe.xmpb.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6" in dict(compare.BIAS_FIGURES).values()
+    assert "abs(@m.xfe.xlna.xm1.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e6" in dict(compare.BIAS_FIGURES).values()
+
+
+def test_bias_at_an_unknown_corner_fails():
+    with pytest.raises(CompareError, match="no corner nowhere"):
+        compare.bias(CASES / "compare_design.toml", names=("tt", "nowhere"))
+
+
+def test_bias_table_has_a_column_for_each_corner():
+    found = {"tt": {"idd_ma": 0.6719, "m1_ua": 462.3}, "hot_low": {"idd_ma": 0.923, "m1_ua": 637.4}}
+    lines = compare.bias_table(found).splitlines()
+    assert lines[0].split() == ["figure", "tt", "hot_low"]
+    assert lines[1].split() == ["idd_ma", "0.6719", "0.9230"]
+    assert lines[2].split() == ["m1_ua", "462.3000", "637.4000"]

@@ -52,5 +52,10 @@ linearize {{ raw | join(" ") }}
 let stage_{{ name }} = {{ expression }}
 {% endfor %}
 wrdata stages.txt {% for name, expression in vectors %}stage_{{ name }}{{ " " if not loop.last }}{% endfor %}
-
+{% elif kind == "bias" %}
+op
+{% for name, expression in figures %}
+let {{ name }} = {{ expression }}
+echo "{{ name }} = $&{{ name }}"
+{% endfor %}
 {% endif %}
