@@ -337,7 +337,7 @@ class MixerSources:
     replica_source: tuple
     tail_master_width_um: float  # M10, one finger
     pair: Replica
-    quad: Replica
+    quad_target_v: float  # the quad's gate bias at tt
 
 
 def _replica(ctx, length_um, width_um, target_v, resistor_width_um):
@@ -348,6 +348,7 @@ def _replica(ctx, length_um, width_um, target_v, resistor_width_um):
 
 
 def lna_sources(ctx, lna_point, drawn, match, resistor_width_um):
+    """MPB, the replicas' pfet and the cascode replica as network() sizes them for the LNA."""
     core_ua = ctx.bias["tt"].core_ua
     state = nominal_lna_bias(ctx, lna_point, drawn, match)
     return LnaSources(
@@ -358,6 +359,7 @@ def lna_sources(ctx, lna_point, drawn, match, resistor_width_um):
 
 
 def mixer_sources(ctx, mixer_point, quad, tail_mirror_ratio):
+    """MPT, M10 and the pair's replica as network() sizes them for the mixer."""
     core_ua = ctx.bias["tt"].core_ua
     state = nominal_mixer_bias(ctx, mixer_point, quad)
     current = REPLICA_UA * 1e-6
@@ -368,8 +370,7 @@ def mixer_sources(ctx, mixer_point, quad, tail_mirror_ratio):
         tail_master_width_um=tail_master_width_um(ctx.tables["tt"], mixer_point, state.vgs_tail, tail_mirror_ratio),
         pair=_replica(ctx, mixer_point.pair_length_um, mixer_point.pair_width_um * current / state.i_side,
                       state.v_gate, resistor_width),
-        quad=_replica(ctx, quad.length_um, quad.width_um * current / (state.i_side / 2), state.v_lo_gate,
-                      resistor_width))
+        quad_target_v=state.v_lo_gate)
 
 
 def _feed(pfet, length_um, source, vsg, factors):
@@ -403,8 +404,7 @@ def mixer_devices(ctx, mixer_point, sized):
             "master": ("nfet", mixer_point.tail_length_um, sized.tail_master_width_um, 1),
             "tail": ("nfet", mixer_point.tail_length_um, mixer_point.tail_finger_width_um, mixer_point.tail_fingers),
             "pair": ("nfet", mixer_point.pair_length_um, mixer_point.pair_finger_width_um, mixer_point.pair_fingers),
-            "pair_replica": ("nfet", sized.pair.length_um, sized.pair.width_um, 1),
-            "quad_replica": ("nfet", sized.quad.length_um, sized.quad.width_um, 1)}
+            "pair_replica": ("nfet", sized.pair.length_um, sized.pair.width_um, 1)}
 
 
 def lna_at(ctx, name, lna_point, drawn, match, sized):
@@ -430,7 +430,7 @@ def lna_at(ctx, name, lna_point, drawn, match, sized):
 
 
 def mixer_at(ctx, name, mixer_point, sized):
-    """M10's current and gate, the pair's and the quad's gate bias, and the tail at one corner."""
+    """M10's current and gate, the pair's gate bias and the tail at one corner."""
     corner, point = ctx.corners[name], ctx.bias[name]
     pfet, nfet, kit = ctx.devices[corner.process].pfet, ctx.tables[name], ctx.kits[name]
     vsg, vdd, p_length = point.vsg_v, corner.vdd, ctx.reference.p_length_um
@@ -442,7 +442,6 @@ def mixer_at(ctx, name, mixer_point, sized):
                                   _feed(pfet, p_length, sized.tail_source, vsg, factors), vdd,
                                   factors[devices["master"]])
         pair_gate, pair_ua = _replica_at(nfet, kit, sized.pair, replica_feed, vdd, factors)
-        _, quad_ua = _replica_at(nfet, kit, sized.quad, replica_feed, vdd, factors)
         lengths = mixer.drawn_lengths(mixer_point, ctx.kits["tt"])
         rdeg = kit.resistance(mixer.kit_name("rdeg", mixer_point.rdeg_width_um), lengths["rdeg"])
         tail, tail_v = tail_current(nfet, mixer_point, rdeg, gate, pair_gate,
@@ -450,12 +449,28 @@ def mixer_at(ctx, name, mixer_point, sized):
     except lookup.TableError as error:
         raise ModelError(f"the tail's bias at {name}: {error}") from None
     return {"tail_source_ua": 1e6 * master, "tail_ref_v": gate, "pair_gate_v": pair_gate, "tail_v": tail_v,
-            "tail_ma": 1e3 * tail, "pair_ua": 1e6 * pair_ua, "quad_ua": 1e6 * quad_ua}
+            "tail_ma": 1e3 * tail, "pair_ua": 1e6 * pair_ua}
 
 
-def currents(name, reference_ua, lna_part, mixer_part):
+def quad_replica_at(ctx, name, sized):
+    """The current in uA of the quad's replica at one corner.
+
+    It sets no other current, so its copy is taken at the quad's gate bias of tt, and its 3 uA
+    moves the supply by a few hundredths of a per cent from corner to corner.
+    """
+    corner, point = ctx.corners[name], ctx.bias[name]
+    pfet, p_length = ctx.devices[corner.process].pfet, ctx.reference.p_length_um
+    fingers, width = sized.replica_source
+    factor = width_factors(ctx, [("pfet", p_length, width, fingers)])[name][("pfet", p_length, width, fingers)]
+    try:
+        return 1e6 * copy_current(pfet, p_length, fingers * width, point.vsg_v, corner.vdd - sized.quad_target_v, factor)
+    except lookup.TableError as error:
+        raise ModelError(f"the quad's replica at {name}: {error}") from None
+
+
+def currents(name, reference_ua, lna_part, mixer_part, quad_ua):
     """Every bias current of the generated front end at one corner, from the reference's own
-    supply and the parts that lna_at and mixer_at give.
+    supply, the parts that lna_at and mixer_at give and the quad replica's current.
 
     Each pfet copy carries the reference's current scaled by its width, by its finger width
     against the tables' and by its own VSD against the reference diode's. MB, M10 and the
@@ -467,4 +482,4 @@ def currents(name, reference_ua, lna_part, mixer_part):
         m1_ref_v=lna_part["m1_ref_v"], vcas_v=lna_part["vcas_v"], m1_ma=lna_part["m1_ma"],
         tail_source_ua=mixer_part["tail_source_ua"], tail_ref_v=mixer_part["tail_ref_v"],
         pair_gate_v=mixer_part["pair_gate_v"], tail_v=mixer_part["tail_v"], tail_ma=mixer_part["tail_ma"],
-        replicas_ua=(mixer_part["pair_ua"], mixer_part["quad_ua"], lna_part["cascode_ua"]))
+        replicas_ua=(mixer_part["pair_ua"], quad_ua, lna_part["cascode_ua"]))
