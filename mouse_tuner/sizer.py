@@ -97,6 +97,8 @@ class Context:
     rref: dict = None  # its resistor at every corner
     runs: int = 0
     pair_expansions: dict = field(default_factory=dict)  # by corner, pair device and bias
+    widths: dict = field(default_factory=dict)  # finger width factors, see biasing.width_factors
+    currents: dict = field(default_factory=dict)  # modelled bias currents, by part, point and corner
 
 
 def limits_of(path):
@@ -144,6 +146,8 @@ def context(tables_folder, limits_path, workdir, pattern=lna.TABLE_NAME):
 def set_reference(ctx, sizes):
     ctx.reference = sizes
     ctx.bias = reference.predict(sizes, ctx.devices, ctx.rref, ctx.corners)
+    ctx.widths.clear()
+    ctx.currents.clear()
 
 
 def _lna_point(fingers, current_ma, rl_ohm, cmix_ff):
@@ -160,9 +164,52 @@ def _mixer_defaults():
 
 
 def ratios(ctx):
-    """The reference's core current at each corner over that at tt. Every bias current is mirrored
-    from it."""
+    """The reference's core current at each corner over that at tt, for sizing before the bias
+    network exists. The corner currents themselves come from biasing.currents."""
     return {name: ctx.bias[name].core_ua / ctx.bias["tt"].core_ua for name in ctx.corners}
+
+
+# MODELLED BIAS CURRENTS
+
+BIAS_RESISTOR_WIDTH_UM = FIXED_MIXER[f"{biasing.BIAS_RESISTOR}_width_um"]
+
+
+def lna_bias_at(ctx, point, drawn, match, name):
+    """MB's and M1's currents, vcas and the cascode replica's current at a corner, as the bias
+    network of the point carries them."""
+    key = ("lna", point, drawn, match, name)
+    if key not in ctx.currents:
+        sized = ctx.currents.get(("lna sources", point, drawn, match))
+        if sized is None:
+            sized = biasing.lna_sources(ctx, point, drawn, match, BIAS_RESISTOR_WIDTH_UM)
+            ctx.currents[("lna sources", point, drawn, match)] = sized
+        ctx.currents[key] = biasing.lna_at(ctx, name, point, drawn, match, sized)
+    return ctx.currents[key]
+
+
+def mixer_sources_of(ctx, mixer_point, quad):
+    key = ("mixer sources", mixer_point, quad)
+    if key not in ctx.currents:
+        ctx.currents[key] = biasing.mixer_sources(ctx, mixer_point, quad, TAIL_MIRROR_RATIO)
+    return ctx.currents[key]
+
+
+def mixer_bias_at(ctx, mixer_point, quad, name):
+    """M10's and the tail's currents and the pair's replica at a corner."""
+    key = ("mixer", mixer_point, quad, name)
+    if key not in ctx.currents:
+        sized = mixer_sources_of(ctx, mixer_point, quad)
+        for corner in ctx.corners:
+            ctx.currents[("mixer", mixer_point, quad, corner)] = biasing.mixer_at(ctx, corner, mixer_point, sized)
+    return ctx.currents[key]
+
+
+def bias_currents(ctx, point, name):
+    """Every bias current of the point at one corner."""
+    lna_part = lna_bias_at(ctx, point.lna, point.drawn, point.match, name)
+    mixer_part = mixer_bias_at(ctx, point.mixer, point.quad, name)
+    quad_ua = biasing.quad_replica_at(ctx, name, mixer_sources_of(ctx, point.mixer, point.quad))
+    return biasing.currents(name, ctx.bias[name].supply_ua, lna_part, mixer_part, quad_ua)
 
 
 # LNA
@@ -176,8 +223,7 @@ def lna_drawn(ctx, point):
 
 
 def lna_states(ctx, point, drawn, match=None, scale=1.0, names=CORNERS):
-    factor = ratios(ctx)
-    currents = {name: point.m1_current_ma * 1e-3 * factor[name] * scale for name in names}
+    currents = {name: lna_bias_at(ctx, point, drawn, match, name)["m1_ma"] * 1e-3 * scale for name in names}
     corners = {name: ctx.corners[name] for name in names}
     return lna.states_for(point, corners, ctx.tables, ctx.kits, drawn, currents, match)
 
@@ -210,16 +256,19 @@ def size_lna(ctx, cmix_ff, total_scale=1.0):
     if not usable:
         raise SizingError("no LNA candidate has an input network: " + found[0]["error"])
     # the contest: a point over the hot supply budget ranks after every point within it
-    usable.sort(key=lambda entry: (hot_supply_estimate(ctx, entry["point"], total_scale) > HOT_LOW_MA * total_scale,
+    usable.sort(key=lambda entry: (hot_supply_estimate(ctx, entry["point"], entry["drawn"], entry["match"],
+                                                       total_scale) > HOT_LOW_MA * total_scale,
                                    entry["nf"]["ss"], entry["point"].m1_current_ma))
     return usable, found
 
 
-def hot_supply_estimate(ctx, point, total_scale=1.0):
-    """Supply at 85 C with low resistors for an LNA with the mixer's tail and the bias at their budgets."""
+def hot_supply_estimate(ctx, point, drawn, match, total_scale=1.0):
+    """Supply at 85 C with low resistors for an LNA with the mixer's tail and the bias at their
+    budgets. M1 and its mirror branch are modelled, and the rest follows the reference."""
     others = (TAIL_SHARE * (1 + 1 / TAIL_MIRROR_RATIO)) * total_scale + REPLICAS * REPLICA_UA * 1e-3
-    tt = point.m1_current_ma * (1 + 1 / point.mirror_ratio) + others + ctx.bias["tt"].supply_ua * 1e-3
-    return tt * ratios(ctx)["hot_low"]
+    hot = lna_bias_at(ctx, point, drawn, match, "hot_low")
+    return (hot["m1_ma"] + 1e-3 * hot["m1_source_ua"] + others * ratios(ctx)["hot_low"]
+            + ctx.bias["hot_low"].supply_ua * 1e-3)
 
 
 # MIXER
@@ -306,10 +355,10 @@ def rdeg_width_um(ctx, ohm, current, pair_width, pair_length):
 
 
 def _state(ctx, mixer_point, quad, name, tail_scale=1.0):
-    factor = ratios(ctx)
     lengths = mixer.drawn_lengths(mixer_point, ctx.kits["tt"])
+    tail = mixer_bias_at(ctx, mixer_point, quad, name)["tail_ma"]
     return mixer.state_at(mixer_point, quad, ctx.corners[name], ctx.tables[name], ctx.kits[name], ctx.kits["tt"],
-                          lengths, mixer_point.tail_current_ma * 1e-3 * factor[name] * tail_scale)
+                          lengths, tail * 1e-3 * tail_scale)
 
 
 def set_rd_and_cif(ctx, lna_point, lna_state_ss, match, mixer_point, quad):
@@ -368,24 +417,24 @@ def twin_capacitance_ff(point, state, match):
     return (1 / voltages.across("lna_out", "vss")).imag / omega * 1e15
 
 
-def supply_parts_ma(ctx, point):
-    """The supply current's parts at tt."""
+def supply_parts_ma(ctx, point, name="tt"):
+    """The supply current's parts at a corner, as modelled."""
+    found = bias_currents(ctx, point, name)
     return {
-        "M1": point.lna.m1_current_ma,
-        "M1 mirror branch": point.lna.m1_current_ma / point.lna.mirror_ratio,
-        "mixer tail": point.mixer.tail_current_ma,
-        "tail mirror branch": point.mixer.tail_current_ma / TAIL_MIRROR_RATIO,
-        "reference core": ctx.bias["tt"].supply_ua * 1e-3,
-        "bias replicas": REPLICAS * REPLICA_UA * 1e-3,
+        "M1": found.m1_ma,
+        "M1 mirror branch": found.m1_source_ua * 1e-3,
+        "mixer tail": found.tail_ma,
+        "tail mirror branch": found.tail_source_ua * 1e-3,
+        "reference core": found.reference_ua * 1e-3,
+        "bias replicas": sum(found.replicas_ua) * 1e-3,
     }
 
 
 def supply_ma(ctx, point):
-    """Supply current at every corner and at 85 C with low resistors. Every part is mirrored from
-    the reference and follows it."""
-    factor = ratios(ctx)
-    tt = sum(supply_parts_ma(ctx, point).values())
-    return {name: tt * factor[name] for name in ctx.corners}, tt
+    """Supply current at every corner and at 85 C with low resistors, from the modelled bias
+    currents."""
+    found = {name: bias_currents(ctx, point, name).supply_ma for name in ctx.corners}
+    return found, found["tt"]
 
 
 def evaluate(ctx, point, expansions=None, tail_scale=1.0, m1_scale=1.0, detail=True, twin=True):
@@ -589,7 +638,8 @@ def search(ctx, total_ma=TOTAL_MA, log=print):
     for entry in lna_candidates:
         point = entry["point"]
         log(f"  M1 {point.m1_fingers}x{point.m1_finger_width_um:g}, {point.m1_current_ma:g} mA, RL {point.rl_ohm:g}: "
-            f"NF at ss {entry['nf']['ss']:.2f} dB, supply at 85 C low R {hot_supply_estimate(ctx, point, scale):.3f} mA, Lg {entry['match'].lg_nh:g} nH, Ls {entry['match'].ls_nh:g} nH")
+            f"NF at ss {entry['nf']['ss']:.2f} dB, supply at 85 C low R "
+            f"{hot_supply_estimate(ctx, point, entry['drawn'], entry['match'], scale):.3f} mA, Lg {entry['match'].lg_nh:g} nH, Ls {entry['match'].ls_nh:g} nH")
 
     # IIP3 follows the LNA's gain dB for dB, so when the best mixer behind one LNA misses it, the
     # next LNA tried is the best for noise among those with at least that much less gain
