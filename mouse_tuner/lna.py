@@ -25,6 +25,7 @@ TOLERANCE = 0.02
 LG_MAX_NH = 200.0
 LS_RANGE_NH = (0.5, 100.0)
 CB_RANGE_PF = (10.0, 100.0)
+CB_STRETCH = 1.2
 E24 = (1.0, 1.1, 1.2, 1.3, 1.5, 1.6, 1.8, 2.0, 2.2, 2.4, 2.7, 3.0, 3.3, 3.6, 3.9, 4.3, 4.7, 5.1, 5.6, 6.2,
        6.8, 7.5, 8.2, 9.1)
 E12 = (1.0, 1.2, 1.5, 1.8, 2.2, 2.7, 3.3, 3.9, 4.7, 5.6, 6.8, 8.2)
@@ -43,7 +44,8 @@ GRID_UM = 0.005
 
 # Candidate values of Cex for the match search, in pF. A larger Cex lowers the Q of the input
 # network, which holds the stacked cases at some cost in noise figure.
-CEX_CANDIDATES_PF = tuple(round(0.05 * step, 2) for step in range(25))
+# lna_core's layout writer draws no Cex yet and refuses a design with one, so the search keeps it at 0
+CEX_CANDIDATES_PF = (0.0,)
 NOMINAL_MARGIN_DB = 1.0
 
 
@@ -736,17 +738,19 @@ def _refit(point, state, lg_nh, ls_nh):
 
     high = CEX_CANDIDATES_PF[-1] * 2
     try:
-        cex = 0.0 if cex_error(0.0) < 0 else _bisect(cex_error, 0.0, high, "Cex")
+        cex = 0.0 if high == 0 or cex_error(0.0) < 0 else _bisect(cex_error, 0.0, high, "Cex")
     except ModelError:
         return None
     reactance = zin(point, state, Match(lg_nh, ls_nh, 1e6, cex), F0_HZ).imag
     if reactance <= 0:
         return None
     cb_exact = 1 / (omega * reactance) * 1e12
-    if not CB_RANGE_PF[0] / 1.1 <= cb_exact <= CB_RANGE_PF[1] * 1.1:
+    # a Cb a little outside the range is taken at its end, and the match is judged with it
+    if not CB_RANGE_PF[0] / CB_STRETCH <= cb_exact <= CB_RANGE_PF[1] * CB_STRETCH:
         return None
     cb = e_nearest(min(max(cb_exact, CB_RANGE_PF[0]), CB_RANGE_PF[1]), E12, *CB_RANGE_PF)
-    cex = _golden(lambda value: _worst_band(point, state, Match(lg_nh, ls_nh, cb, value)), 0.0, high)
+    if high > 0:
+        cex = _golden(lambda value: _worst_band(point, state, Match(lg_nh, ls_nh, cb, value)), 0.0, high)
     if cex < 0.005:
         cex = 0.0
     return Match(lg_nh, ls_nh, cb, round(cex, 4))

@@ -437,3 +437,17 @@ def test_gate_wiring_makes_the_input_less_capacitive():
     bare = lna.zin(lna_point(cwire_ff=0.0), state, STAND_IN_MATCH, lna.F0_HZ)
     wired = lna.zin(lna_point(cwire_ff=20.0), state, STAND_IN_MATCH, lna.F0_HZ)
     assert wired.imag > bare.imag
+
+
+@pytest.mark.parametrize("factor, kept", ((1.001, True), (0.999, False)))
+def test_cb_a_little_under_its_range_is_taken_at_the_range_end(factor, kept):
+    state, point = stand_in_state(), lna_point()
+    omega = 2 * math.pi * lna.F0_HZ
+    cb_exact = lna.CB_RANGE_PF[0] / lna.CB_STRETCH * factor * 1e-12
+    base = lna.zin(point, state, lna.Match(27.0, 2.0, 1e6, 0.0), lna.F0_HZ).imag
+    lg_nh = 27.0 + (1 / (omega * cb_exact) - base) / omega * 1e9
+    match = lna._refit(point, state, lg_nh, 2.0)
+    assert (match is not None) is kept
+    if kept:
+        assert match.cb_pf == lna.CB_RANGE_PF[0]
+        assert match.cex_pf == 0.0

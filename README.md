@@ -22,7 +22,7 @@ Both create a Python 3.11 virtual environment in `.venv` on first use and instal
 | `make lna` (`mouse-tuner lna --check`) | the LNA model at every corner, held against its testbench at tt |
 | `make generate` (`mouse-tuner generate`) | the front end's and the quad's netlists, the six benches and the quad's Magic Tcl, from design/frontend.toml |
 | `mouse-tuner figures BENCH` | the figures of one finished bench run, as signoff's post script after each run |
-| `make compare` (`mouse-tuner compare`) | the sizer's predictions against simulations of the schematic, into build/compare; its tests run in CI |
+| `make compare` (`mouse-tuner compare`) | the sizer's predictions against simulations of the schematic at tt, ss and ff, into build/compare; `--bias` prints the supply and every bias current at tt, ss, ff and hot_low instead; its tests run in CI |
 | `mouse-tuner gain-stages` | the conversion gain split into its stages at tt, ss and ff, the model against probes and ammeters on the convert transient, into build/gain_stages (doc/frontend_schematic.md); under a minute on 2 cores, its tests run in CI |
 | `mouse-tuner crossings` | every bench of the front end schematic at each crossing of the ranges (cold ss, hot ff, hot low resistors, ff with high passives, Lg and Ls at ±2 %, each end of the package, the two stacks) and the startup bench with a 1 ms supply ramp, each figure held against every limit, into build/crossings (doc/crossings.md); about a minute on 8 cores, not run in CI |
 | `make touchstone` (`mouse-tuner touchstone`) | S11 of the input at each corner into doc/touchstone, for the board; CI checks that it is current |
