@@ -471,7 +471,8 @@ def _node(net):
 # Device currents in uA and node voltages in V at the operating point, without LO or RF drive
 BIAS_DEVICES = {"m1": "xlna.xm1", "mb": "xlna.xmb", "m9": "xm9", "m10": "xm10", "mpb": "xmpb", "mpt": "xmpt",
                 "mpp": "xmpp", "mpq": "xmpq", "mpc": "xmpc", "mp1": "xref.xmp1", "mp2": "xref.xmp2"}
-BIAS_NODES = ("pbias", "nbias", "m1_ref", "tail_ref", "pair_bias", "lo_bias", "vcas", "tail", "xlna.cascode")
+BIAS_NODES = ("pbias", "nbias", "m1_ref", "tail_ref", "pair_bias", "lo_bias", "vcas", "tail", "s_p", "x_p", "lna_out",
+              "xlna.cascode")
 BIAS_FIGURES = (
     ("idd_ma", "-i(VDD) * 1e3"),
     *((f"{name}_ua", _drain(device)) for name, device in BIAS_DEVICES.items()),

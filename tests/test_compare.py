@@ -341,20 +341,16 @@ def test_gate_amplitude(tmp_path):
 # Every run of one compare call, once for the module. A comparison that misses stays listed with its numbers.
 
 XFAIL = {
-    "s11_915_db": "simulated -26.42 dB against -32.70 dB predicted, 6.27 dB off with 1 dB allowed; the prediction "
-                  "sits near a null, where a small error in Zin reads as several dB",
-    "s11_band_db": "simulated -18.78 dB against -21.90 dB predicted, 3.11 dB off with 1 dB allowed",
-    "conversion_gain_db": "simulated 17.227 dB against 15.951 dB predicted, 1.276 dB off with 0.5 dB allowed",
-    "iip3_dbm": "simulated -18.545 dBm against -14.506 dBm predicted, 4.039 dB off with 1.5 dB allowed",
-    "lna_iip3_dbm": "simulated -7.528 dBm at lna_out against -3.589 dBm predicted, 3.939 dB off with 1.5 dB "
-                    "allowed",
-    "pair_iip3_dbm": "inferred -18.187 dBm against -14.140 dBm predicted, 4.047 dB off with 1.5 dB allowed",
-    "feedthrough_nominal_dbc": "simulated -63.895 dBc at ff against -78.707 dBc predicted, 14.813 dB off with "
-                               "6 dB allowed",
-    "supply_current_ma": "simulated 0.9326 mA at hot_low against 0.878 mA predicted, 0.0546 mA off with "
-                         "0.0280 mA (3 %) allowed",
-    "cascade_nf_db": "simulated 9.413 dB, with the quad and RD, against 6.418 dB predicted, 2.995 dB off with "
-                     "1 dB allowed",
+    "s11_band_db.ss": "simulated -19.92 dB against -21.03 dB predicted without the gate wiring, 1.11 dB off with 1 dB "
+                      "allowed; Zin at 915 MHz is held within 1.2 ohm at every corner",
+    "lna_iip3_dbm.tt": "simulated -6.27 dBm at lna_out against -8.54 dBm predicted, 2.26 dB off with 1 dB allowed; "
+                       "with the LO silent the bench gives -7.76 dBm",
+    "lna_iip3_dbm.ss": "simulated -6.68 dBm at lna_out against -7.81 dBm predicted, 1.13 dB off with 1 dB allowed; "
+                       "with the LO silent the bench gives -8.63 dBm",
+    "lna_iip3_dbm.ff": "simulated -5.16 dBm at lna_out against -8.32 dBm predicted, 3.16 dB off with 1 dB allowed; "
+                       "with the LO silent the bench gives -6.49 dBm",
+    "feedthrough_nominal_dbc.ff": "simulated -63.63 dBc at ff against -71.01 dBc predicted, 7.38 dB off with 6 dB "
+                                  "allowed",
 }
 
 

@@ -133,10 +133,7 @@ def test_model_point_needs_every_table():
 
 TABLES = ROOT / "build" / "tables"
 LIMITS = ROOT / ngspice.LIMITS
-MISSES = {
-    "ff": "probes 16.762 dB at ff against 17.335 dB predicted, 0.573 dB off with 0.5 dB allowed; lna_out is "
-          "0.36 dB and b1 0.21 dB under the model's",
-}
+MISSES = {}
 
 
 @pytest.fixture(scope="module")
