@@ -46,16 +46,19 @@ Findings DR-1 to DR-12
        budget of 0.85 mA at tt reaches 1.13 mA there.
      - The total is at most 0.72 mA at tt, with sub-budgets that add up to it. The 85 °C
        low-resistor case is one of the crossings.
-     - At the point of commit bbe70cf the sizer predicted 0.948 mA at 85 °C with low resistors from
-       the reference's own model, and the convert bench at that corner gave 1.018 mA (``mouse-tuner compare``,
-       doc/frontend_schematic.md), 7 % over the prediction and over the 1.0 mA limit, because the
-       pfet copies carry more than their nominal currents. It is a listed miss in
-       ``tests/test_compare.py``. The crossings (doc/crossings.md) missed the supply row at hot_low
-       and at hot_ff (1.040 mA), and the point was mended by overrides (M1 0.46 mA, tail 0.15 mA,
-       RD 1600 Ω): hot_low now reads 0.933 mA against 0.878 mA predicted, and hot_ff 0.951 mA, the
-       least margin of the row. Over 40 mismatch samples at hot_ff, 5 draw more than 1.0 mA, which
-       the row (judged without mismatch) does not cover. Open: after extraction (pending:
-       study:crossings:extracted).
+     - The sizer now models every bias current from the bias network as drawn, each pfet copy at
+       its own VSD and finger width and each nfet mirror at its own VDS (``mouse_tuner/biasing.py``).
+       At commit 6039a28 it predicts 0.945 mA at 85 °C with low resistors and the convert bench
+       gives 0.953 mA, 0.9 % apart against the 3 % allowed (``mouse-tuner compare``, held in
+       ``tests/test_compare.py``). At the point of commit bbe70cf the ratio model had predicted
+       0.948 mA against 1.018 mA simulated, and the crossings' overrides of M1 and the tail came
+       from that miss. The point of 6039a28 carries no override: M1 is 0.47 mA and the tail
+       0.16 mA by design, and the sizer's hot supply budget of 0.95 mA ranks M1 at 0.50 mA
+       (0.99 mA there) after every M1 at 0.47 mA. ``mouse-tuner crossings`` at d0f1842 (the
+       design of 6039a28) gives 0.953 mA at hot_low and 0.972 mA at hot_ff, the least margin of
+       the row, and over 40 mismatch samples at hot_ff 13 draw more than 1.0 mA, which the row
+       (judged without mismatch) does not cover (doc/crossings.md). Open: after extraction
+       (pending: study:crossings:extracted).
    * - DR-3
      - serious
      - At ss and 85 °C every noise source but the 290 K source is hotter, and high resistors lower
@@ -123,9 +126,13 @@ Findings DR-1 to DR-12
      - The sizer includes those losses and the pole at ``lna_out``, and budgets at least 16 dB at
        ss.
      - The ideal 2/π factor is reproduced by the ideal-switch testbench (doc/ideal_switch.md). The
-       convert bench at tt gives 17.23 dB against 15.95 dB predicted, 1.3 dB above and outside the 0.5
-       dB, while the LNA's gain agrees within 0.41 dB (commit a041d66). It is a listed miss in
-       ``tests/test_compare.py``. The supply at tt is 4 % above the sizer's.
+       model counted the pair's drain capacitance twice at the quad's sources, which
+       ``mouse-tuner gain-stages`` found by probing each stage of the convert transient. With it
+       counted once and the bias currents modelled, the convert bench at commit 6039a28 gives
+       17.04, 17.04 and 16.52 dB at tt, ss and ff against 17.12, 16.99 and 16.76 dB predicted,
+       within 0.24 dB at every corner against the 0.5 dB allowed (``mouse-tuner compare``, held in
+       ``tests/test_compare.py``). Before, it was 1.3 dB above the prediction at tt and 1.9 dB at
+       ss (commit a041d66).
    * - DR-9
      - serious
      - M1's gate charges through RB into the off-chip DC block. With 100 pF and 30 kΩ at ss the
@@ -149,11 +156,12 @@ Findings DR-1 to DR-12
        design near the limit may let the mirror_halved fault pass.
      - The sizer predicts the worst-corner gain with the ratio halved and reports whether the
        fault is caught. The gain is never lowered to catch it, and an uncaught fault is listed.
-     - The sizer predicts 11.43 dB at ss with MB doubled, so the fault is predicted caught without
-       lowering the gain. The mirror_halved fault, planted by ``tests/faults/mirror_halved.patch`` in
-       signoff's faults check, gives 13.60 dB at ss and 13.96 dB at tt against the 15 dB row, caught
-       at every corner (doc/faults.md). The sizer's figure is 2.2 dB under the bench's, as its
-       conversion gain is without the fault.
+     - The sizer predicts 12.98 dB at ss with MB doubled at commit 6039a28, so the fault is
+       predicted caught without lowering the gain. The mirror_halved fault, planted by
+       ``tests/faults/mirror_halved.patch`` in signoff's faults check, gives 13.25 dB at ss, 13.38 dB
+       at ff and 13.59 dB at tt against the 15 dB row, caught at every corner (signoff run at
+       6039a28, doc/faults.md). The sizer's figure is 0.27 dB under the bench's, where it was 2.2 dB
+       under before the conversion gain model was mended.
    * - DR-12
      - minor
      - A value trimmed by simulation is written back by the sizer when CI regenerates the design,
@@ -164,7 +172,11 @@ Findings DR-1 to DR-12
        after its own solve, regenerates every generated file and fails on any difference with
        ``git diff --exit-code``. A garbled override or one of a name that the design has not stops
        the sizer and leaves the design file as it was (``tests/test_sizer.py``,
-       ``tests/test_design_file.py``). No override is in use yet.
+       ``tests/test_design_file.py``). RL 350 Ω was held by an override from commit bbe70cf, and
+       M1 0.46 mA, the tail 0.15 mA and RD 1600 Ω from the crossings at 891de8b. At commit
+       6039a28 design/overrides.toml holds none: the IIP3 model with the pair's input, the bias
+       currents and the conversion gain now agree with the benches, and the sizer's own point
+       meets every row on the schematic.
 
 Cases from the second review
 ----------------------------
@@ -297,12 +309,15 @@ Findings DR-13 to DR-26
        holds IIP3 near −19 dBm whatever Rdeg does.
      - The noise figure is budgeted at ss and IIP3 at every corner, and the sizer combines the
        LNA's and the pair's third-order terms.
-     - The LNA's noise figure at ss is 3.04 dB on the schematic with 3.00 dB predicted (with Rg in the
-       prediction, without it in the bench, commit a041d66). IIP3 is 4.0 dB under the prediction at
-       tt (listed misses). At lna_out the IM3 is 8 dB lower with the pair's coupling capacitor cut down, where
-       the LNA's own IIP3 agrees with the model within 1.2 dB, so the pair's nonlinear input is the
-       term the model leaves out (doc/frontend_schematic.md). The row is met at every corner after RL
-       was lowered to 350 Ω.
+     - The sizer's IIP3 is one Volterra network of M1, M2 and the RF pair, each nonlinear in its
+       current and charges, so the pair's input loads ``lna_out`` nonlinearly in the model as on
+       the bench. At commit 6039a28 the total is within 0.52 dB of the twotone bench at tt, ss and
+       ff and the pair's inferred term within 0.73 dB, where both were about 4 dB optimistic
+       before. The LNA's term at ``lna_out`` is 1.1 dB to 3.2 dB pessimistic, because the LO's
+       swing at the quad's sources makes the pair more linear on the bench (listed misses,
+       doc/sizing.md). The search lowered RL to 300 Ω for IIP3 by itself, and the noise figure at
+       ss reads 3.10 dB on the schematic against 3.11 dB predicted with Rg. Open: after
+       extraction (pending: frontend:spec:noise_figure, frontend:spec:iip3).
    * - DR-22
      - serious
      - The noise budget came from a high-Q match that fell to −6.1 dB over the band in the stack.

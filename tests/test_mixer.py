@@ -99,6 +99,29 @@ def test_remainder_is_not_symmetric():
     assert math.isnan(mixer.remainder_iip3_dbm(-12.0, -20.0))
 
 
+@pytest.mark.parametrize("factor, refused", ((0.99, False), (1.01, True)))
+def test_pair_gate_moved_past_the_sweep_is_refused(monkeypatch, tmp_path, factor, refused):
+    limit = lna.EXPANSION_GRID["vgs"][0] * lna.EXPANSION_GRID["vgs"][1] / 2
+    gm, side = 1e-3, 75e-6
+    bias = SimpleNamespace(vgs_pair=0.55, v_x=0.38, v_source=0.22, i_side=side)
+    pair = SimpleNamespace(pair_fingers=12, pair_finger_width_um=10.0, pair_length_um=0.5)
+    requests = []
+
+    def sweep(batch):
+        requests.append(batch)
+        return [{"id": {(0, 0, 0): side - factor * limit * gm, (1, 0, 0): gm}} for _ in batch]
+
+    monkeypatch.setattr(lna, "sweep_expansions", sweep)
+    states = {"tt": SimpleNamespace(bias=bias, mixer=pair)}
+    if refused:
+        with pytest.raises(ModelError, match="beyond the sweep"):
+            mixer.measure_pair_expansions(states, {"tt": None}, tmp_path)
+        return
+    mixer.measure_pair_expansions(states, {"tt": None}, tmp_path)
+    (_, _, centre, _), = requests[1]
+    assert centre == pytest.approx((0.55 + factor * limit, 0.16, 0.22))
+
+
 @pytest.fixture(scope="module")
 def intercepts(sized, tmp_path_factory):
     """The expansions of M1, M2 and the pair at tt, with the pair's linear terms alone beside them."""

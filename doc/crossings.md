@@ -44,6 +44,80 @@ part only. The worst crossing for it, hot_ff, was run over 40 samples by signoff
 
 ## Every crossing against every row
 
+`mouse-tuner crossings --parallel 2` at commit d0f1842 (the design of commit 6039a28, the sizer's
+own point with no override). Each cell is the figure with its margin to the limit in brackets; a
+positive margin meets the row.
+
+| Crossing | s11_915 (dB) | s11_band (dB) | conversion_gain (dB) | if_droop (dB) | supply_current (mA) | lo_feedthrough (dBc) | noise_figure (dB) | iip3 (dBm) | lo_margin (dB) | startup (us) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | −26.28 (16.28) | −18.74 (8.74) | 17.04 (2.04) | −1.51 (1.49) | 0.70 (0.30) | −65.42 (25.42) | 2.48 (1.02) | −17.68 (2.32) | 0.26 (0.74) | 9.48 (10.52) |
+| ss | −27.46 (17.46) | −19.92 (9.92) | 17.04 (2.04) | −2.20 (0.80) | 0.68 (0.32) | −66.82 (26.82) | 3.10 (0.40) | −17.48 (2.52) | 0.31 (0.69) | 9.47 (10.53) |
+| ff | −19.89 (9.89) | −16.67 (6.67) | 16.52 (1.52) | −0.96 (2.04) | 0.71 (0.29) | −63.63 (23.63) | 1.85 (1.65) | −17.88 (2.12) | 0.20 (0.80) | 9.54 (10.46) |
+| cold_ss | −24.34 (14.34) | −20.24 (10.24) | 15.09 (0.09) | −2.05 (0.95) | 0.43 (0.57) | −72.69 (32.69) | 2.38 (1.12) | −17.94 (2.06) | 0.29 (0.71) | 9.74 (10.26) |
+| hot_ff | −19.82 (9.82) | −16.29 (6.29) | 17.18 (2.18) | −1.05 (1.95) | 0.97 (0.03) | −62.16 (22.16) | 2.70 (0.80) | −17.05 (2.95) | 0.29 (0.71) | 9.36 (10.64) |
+| hot_low | −25.32 (15.32) | −19.50 (9.50) | 16.50 (1.50) | −1.05 (1.95) | 0.95 (0.05) | −62.80 (22.80) | 2.81 (0.69) | −16.79 (3.21) | 0.32 (0.68) | 9.36 (10.64) |
+| ff_high | −24.69 (14.69) | −17.87 (7.87) | 17.76 (2.76) | −2.06 (0.94) | 0.53 (0.47) | −68.90 (28.90) | 1.98 (1.52) | −18.71 (1.29) | 0.24 (0.76) | 9.60 (10.40) |
+| lg_high | −33.53 (23.53) | −22.34 (12.34) | 17.03 (2.03) | −1.53 (1.47) | 0.70 (0.30) | −65.44 (25.44) | 2.48 (1.02) | −17.65 (2.35) | 0.26 (0.74) | 9.48 (10.52) |
+| lg_low | −20.49 (10.49) | −15.83 (5.83) | 17.02 (2.02) | −1.49 (1.51) | 0.70 (0.30) | −65.41 (25.41) | 2.48 (1.02) | −17.69 (2.31) | 0.26 (0.74) | 9.48 (10.52) |
+| ls_high | −25.62 (15.62) | −18.59 (8.59) | 16.99 (1.99) | −1.51 (1.49) | 0.70 (0.30) | −65.45 (25.45) | 2.48 (1.02) | −17.64 (2.36) | 0.26 (0.74) | 9.48 (10.52) |
+| ls_low | −26.90 (16.90) | −18.87 (8.87) | 17.09 (2.09) | −1.51 (1.49) | 0.70 (0.30) | −65.39 (25.39) | 2.47 (1.03) | −17.72 (2.28) | 0.26 (0.74) | 9.48 (10.52) |
+| package_short | −16.68 (6.68) | −13.52 (3.52) | 17.11 (2.11) | −1.47 (1.53) | 0.70 (0.30) | −65.34 (25.34) | 2.49 (1.01) | −17.72 (2.28) | 0.26 (0.74) | 9.48 (10.52) |
+| package_long | −26.03 (16.03) | −18.51 (8.51) | 16.90 (1.90) | −1.55 (1.45) | 0.70 (0.30) | −65.54 (25.54) | 2.51 (0.99) | −17.60 (2.40) | 0.26 (0.74) | 9.48 (10.52) |
+| stack_high | −16.55 (6.55) | −13.35 (3.35) | 16.85 (1.85) | −2.27 (0.73) | 0.67 (0.33) | −66.94 (26.94) | 3.17 (0.33) | −17.34 (2.66) | 0.31 (0.69) | 9.47 (10.53) |
+| stack_low | −13.27 (3.27) | −11.41 (1.41) | 16.46 (1.46) | −0.92 (2.08) | 0.71 (0.29) | −63.64 (23.64) | 1.88 (1.62) | −17.85 (2.15) | 0.20 (0.80) | 9.54 (10.46) |
+| slow_ramp_tt |  |  |  |  |  |  |  |  |  | 0.00 (20.00) |
+| slow_ramp_tt_startup_removed |  |  |  |  |  |  |  |  |  | 60.00 (−40.00) **miss** |
+| slow_ramp_ss |  |  |  |  |  |  |  |  |  | 0.00 (20.00) |
+| slow_ramp_ss_startup_removed |  |  |  |  |  |  |  |  |  | 0.00 (20.00) |
+| slow_ramp_ff |  |  |  |  |  |  |  |  |  | 0.00 (20.00) |
+| slow_ramp_ff_startup_removed |  |  |  |  |  |  |  |  |  | 60.00 (−40.00) **miss** |
+| slow_ramp_hot_low |  |  |  |  |  |  |  |  |  | 0.00 (20.00) |
+| slow_ramp_hot_low_startup_removed |  |  |  |  |  |  |  |  |  | 0.00 (20.00) |
+
+lo_feedthrough here is the nominal figure (no mismatch). The rows whose name ends in
+_startup_removed are the planted fault, run in a copy; a miss there is the fault caught. The
+slow-ramp rows run the startup bench only.
+
+Every crossing meets every row. The worst crossing of each row:
+
+| Row | Limit | Worst crossing | Figure | Margin |
+|---|---|---|---|---|
+| s11_915 (dB) | ≤ −10 | stack_low | −13.27 | 3.27 |
+| s11_band (dB) | ≤ −10 | stack_low | −11.41 | 1.41 |
+| conversion_gain (dB) | ≥ 15 | cold_ss | 15.09 | 0.09 |
+| if_droop (dB) | ≥ −3 | stack_high | −2.27 | 0.73 |
+| supply_current (mA) | ≤ 1.0 | hot_ff | 0.972 | 0.028 |
+| lo_feedthrough (dBc) | ≤ −40 | hot_ff | −62.16 | 22.16 |
+| noise_figure (dB) | ≤ 3.5 | stack_high | 3.17 | 0.33 |
+| iip3 (dBm) | ≥ −20 | ff_high | −18.71 | 1.29 |
+| lo_margin (dB) | ≤ 1.0 | hot_low | 0.32 | 0.68 |
+| startup (us) | ≤ 20 | cold_ss | 9.74 | 10.26 |
+
+The sizer's IIP3 with the pair's input and its modelled bias currents moved the point to RL
+300 Ω, M1 at 0.47 mA, the tail at 0.16 mA and RD 1700 Ω, and the overrides of the mend below were
+taken out. Against the mended point of a041d66 (next section), IIP3 at ff_high gained 0.86 dB,
+while the supply current at hot_ff lost 0.021 mA of margin and the conversion gain at cold_ss
+0.08 dB. Both are thin, and the sizer models neither crossing: the tables hold ff at −40 °C and
+ss at 85 °C only.
+
+Beside the sizer's `[prediction.CROSSING]` tables, the same run gives the supply current at
+hot_low 0.953 mA against 0.945 mA predicted (+0.008 mA, where the point of a041d66 was 0.055 mA
+over its prediction), and the noise figure within 0.08 dB of the prediction at every crossing the
+sizer models (3.17 dB against 3.22 dB at stack_high). The S11 figures of those tables hold the
+sizer's 20 fF of gate wiring, which the schematic does not have, so they differ from the
+schematic by 1 dB to 12.6 dB and are not a check of the match model (doc/frontend_schematic.md
+holds Zin without the wiring instead).
+
+`signoff sim signoff/frontend.toml convert --corner ff --at temp=85 --at vdd=1.14 --schematic --out
+build/crossings/mismatch_hot_ff -j 6` at commit d0f1842 gives a worst feedthrough of 40 samples of
+−44.18 dBc (sample 26, margin 4.18 dB) and a nominal supply current of 0.9721 mA, equal to the
+crossing's own run. Over the 40 samples the supply current spreads from 0.843 mA to 1.091 mA
+(sigma 0.063 mA), and 13 of the 40 draw more than 1.0 mA (5 of 40 at the point of a041d66). The
+specification judges the supply current without mismatch, so this is no miss of the row, and it
+stays named under Still open.
+
+## At the mended point of a041d66
+
 `mouse-tuner crossings --parallel 4` at commit 930f0bb (the design of commit a041d66). Each cell is
 the figure with its margin to the limit in brackets; a positive margin meets the row.
 
@@ -120,7 +194,7 @@ The rest of that run met its rows, the least margins being conversion_gain 15.26
 (0.26), if_droop −2.28 dB at stack_high (0.72), noise_figure 2.96 dB at stack_high (0.54) and
 s11_band −11.18 dB at stack_low (1.18).
 
-The mend is three overrides in `design/overrides.toml`, each with that run: M1's current 0.46 mA,
+The mend was three overrides in `design/overrides.toml`, each with that run, taken out at commit 6039a28 when the sizer's own point replaced them: M1's current 0.46 mA,
 the tail 0.15 mA and RD 1600 Ω. Less current in M1 and in the tail lowers the supply current, and
 IIP3 at ff_high rose by 0.46 dB with it, as it follows the LNA's gain into the pair
 (doc/frontend_schematic.md); the larger RD keeps the conversion gain above 15 dB at cold_ss. The sizer's own choice was kept everywhere else, and the sizer writes the point
@@ -150,7 +224,7 @@ Before is `signoff run signoff/frontend.toml` at commit bbe70cf, whose netlists 
 It did take margin from the two rows that bind at ss: the noise figure at ss rose by 0.15 dB and
 keeps 0.46 dB (0.61 dB before), and IF droop at ss keeps 0.52 dB (0.78 dB before).
 
-## Predictions beside the measured figures
+## Predictions beside the measured figures at a041d66
 
 The sizer writes its figures for the crossings it models into `[prediction.CROSSING]` tables of
 design/frontend.toml (the supply current at hot_low from the reference's own model, the noise
@@ -251,8 +325,10 @@ rows in signoff (10 µs ramp, 60 µs run) catch it at all three corners.
 
 - The crossings after extraction: the front end is not laid out yet, so
   `study:crossings:extracted` stays in signoff/pending.
-- The supply current at hot_ff over mismatch (above): the row is met, nominal, by 0.049 mA, and
-  the sample spread is larger than that margin. No row of the specification covers it; it is named
-  here for the layout's bias network.
+- The supply current at hot_ff over mismatch (above): at the sizer's own point the row is met,
+  nominal, by 0.028 mA, and 13 of 40 samples draw more than 1.0 mA. No row of the specification
+  covers it; it is named here for the layout's bias network and for the sizer, whose tables have
+  no ff at 85 °C.
+- The conversion gain at cold_ss keeps 0.09 dB at the sizer's own point.
 - The startup_removed fault is not caught with a 1 ms ramp at 85 °C (above).
 - The study runs its decks with the schematic only, and has no layout path yet.

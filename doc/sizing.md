@@ -1,81 +1,106 @@
 # Sizing of the front end
 
-The first sized point of the front end comes from `mouse-tuner size`, which searches the plan's budgets with the LNA model, the mixer model and the constant-gm reference, all on the gm/ID tables of the lvt devices. It writes `design/frontend.toml`, which CI makes again and compares. Every figure on this page was made by `mouse-tuner size` at commit 9938283, and the trade study by `mouse-tuner trade` at the same commit. The gate impedances at 2·f_LO and 4·f_LO were printed by `mouse-tuner size` at 632b395, which wrote the same design file. None of it has been simulated as a front end yet. The benches of the next issue hold these predictions against the schematic. The committed point has since moved by the overrides in design/overrides.toml (RL 350 Ω, and M1 0.46 mA, the tail 0.15 mA and RD 1600 Ω after the crossings), whose figures are in doc/frontend_schematic.md and doc/crossings.md; this page keeps the first point's.
+`mouse-tuner size` searches the plan's budgets with the LNA model, the mixer model, the constant-gm reference and the bias network, all on the gm/ID tables of the lvt devices, and writes `design/frontend.toml`. CI makes the file again and compares. The point on this page is the sizer's own, with no override: design/overrides.toml holds none. Every figure of the point and its predictions was made by `make size` (`mouse-tuner size`) at commit 6039a28, and every comparison with the schematic by `mouse-tuner compare` at the same commit, unless a line names another run.
 
 ## The point
 
 | Part | Size |
 |---|---|
-| M1, M2 | 40 fingers of 5 µm by 0.35 µm each, M1 at 0.50 mA at tt |
+| M1, M2 | 40 fingers of 5 µm by 0.35 µm each, M1 at 0.47 mA at tt |
 | M1's mirror device | 2 fingers of 5 µm (ratio 20), RB 20 kΩ (0.35 µm wide) |
-| RL | 500 Ω, res_high_po 5.73 µm wide |
+| RL | 300 Ω, res_high_po 5.73 µm wide |
 | Off-chip | Lg 43 nH, Ls 4.7 nH (E24, Q 40, ±2 %), Cb 10 pF (E12), no Cex |
 | RF pair M3, M4 | 12 fingers of 10 µm by 0.5 µm each (60 µm² of gate) |
-| Rdeg | 600 Ω each, res_high_po 5.73 µm wide (gm·Rdeg 1.0 at tt) |
-| Tail M9 | 35 fingers of 5 µm by 0.5 µm, 0.16 mA at tt, VDS held at 0.17 V |
-| Twin at M4's gate | RL's copy with 110 fF, behind a copy of the 2 pF coupling capacitor |
+| Rdeg | 600 Ω each, res_high_po 5.73 µm wide (gm·Rdeg 1.04 at tt) |
+| Tail M9 | 35 fingers of 5 µm by 0.5 µm, 0.16 mA at tt by design |
+| Twin at M4's gate | RL's copy with 114 fF, behind a copy of the 2 pF coupling capacitor |
 | Quad M5 to M8 | 8 fingers of 4.85 µm by 0.35 µm per switch, 1 pF LO coupling, 50 kΩ gate bias |
-| IF load | RD 1.48 kΩ (1.41 µm wide) with CIF 5.95 pF, for a 12 MHz pole at ss |
+| IF load | RD 1.70 kΩ (1.41 µm wide) with CIF 5.05 pF, for a 12 MHz pole at ss |
 | Reference | constant-gm core of 5 µA a branch at tt, K = 4, RREF 10.3 kΩ |
 
-gilbert_quad is drawn from the new quad size and passes drc, lvs and pex in CI. Sizes of 2 to 8 fingers and 1 µm to 5 µm per finger at both lengths were drawn and checked before the search was allowed to choose them.
+The quad, the reference and lna_core are the cells that were drawn before, and `make layout` draws them again from this point with no change to lna_core and the quad.
 
-## The contest
+## The search
 
-The noise figure at ss is 2.76 dB against the 3.3 dB budget and the 3.5 dB limit. The supply current at 85 °C with low resistors is 0.948 mA against the 0.95 mA budget and the 1.0 mA limit. The search ranks an LNA over the hot budget below every LNA within it, and among those takes the best noise figure at ss, which gives M1 0.50 mA with 40 fingers and RL 500 Ω. The reference's own model puts the hot low-resistor current at 1.336 times tt (T/R alone gives 1.365), so the 0.709 mA at tt reaches 0.948 mA there.
+- The LNA candidates are every M1 size, M1 current and RL of the grid, each with the input network of best noise figure at ss that holds S11 at every corner and in both stacked cases. Cex is held at 0, because lna_core's layout writer draws none yet. A Cb up to a fifth under 10 pF is taken at 10 pF, and the match is judged with it.
+- The candidates are ranked by the supply current at 85 °C with low resistors (a point over its 0.95 mA budget ranks after every point within it), then by the noise figure at ss. M1 at 0.50 mA gives 0.99 mA there, so every M1 at 0.47 mA ranks first.
+- Each LNA tried gets the mixer search: three pair areas, three values of gm·Rdeg and four quad inversion levels, RD set for 17 dB of conversion gain at ss within the headroom and CIF for a 12 MHz pole at ss. IIP3 follows the LNA's gain dB for dB, so when the best mixer behind one LNA misses the IIP3 budget, the next LNA tried is the best for noise among those with at least that much less gain at their highest corner (`sizer.gain_ceiling`).
+- The search at 6039a28 tried RL 500 Ω, whose best mixer left IIP3 1.1 dB under its limit at tt, then RL 350 Ω, whose best mixer left it 0.10 dB under the −19 dBm budget at tt, then RL 300 Ω, whose best mixer meets every budget. RL 400 Ω was skipped, because its gain was above the ceiling that the first LNA left.
+
+The noise figure at ss is 3.11 dB against the 3.3 dB budget and the 3.5 dB limit, and the supply current at 85 °C with low resistors 0.945 mA against the 0.95 mA budget and the 1.0 mA limit.
 
 ## Predicted rows
 
 | Row | tt | ss | ff | Limit | Least margin |
 |---|---|---|---|---|---|
-| s11_915 (dB) | −44.6 | −22.7 | −22.5 | ≤ −10 | 12.5 |
-| s11_band (dB) | −22.5 | −17.8 | −19.0 | ≤ −10 | 7.8 |
-| conversion_gain (dB) | 17.91 | 16.98 | 18.53 | ≥ 15 | 1.98 |
-| if_droop (dB) | −1.58 | −2.31 | −1.01 | ≥ −3 | 0.69 |
-| supply_current (mA) | 0.709 | 0.680 | 0.744 | ≤ 1.0 | 0.256 |
-| lo_feedthrough, worst of 40 (dBc) | −51.5 | −51.6 | −50.2 | ≤ −40 | 10.2 |
-| noise_figure with Rg (dB) | 2.18 | 2.76 | 1.59 | ≤ 3.5 | 0.74 |
-| iip3 (dBm) | −16.4 | −15.2 | −17.4 | ≥ −20 | 2.6 |
+| s11_915 (dB) | −30.89 | −21.71 | −24.41 | ≤ −10 | 11.71 |
+| s11_band (dB) | −20.21 | −16.94 | −20.41 | ≤ −10 | 6.94 |
+| conversion_gain (dB) | 17.12 | 16.99 | 16.76 | ≥ 15 | 1.76 |
+| if_droop (dB) | −1.56 | −2.28 | −1.00 | ≥ −3 | 0.72 |
+| supply_current (mA) | 0.687 | 0.664 | 0.697 | ≤ 1.0 | 0.303 |
+| lo_feedthrough, worst of 40 (dBc) | −48.9 | −49.8 | −47.0 | ≤ −40 | 7.0 |
+| noise_figure with Rg (dB) | 2.48 | 3.11 | 1.86 | ≤ 3.5 | 0.39 |
+| noise figure at the pair's drains (dB, no row) | 10.31 | 11.31 | 8.99 | | |
+| iip3 (dBm) | −18.11 | −18.00 | −17.48 | ≥ −20 | 1.89 |
 | lo_margin (dB) | 0.22 | 0.28 | 0.17 | ≤ 1.0 | 0.72 |
 | startup (µs) | 10.6 | 10.7 | 10.5 | ≤ 20 | 9.3 |
 
-The supply current at 85 °C with low resistors is 0.948 mA. Over both stacked match cases the worst band S11 is −11.2 dB (ss, long package, Lg +2 %, Ls −2 %), so the chosen network holds both stacks. The thinnest rows against the sizer's own budgets are the hot supply current (0.002 mA), if_droop at ss (0.20 dB) and the noise figure at ss (0.54 dB).
-
-The supply current at tt is made of M1 (0.500 mA), its mirror branch (0.025), the mixer tail (0.160), the tail's mirror branch (0.005), the reference core (0.010) and three 3 µA bias replicas (0.009), 0.709 mA in all. The headroom at ss, 85 °C and 1.14 V leaves 0.056 V of saturation margin on the tail, 0.052 V on the pair and 0.52 V on the quad, and 0.013 V above the quad's gate bias for the pfet that feeds its replica.
+The supply current at 85 °C with low resistors is 0.945 mA. Over both stacked match cases the worst band S11 is −10.82 dB (ss, long package, Lg +2 %, Ls −2 %), where the noise figure is 3.22 dB. The thinnest margins against the sizer's own budgets are the hot supply current (0.005 mA), if_droop at ss (0.22 dB) and the noise figure at ss (0.19 dB).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| LNA gain at lna_out (dB) | 23.77 | 23.46 | 23.79 |
-| LNA IIP3, its own (dBm) | −6.1 | −4.2 | −7.5 |
-| Pair IIP3 at the RF port (dBm) | −16.0 | −14.8 | −16.9 |
-| Noise figure at the pair's drains, quad at balance (dB) | 7.52 | 8.67 | 6.09 |
-| LO amplitude at the quad's gates (V) | 0.22 | 0.22 | 0.21 |
-| IF pole (MHz) | 15.4 | 12.0 | 20.3 |
-| Feedthrough, nominal (dBc) | −71.2 | −65.0 | −80.8 |
-| Feedthrough, median of 40 (dBc) | −60.4 | −58.9 | −60.6 |
-| M3's gate at 2·f_LO, magnitude (Ω) | 252.3 | 257.7 | 240.9 |
-| M4's gate at 2·f_LO, magnitude (Ω) | 250.0 | 251.0 | 241.7 |
-| M3's gate at 4·f_LO, magnitude (Ω) | 150.7 | 150.0 | 149.2 |
-| M4's gate at 4·f_LO, magnitude (Ω) | 148.2 | 144.0 | 149.7 |
+| LNA gain at lna_out (dB) | 20.08 | 20.12 | 19.67 |
+| IIP3 at lna_out, the pair in place (dBm) | −8.54 | −7.81 | −8.32 |
+| Pair IIP3 at the RF port, inferred (dBm) | −17.60 | −17.56 | −16.91 |
+| LO amplitude at the quad's gates (V) | 0.217 | 0.220 | 0.214 |
+| IF pole (MHz) | 15.4 | 12.1 | 20.2 |
+| Feedthrough, nominal (dBc) | −66.0 | −62.0 | −71.0 |
+| Feedthrough, median of 40 (dBc) | −57.3 | −56.6 | −56.7 |
 
-With M1's mirror ratio halved (the mirror_halved fault), the conversion gain falls to 13.18 dB at ss, so the fault is predicted to be caught by conversion_gain with 1.8 dB to spare.
+The supply current at tt is made of M1 (0.469 mA), its mirror branch (0.026), the mixer tail (0.167), the tail's mirror branch (0.005), the reference core (0.010) and the three gate bias replicas (0.009), 0.687 mA in all. These are the bias network's own currents (below), so M1 and the tail sit above their design values of 0.47 mA and 0.16 mA.
 
-The noise figure at the pair's drains is 8.7 dB at ss, 5.9 dB above the LNA's row. The row does not see it, because `.noise` reads `lna_out`. Without the quad's own noise it would be 6.0 dB, made up of the twin's resistor, both Rdeg and the pair's drain noise. The four switches add the other 2.6 dB.
+With M1's mirror ratio halved (the mirror_halved fault), the conversion gain falls to 12.98 dB at ss, so the fault is predicted to be caught by conversion_gain with 2.0 dB to spare.
 
-## The mixer model
+## The models
 
-- Conversion gain is the fundamental of the quad's commutating function at the LO's gate amplitude, times the differential RF current that reaches the switches, times the IF load at 2 MHz. The RF current comes from one nodal network of the LNA with its package, the coupling capacitors, the pair with both gate impedances (lna_out on M3 and the twin on M4), Rdeg, the tail and the quad's mean source conductance and capacitance. The pair's drain capacitance is in the pair's own matrix, so the quad's source nodes carry only the switches' capacitance and the wiring.
-- The quad is solved quasi-statically over 128 points of a sine at its gates, from the tables. The gate amplitude is the LO behind 100 Ω and the coupling capacitor against two switch gates, the wiring and the bias resistor. lo_margin is the loss of that gain when the LO falls to 0.177 V. A quad predicted above 0.7 dB is rejected.
-- The pair's IIP3 comes from its DC transfer with Rdeg and body effect from the tables, fitted in odd powers of the differential gate voltage. It is referred to the RF port through the network and combined with the LNA's own IIP3 as two terms of the same sign.
-- The cascade noise figure (`cascade_nf_db`) is read across the pair's drains in a second network, in which the four switches sit at their balanced operating point with their own channel noise, as in the noise bench with the LO silent. Their gates see the LO coupling, the 100 Ω port and the bias resistor, and their drains see RD, CIF, the 1 pF load and RD's end. The gain path keeps the quad's mean source conductance.
-- At balance the noise of RD, of the LO port and of the bias resistor reaches both source nodes alike, so it drops out of the differential figure. Only the switches' channel noise adds, 2.2 dB to 2.9 dB at the two points and three corners run here. The switches' loading moves the signal and the noise alike and leaves the figure within 0.001 dB.
-- The systematic feedthrough is the quad's source swing at 2 and 4 times the LO, coupled through the pair's Cgd to gates whose impedances differ, mixed down by the third and fifth harmonics of the commutating function.
-- The random part draws the pair's threshold difference, the Rdeg pair's dR times the side current and each switch pair's threshold difference from the kit's own mismatch terms (5.456 mV·µm for the lvt nfet, and the body and head terms of res_high_po). The pair and Rdeg parts pass through the pair's DC transconductance and the quad's fundamental. The quad's offsets change the fundamental only in second order, which is fitted from the switching model. 400 sets of 40 samples with a fixed seed give the median of the worst of 40, added in amplitude to the systematic part.
-- Rdeg's width is the narrowest kit width whose pair offset is at most half the pair's threshold spread.
+- **Bias currents.** Every bias current comes from the bias network as drawn (`mouse_tuner/biasing.py`). Each pfet copy runs at the reference's VSG and at its own VSD, and each nfet mirror at its own VDS. The tables hold one finger width, and the kit's models are binned by finger width, so one small op deck per corner measures each device against the tables' geometry, and the table current is scaled by it. The gate bias replicas are solved with their copies' currents, so the pair's gate, the tail node and the tail current follow.
+- **Input match.** M2's gate sits on its 2 pF decoupling capacitor rather than on AC ground. The rows keep the sizer's 20 fF of gate wiring, which the layout will have. Beside them the design file holds the match without it (`*_schematic_*` in `[detail.CORNER]`), which is what the schematic is compared with.
+- **Conversion gain.** The fundamental of the quad's commutating function at the LO's gate amplitude, times the differential RF current that reaches the switches, times the IF load at 2 MHz. The RF current comes from one nodal network of the LNA with its package, the coupling capacitors, the pair with both gate impedances, Rdeg, the tail and the quad's mean source conductance. The pair's drain capacitance is in the pair's own matrix, so the quad's source nodes carry the switches' capacitance and the wiring only.
+- **Quad.** It is solved quasi-statically over 128 points of a sine at its gates. Phases with equal drive share one solve. The gate amplitude is the LO behind 100 Ω and the coupling capacitor against two switch gates, the wiring and the bias resistor. lo_margin is the loss of that gain when the LO falls to 0.177 V. A quad predicted above 0.7 dB is rejected.
+- **IIP3.** One Volterra network to third order holds M1, M2 and both pair devices, each nonlinear in its drain current and its gate, drain and bulk charges, with the coupling capacitors, Rdeg, the tail, the twin and the quad's mean source conductance. The expansions come from ngspice sweeps of each device about its operating point, M1 and M2 at the current of the LNA's bias, the pair at its side current. The total is read across the pair's drains and the LNA's term at `lna_out`, both with every device in place, since the pair's gate charge loads `lna_out` nonlinearly. The pair's term is what the total leaves of the LNA's, inferred as the benches infer it.
+- **Noise figure at the pair's drains.** It is read across the pair's drains in a second network, in which the four switches sit at their balanced operating point with their own channel noise, as in the noise bench with the LO silent. The noise of RD, of the LO port and of the bias resistor reaches both source nodes alike and drops out of the differential figure.
+- **Feedthrough.** The systematic part is the quad's source swing at 2 and 4 times the LO, coupled through the pair's Cgd to gates whose impedances differ. The random part draws the pair's threshold difference, the Rdeg pair's dR times the side current and each switch pair's threshold difference from the kit's mismatch terms, 400 sets of 40 samples with a fixed seed. Rdeg's width is the narrowest kit width whose pair offset is at most half the pair's threshold spread.
+
+## Predictions against the schematic
+
+`mouse-tuner compare` at commit 6039a28 runs the benches on the generated schematic with extra probes, 19 ngspice runs in 36 s on two cores. The difference is the simulation less the prediction, and for Zin the magnitude of the complex difference. "Before" is the worst difference at the start of this work, on the design of commit 53c4142: `mouse-tuner compare` at that commit at tt, and at ss and ff the signoff run at a041d66 (the same design) and the twotone bench with `lna_out` probed, each against that design's predictions.
+
+| Figure | Allowed | tt | ss | ff | Worst before | Result |
+|---|---|---|---|---|---|---|
+| Zin at 915 MHz (Ω) | 5 | 1.12 | 1.18 | 0.92 | 6.6 at ss | held |
+| S11 over the band (dB) | 1 | +0.85 | +1.11 | +0.41 | +3.30 at ff | missed at ss |
+| conversion gain (dB) | 0.5 | −0.08 | +0.05 | −0.24 | +1.95 at ss | held |
+| IIP3 (dBm) | 1 | +0.43 | +0.52 | −0.40 | −4.71 at ss | held |
+| IIP3 at `lna_out` (dBm) | 1 | +2.26 | +1.13 | +3.16 | −4.96 at ss | missed at all three |
+| pair's IIP3, inferred (dBm) | 1 | +0.25 | +0.46 | −0.73 | −4.69 at ss | held |
+| noise figure at the pair's drains (dB) | 1 | −0.14 | −0.65 | +0.02 | +3.00 at tt | held |
+| supply at 85 °C, 1.26 V, ss, low resistors | 3 % | +0.9 % | | | +5.9 % | held |
+| LNA gain to `lna_out` (dB) | 0.5 | −0.12 | | | −0.41 | held |
+| lo_margin (dB) | 0.2 | +0.04 | | | +0.05 | held |
+| gate amplitude, 0.25 V and 0.177 V of LO | 5 % | +1.5 %, +1.1 % | | | +1.5 % | held |
+| M3's and M4's gate at 1.826 GHz | 20 % | −0.6 %, −0.6 % | | | −1.5 % | held |
+| Rg term of the noise figure (dB) | 30 % or 0.02 | +0.007 | | | +0.007 | held |
+| nominal feedthrough (dBc) | 6 | | | +7.4 | +14.8 | missed |
+
+The five misses are strict xfails in `tests/test_compare.py` with these numbers. doc/frontend_schematic.md gives the predicted and simulated values.
+
+- The band S11 at ss is 1.11 dB off while Zin at 915 MHz holds within 1.2 Ω at every corner.
+- IIP3 at `lna_out` is 1.1 dB to 3.2 dB better on the bench than in the model, while the total and the pair's term hold within 0.8 dB. With the LO silent, the bench gives −7.76 dBm at tt, −8.63 dBm at ss and −6.49 dBm at ff, within 0.8 dB of the model at tt and ss and 1.8 dB at ff. Moving the LO to 912 MHz, where no product of the LO and a tone falls on the IM3 bins, gave the same figures within 0.1 dB. The LO therefore makes the pair's input more linear. The quad's sources swing at twice the LO, and the pair's VDS with them (0.12 V to 0.35 V at tt on the bench), which the model holds at its DC value. A model whose pair expansion was averaged over the quasi-static swing was tried in a scratch run and moved the total 1.1 dB above the bench, so it was not kept.
+- The nominal feedthrough at ff is 7.4 dB above the model's systematic part, and 17 dB under the worst of 40 samples, so the random part still sets the row.
 
 ## Trade study
 
-`mouse-tuner trade` moves one quantity at a time about the point, and reports the worst corner of each row.
+`mouse-tuner trade` moves one quantity at a time about the point and reports the worst corner of each row. The figures and plots below were made at commit 9938283, on the first point (RL 500 Ω, M1 0.50 mA) with the models of that commit: IIP3 from the pair's DC transfer combined with the LNA's own term, and the noise figure with the pair without the quad's noise. Both models have changed since and the study has not been run again, so its IIP3 column is about 4 dB too high, as that comparison showed.
 
 ![Rows against the LNA's gain as RL moves from 250 Ω to 600 Ω](sizing_rl.svg)
 
@@ -94,50 +119,49 @@ The noise figure at the pair's drains is 8.7 dB at ss, 5.9 dB above the LNA's ro
 | Pair area | 40 µm² | 23.46 | 2.76 | 5.85 | −18.01 | 17.77 | −49.5 |
 | No twin | | 23.46 | 2.76 | 5.62 | −17.93 | 17.52 | −36.7 |
 
-The column of the noise figure with the pair, and the twin's cost in it below, come from the runs before the quad's noise was added to `cascade_nf_db`. They hold the LNA and the pair only, so the switches' 2 dB to 3 dB is missing from them. The study has not been run again since.
-
-- Gain taken out of the LNA buys IIP3 and costs feedthrough nearly dB for dB. From RL 600 Ω to 250 Ω the LNA loses 4.7 dB of gain, IIP3 gains 4.6 dB and the worst feedthrough rises by 5.3 dB. The margins of IIP3 and feedthrough meet near RL = 250 Ω (6.3 dB and 5.8 dB), where conversion_gain already fails at 13.2 dB. Conversion gain crosses its limit near RL = 330 Ω, so it binds before the other two meet.
-- Degeneration trades IIP3 against conversion gain at the RD of the point. gm·Rdeg of 0.5 misses IIP3 (−20.2 dBm), and 2.5 misses the gain. The search took gm·Rdeg 1.0 with RD set for 17 dB at ss, and the extra gain went into RD's headroom rather than into IIP3. The worst feedthrough improves by about 1 dB per unit of gm·Rdeg, because Rdeg degenerates the pair's DC offset fully while the source's capacitance bypasses part of it at RF.
-- A larger pair lowers the random feedthrough (−48.7 dBc at 28 µm², −50.2 dBc at 60 µm²) and costs conversion gain through its input capacitance on lna_out.
-- Without the twin, the nominal feedthrough at ff is −38.5 dBc and the worst of 40 is −36.7 dBc, which fails the row. The twin costs 0.54 dB of conversion gain and 0.4 dB of the cascade noise figure. The plan's reference lost 1.2 dB of gain to it.
+- Gain taken out of the LNA buys IIP3 and costs feedthrough nearly dB for dB, which still holds with the present model, since the search moved from RL 500 Ω to 300 Ω for IIP3.
+- A larger pair lowers the random feedthrough and costs conversion gain through its input capacitance on `lna_out`.
+- Without the twin the worst feedthrough at ff failed the row at −36.7 dBc.
 
 ## Checks of the model
 
-These were run in `tests/test_mixer.py` and `tests/test_reference.py`, and by the helpers' runs named below. Comparisons with the front end's benches come in the next issue.
-
 | Figure | Held against | Result |
 |---|---|---|
-| Pair IIP3 | 4·n·UT of a weak-inversion pair with an exponential device | within 3 % |
+| IIP3, the pair's term and the total | the twotone bench at tt, ss and ff (`tests/test_compare.py`) | within 0.8 dB |
+| IIP3 with the pair linear | the same network read at `lna_out` and across the pair's drains | within 0.3 dB (`tests/test_mixer.py`) |
+| Pair's expansion | its swept current at the centre against the side current | within 0.5 % |
+| Pair's input as a load | the LNA's term with the pair's nonlinear terms set to 0 | more than 3 dB higher, as the bench's cut coupling capacitor showed |
+| Remainder of a cascade | the cascade sum in power, in both orders | exact |
 | Switching | a large LO against 4/π and 4/(3π) | within 2 % and 10 % |
 | Gate amplitude | the closed-form capacitive divider behind 100 Ω | within 2 % |
 | Conversion gain | (b1/2)·gm/(1 + gm·Rdeg)·RD with the LNA's output and the quad's loss | within 1.5 dB |
-| Quad noise across the pair's drains | √(4·S_th)/\|2·y_ss + jωC_wire\| for the balanced quad alone, S_th of one switch | within 10⁻⁶ |
-| RD's noise at the IF node | √(4kT/RD)·\|Z_IF\| at 2 MHz | within 3 % (1.7 % low) |
-| Cascade noise figure | the noise bench at the pair's drains at tt, ss and ff (`tests/test_mixer.py`, ngspice) | within 1 dB |
+| Quad noise across the pair's drains | √(4·S_th)/\|2·y_ss + jωC_wire\| for the balanced quad alone | within 10⁻⁶ |
+| RD's noise at the IF node | √(4kT/RD)·\|Z_IF\| at 2 MHz | within 3 % |
+| Pfet copy current | the table at its VSD, by hand between grid points, and its sign above and below the reference diode | `tests/test_biasing.py` |
+| Finger width factor | ngspice op of 3 µm pfet fingers against the tables' geometry | 1.133 within 2 % |
+| Zin at 915 MHz | the hand series network at 902, 915 and 928 MHz | `tests/test_lna.py` |
 | Random feedthrough, worst of 40 | the plan's table (three rows, 15 mV at the pair's gate) | within 3 dB |
 | Random feedthrough, median | the same table | missed by 3.1 dB to 3.8 dB, listed |
-| DR-7 quad (gm/ID 8, 0.12 mA a switch, 0.4 pF) | the 0.7 dB rejection level | 0.89 dB, rejected |
-| DR-7 quad with 0.20 V at its gates | the plan's 1.13 dB | 0.97 dB |
-| Resistor and threshold spreads | 40-pair ngspice runs | within 30 % (`tests/test_mismatch.py`) |
 | Reference current | ngspice op at tt, ss, ff and hot_low | within 0.25 % |
+
+`mouse-tuner compare --bias` at commit b29de9b printed the supply and every bias current at tt, ss, ff and hot_low from an op of the schematic. On the point of that commit the model gave the op's supply within 0.14 % at every corner, M1 within 0.3 % and the tail within 0.8 %. The convert bench draws 1 % to 2 % more than the op, because M1 rectifies the two −40 dBm tones (474 µA against 462 µA at tt), which the model leaves out.
 
 ## Cost
 
-One sizing run makes 32 ngspice runs (4 kit runs, 4 runs of the reference's resistor and 24 sweeps of M1 and M2 for the LNA's IIP3). Most of its time is the Python search over 8 LNA candidates and 12 mixer candidates. The tables take 1320 runs of one (VDS, VSB) point each, which CI makes before its tests. The trade study makes 104 runs in about 160 s on this machine and is not run in CI.
-
-| Step | ngspice runs | Time on two cores (`.ci/run` on a clean clone at 9938283, `taskset -c 0,1`) |
+| Step | ngspice runs | Time on two cores |
 |---|---|---|
-| `mouse-tuner tables` | 1320 | 253 s |
-| `mouse-tuner size` | 32 | 173 s |
-| the whole of `.ci/run` | | 9 min 38 s |
+| `mouse-tuner tables` | 1320 | 279 s (`.ci/run` at c7934bb) |
+| `mouse-tuner size` | 166 | 216 s (`make size` at 6039a28, pinned to two cores) |
+| `mouse-tuner compare` | 19 | 36 s (at 6039a28) |
 
-A table sweep of all 55 (VDS, VSB) points in one deck took 205 s for a single length, because every `.noise` analysis solves the whole deck, so the tables are now swept one point per deck.
+The sizer's runs are 4 kit runs, 4 runs of the reference's resistor, the finger width decks, 12 sweeps of M1 and M2 for each LNA tried and two sweeps of the pair at each corner for each mixer candidate. Most of the rest of its time is the quad's switching solve in Python.
 
 ## Open
 
-- Every prediction here waits for the front end's benches (next issue): conversion gain and LNA gain within 0.5 dB, IIP3 within 1.5 dB, gate amplitude within 5 % and lo_margin within 0.2 dB, the feedthrough at ff over 40 samples, the hot supply current, Rg and the cascade noise figure.
+- IIP3 at `lna_out` misses at all three corners, because the model holds the pair at its DC operating point while the LO swings its drain.
+- The band S11 at ss misses by 0.11 dB.
+- The noise figure at ss keeps 0.39 dB on the schematic by the model, and the extraction of lna_core added 0.35 dB at ss at the point before this one (doc/lna_core.md). The stacked case stack_high is predicted at 3.22 dB.
+- Cex is held at 0 until lna_core can draw it.
 - The VGS stacks at −40 °C are checked on the ff tables only, because the tables hold ss at 85 °C alone. The ss crossing at −40 °C is left to the crossings.
 - The resistor mismatch terms are read at the nominal resistor corner at every corner.
-- Startup is predicted as the 10 µs ramp plus three time constants of RB·Cb. The reference itself settles before the ramp ends in its own transient at tt, ss, ff and hot_low.
-- The cascade noise figure at the pair's drains has no row, and nothing in the search lowers it yet.
-- A clean-clone CI run at 632b395 wrote the pair's IIP3 at ss as −14.93 dBm where every run here gave −14.82 dBm, and failed on the difference. The pair's currents were solved to 1 nA then, and the cubic term of the fit is about 46 nA at its largest swing, so the solver's stopping point moved it. They are now solved to 1 fA. Runs here with freshly swept tables, and with the tables' currents moved by one part in 10⁹, give the same file.
+- The cascade noise figure at the pair's drains has no row, and nothing in the search lowers it.
