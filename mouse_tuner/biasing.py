@@ -57,6 +57,23 @@ def replica(table, length_um, width_um, target_v, current_a):
     return source / current_a
 
 
+def replica_ohm(ctx, length_um, width_um, target_v):
+    """The resistor under a one-finger replica of width_um that puts its gate at target_v at tt,
+    with the current that its pfet copy carries at VSD = VDD - target_v and the replica's own
+    finger width. Sized at the nominal 3 uA, the pair's gate sat 36 mV high on the schematic."""
+    corner, point = ctx.corners["tt"], ctx.bias["tt"]
+    p_length = ctx.reference.p_length_um
+    fingers, finger_width = pfet_copy(ctx.reference, REPLICA_UA, point.core_ua)
+    copy, own = ("pfet", p_length, finger_width, fingers), ("nfet", length_um, width_um, 1)
+    factors = width_factors(ctx, [copy, own])["tt"]
+    try:
+        current = copy_current(ctx.devices[corner.process].pfet, p_length, fingers * finger_width, point.vsg_v,
+                               corner.vdd - target_v, factors[copy])
+    except lookup.TableError as error:
+        raise ModelError(f"the replica for {target_v:.3f} V: {error}") from None
+    return replica(ctx.tables["tt"], length_um, width_um * factors[own], target_v, current)
+
+
 def nominal_lna_bias(ctx, lna_point, drawn, match=None):
     """The LNA's DC point at tt with M1 at its design current, for which MPB is sized."""
     return lna.bias(lna_point, ctx.corners["tt"], ctx.tables["tt"], ctx.kits["tt"], lna_point.m1_current_ma * 1e-3,
@@ -116,7 +133,7 @@ def network(ctx, point, extra, tail_mirror_ratio):
         if width < MIN_FINGER_WIDTH_UM:
             raise ModelError(f"the {name} replica would be {width:g} um wide, under the kit's least finger")
         found[f"{name}_replica_width_um"] = width
-        found[f"{name}_replica_ohm"] = round(replica(table, length, width, target, current), 1)
+        found[f"{name}_replica_ohm"] = round(replica_ohm(ctx, length, width, target), 1)
     found["bias_resistor_width_um"] = getattr(mixer_point, f"{BIAS_RESISTOR}_width_um")
     found["decoupling_ff"] = DECOUPLING_FF
     return found
@@ -342,7 +359,7 @@ class MixerSources:
 
 def _replica(ctx, length_um, width_um, target_v, resistor_width_um):
     width = _grid(width_um)
-    ohm = replica(ctx.tables["tt"], length_um, width, target_v, REPLICA_UA * 1e-6)
+    ohm = replica_ohm(ctx, length_um, width, target_v)
     name = mixer.kit_name(BIAS_RESISTOR, resistor_width_um)
     return Replica(length_um, width, lna.resistor_length(ctx.kits["tt"], name, ohm), target_v, resistor_width_um)
 

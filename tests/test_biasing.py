@@ -198,3 +198,46 @@ def test_replica_gate_by_hand():
     gate, current = biasing.replica_node(table, 0.5, 4.8, 70e3, feed, 1.2)
     assert current == pytest.approx(feed(gate), rel=1e-12)
     assert gate == pytest.approx(current * 70e3 + 0.4 + math.sqrt(current / 4.8 / 1e-4), abs=1e-6)
+
+
+# REPLICAS SIZED FOR THEIR COPY'S CURRENT
+
+def replica_context(monkeypatch, copy_ua, copy_factor, own_factor):
+    """A context whose replica copy carries copy_ua times copy_factor, and whose replica has own_factor."""
+    ctx = SimpleNamespace(corners={"tt": SimpleNamespace(vdd=1.2, process="tt")},
+                          bias={"tt": SimpleNamespace(vsg_v=0.57, core_ua=5.0)},
+                          reference=SimpleNamespace(p_length_um=1.0, p_fingers=2, p_finger_width_um=5.0),
+                          tables={"tt": SquareLaw(body=0.1)}, devices={"tt": SimpleNamespace(pfet=None)})
+    monkeypatch.setattr(biasing, "width_factors", lambda ctx, wanted: {
+        "tt": {spec: copy_factor if spec[0] == "pfet" else own_factor for spec in wanted}})
+    monkeypatch.setattr(biasing, "copy_current",
+                        lambda pfet, length, width, vsg, vsd, factor=1.0: factor * copy_ua * 1e-6)
+    return ctx
+
+
+def test_replica_resistor_for_the_copys_own_current_by_hand(monkeypatch):
+    ctx = replica_context(monkeypatch, 3.1, 1.05, 1.1)
+    ohm = biasing.replica_ohm(ctx, 0.5, 4.5, 0.81)
+    current = 3.1e-6 * 1.05
+    source = ohm * current
+    assert source + biasing.diode_vgs(ctx.tables["tt"], 0.5, current / (4.5 * 1.1), source) == pytest.approx(0.81,
+                                                                                                             abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(3.0, 3.3), (3.3, 3.0)])
+def test_more_copy_current_takes_less_resistor(monkeypatch, first, second):
+    found = {}
+    for copy_ua in (first, second):
+        found[copy_ua] = biasing.replica_ohm(replica_context(monkeypatch, copy_ua, 1.0, 1.0), 0.5, 4.5, 0.81)
+    assert found[3.3] < found[3.0]
+
+
+def test_replica_whose_copy_has_no_room_fails(monkeypatch):
+    ctx = replica_context(monkeypatch, 3.0, 1.0, 1.0)
+
+    def outside(*arguments, **keywords):
+        raise lookup.TableError("VDS = 0.02 V is outside the table")
+
+    monkeypatch.setattr(biasing, "copy_current", outside)
+    with pytest.raises(ModelError, match="the replica for 1.150 V"):
+        biasing.replica_ohm(ctx, 0.5, 4.5, 1.15)

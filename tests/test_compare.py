@@ -341,15 +341,11 @@ def test_gate_amplitude(tmp_path):
 # Every run of one compare call, once for the module. A comparison that misses stays listed with its numbers.
 
 XFAIL = {
-    "s11_band_db.ss": "simulated -19.92 dB against -21.03 dB predicted without the gate wiring, 1.11 dB off with 1 dB "
-                      "allowed; Zin at 915 MHz is held within 1.2 ohm at every corner",
-    "lna_iip3_dbm.tt": "simulated -6.27 dBm at lna_out against -8.54 dBm predicted, 2.26 dB off with 1 dB allowed; "
-                       "with the LO silent the bench gives -7.76 dBm",
-    "lna_iip3_dbm.ss": "simulated -6.68 dBm at lna_out against -7.81 dBm predicted, 1.13 dB off with 1 dB allowed; "
-                       "with the LO silent the bench gives -8.63 dBm",
-    "lna_iip3_dbm.ff": "simulated -5.16 dBm at lna_out against -8.32 dBm predicted, 3.16 dB off with 1 dB allowed; "
-                       "with the LO silent the bench gives -6.49 dBm",
-    "feedthrough_nominal_dbc.ff": "simulated -63.63 dBc at ff against -71.01 dBc predicted, 7.38 dB off with 6 dB "
+    "lna_iip3_dbm.tt": "simulated -7.08 dBm at lna_out against -8.20 dBm predicted, 1.12 dB off with 1 dB allowed; "
+                       "the LO's swing at the quad's sources makes the pair's input more linear on the bench",
+    "lna_iip3_dbm.ff": "simulated -6.49 dBm at lna_out against -7.99 dBm predicted, 1.50 dB off with 1 dB allowed; "
+                       "the LO's swing at the quad's sources makes the pair's input more linear on the bench",
+    "feedthrough_nominal_dbc.ff": "simulated -64.03 dBc at ff against -70.95 dBc predicted, 6.92 dB off with 6 dB "
                                   "allowed",
 }
 
