@@ -48,15 +48,15 @@ Findings DR-1 to DR-12
        low-resistor case is one of the crossings.
      - The sizer now models every bias current from the bias network as drawn, each pfet copy at
        its own VSD and finger width and each nfet mirror at its own VDS (``mouse_tuner/biasing.py``).
-       At commit 6039a28 it predicts 0.945 mA at 85 °C with low resistors and the convert bench
-       gives 0.953 mA, 0.9 % apart against the 3 % allowed (``mouse-tuner compare``, held in
+       At commit f88f4d5 it predicts 0.934 mA at 85 °C with low resistors and the convert bench
+       gives 0.945 mA, 1.1 % apart against the 3 % allowed (``mouse-tuner compare``, held in
        ``tests/test_compare.py``). At the point of commit bbe70cf the ratio model had predicted
        0.948 mA against 1.018 mA simulated, and the crossings' overrides of M1 and the tail came
-       from that miss. The point of 6039a28 carries no override: M1 is 0.47 mA and the tail
+       from that miss. The point of f88f4d5 carries no override: M1 is 0.47 mA and the tail
        0.16 mA by design, and the sizer's hot supply budget of 0.95 mA ranks M1 at 0.50 mA
-       (0.99 mA there) after every M1 at 0.47 mA. ``mouse-tuner crossings`` at d0f1842 (the
-       design of 6039a28) gives 0.953 mA at hot_low and 0.972 mA at hot_ff, the least margin of
-       the row, and over 40 mismatch samples at hot_ff 13 draw more than 1.0 mA, which the row
+       (0.99 mA there) after every M1 at 0.47 mA. ``mouse-tuner crossings`` at f88f4d5 gives
+       0.944 mA at hot_low and 0.965 mA at hot_ff, the least margin of the row, and over 40
+       mismatch samples at hot_ff 9 draw more than 1.0 mA, which the row
        (judged without mismatch) does not cover (doc/crossings.md). Open: after extraction
        (pending: study:crossings:extracted).
    * - DR-3
@@ -128,9 +128,9 @@ Findings DR-1 to DR-12
      - The ideal 2/π factor is reproduced by the ideal-switch testbench (doc/ideal_switch.md). The
        model counted the pair's drain capacitance twice at the quad's sources, which
        ``mouse-tuner gain-stages`` found by probing each stage of the convert transient. With it
-       counted once and the bias currents modelled, the convert bench at commit 6039a28 gives
-       17.04, 17.04 and 16.52 dB at tt, ss and ff against 17.12, 16.99 and 16.76 dB predicted,
-       within 0.24 dB at every corner against the 0.5 dB allowed (``mouse-tuner compare``, held in
+       counted once and the bias currents modelled, the convert bench at commit f88f4d5 gives
+       17.04, 17.04 and 16.52 dB at tt, ss and ff against 17.15, 17.00 and 16.79 dB predicted,
+       within 0.27 dB at every corner against the 0.5 dB allowed (``mouse-tuner compare``, held in
        ``tests/test_compare.py``). Before, it was 1.3 dB above the prediction at tt and 1.9 dB at
        ss (commit a041d66).
    * - DR-9
@@ -156,11 +156,11 @@ Findings DR-1 to DR-12
        design near the limit may let the mirror_halved fault pass.
      - The sizer predicts the worst-corner gain with the ratio halved and reports whether the
        fault is caught. The gain is never lowered to catch it, and an uncaught fault is listed.
-     - The sizer predicts 12.98 dB at ss with MB doubled at commit 6039a28, so the fault is
+     - The sizer predicts 12.97 dB at ss with MB doubled at commit f88f4d5, so the fault is
        predicted caught without lowering the gain. The mirror_halved fault, planted by
-       ``tests/faults/mirror_halved.patch`` in signoff's faults check, gives 13.25 dB at ss, 13.38 dB
+       ``tests/faults/mirror_halved.patch`` in signoff's faults check, gives 13.26 dB at ss, 13.38 dB
        at ff and 13.59 dB at tt against the 15 dB row, caught at every corner (signoff run at
-       6039a28, doc/faults.md). The sizer's figure is 0.27 dB under the bench's, where it was 2.2 dB
+       f88f4d5, doc/faults.md). The sizer's figure is 0.29 dB under the bench's, where it was 2.2 dB
        under before the conversion gain model was mended.
    * - DR-12
      - minor
@@ -173,8 +173,8 @@ Findings DR-1 to DR-12
        ``git diff --exit-code``. A garbled override or one of a name that the design has not stops
        the sizer and leaves the design file as it was (``tests/test_sizer.py``,
        ``tests/test_design_file.py``). RL 350 Ω was held by an override from commit bbe70cf, and
-       M1 0.46 mA, the tail 0.15 mA and RD 1600 Ω from the crossings at 891de8b. At commit
-       6039a28 design/overrides.toml holds none: the IIP3 model with the pair's input, the bias
+       M1 0.46 mA, the tail 0.15 mA and RD 1600 Ω from the crossings at 891de8b. From commit
+       6039a28 on, design/overrides.toml holds none: the IIP3 model with the pair's input, the bias
        currents and the conversion gain now agree with the benches, and the sizer's own point
        meets every row on the schematic.
 
@@ -311,12 +311,13 @@ Findings DR-13 to DR-26
        LNA's and the pair's third-order terms.
      - The sizer's IIP3 is one Volterra network of M1, M2 and the RF pair, each nonlinear in its
        current and charges, so the pair's input loads ``lna_out`` nonlinearly in the model as on
-       the bench. At commit 6039a28 the total is within 0.52 dB of the twotone bench at tt, ss and
-       ff and the pair's inferred term within 0.73 dB, where both were about 4 dB optimistic
-       before. The LNA's term at ``lna_out`` is 1.1 dB to 3.2 dB pessimistic, because the LO's
-       swing at the quad's sources makes the pair more linear on the bench (listed misses,
-       doc/sizing.md). The search lowered RL to 300 Ω for IIP3 by itself, and the noise figure at
-       ss reads 3.10 dB on the schematic against 3.11 dB predicted with Rg. Open: after
+       the bench. At commit f88f4d5 the total is within 0.71 dB of the twotone bench at tt, ss and
+       ff and the pair's inferred term within 0.92 dB, where both were about 4 dB optimistic
+       before. The LNA's term at ``lna_out`` is 1.1 dB and 1.5 dB pessimistic at tt and ff,
+       because the LO's swing at the quad's sources makes the pair more linear on the bench
+       (listed misses, doc/sizing.md). The search lowered RL to 300 Ω for IIP3 by itself, and the
+       noise figure at ss reads 3.13 dB on the schematic against 3.12 dB predicted with Rg, and
+       3.49 dB with lna_core extracted (doc/lna_core.md). Open: after
        extraction (pending: frontend:spec:noise_figure, frontend:spec:iip3).
    * - DR-22
      - serious

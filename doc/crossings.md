@@ -44,27 +44,27 @@ part only. The worst crossing for it, hot_ff, was run over 40 samples by signoff
 
 ## Every crossing against every row
 
-`mouse-tuner crossings --parallel 2` at commit d0f1842 (the design of commit 6039a28, the sizer's
-own point with no override). Each cell is the figure with its margin to the limit in brackets; a
-positive margin meets the row.
+`mouse-tuner crossings --parallel 6` at commit f88f4d5, the sizer's own point with no override
+(the study printed f88f4d5 with uncommitted changes, which were documents only). Each cell is the
+figure with its margin to the limit in brackets; a positive margin meets the row.
 
 | Crossing | s11_915 (dB) | s11_band (dB) | conversion_gain (dB) | if_droop (dB) | supply_current (mA) | lo_feedthrough (dBc) | noise_figure (dB) | iip3 (dBm) | lo_margin (dB) | startup (us) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | −26.28 (16.28) | −18.74 (8.74) | 17.04 (2.04) | −1.51 (1.49) | 0.70 (0.30) | −65.42 (25.42) | 2.48 (1.02) | −17.68 (2.32) | 0.26 (0.74) | 9.48 (10.52) |
-| ss | −27.46 (17.46) | −19.92 (9.92) | 17.04 (2.04) | −2.20 (0.80) | 0.68 (0.32) | −66.82 (26.82) | 3.10 (0.40) | −17.48 (2.52) | 0.31 (0.69) | 9.47 (10.53) |
-| ff | −19.89 (9.89) | −16.67 (6.67) | 16.52 (1.52) | −0.96 (2.04) | 0.71 (0.29) | −63.63 (23.63) | 1.85 (1.65) | −17.88 (2.12) | 0.20 (0.80) | 9.54 (10.46) |
-| cold_ss | −24.34 (14.34) | −20.24 (10.24) | 15.09 (0.09) | −2.05 (0.95) | 0.43 (0.57) | −72.69 (32.69) | 2.38 (1.12) | −17.94 (2.06) | 0.29 (0.71) | 9.74 (10.26) |
-| hot_ff | −19.82 (9.82) | −16.29 (6.29) | 17.18 (2.18) | −1.05 (1.95) | 0.97 (0.03) | −62.16 (22.16) | 2.70 (0.80) | −17.05 (2.95) | 0.29 (0.71) | 9.36 (10.64) |
-| hot_low | −25.32 (15.32) | −19.50 (9.50) | 16.50 (1.50) | −1.05 (1.95) | 0.95 (0.05) | −62.80 (22.80) | 2.81 (0.69) | −16.79 (3.21) | 0.32 (0.68) | 9.36 (10.64) |
-| ff_high | −24.69 (14.69) | −17.87 (7.87) | 17.76 (2.76) | −2.06 (0.94) | 0.53 (0.47) | −68.90 (28.90) | 1.98 (1.52) | −18.71 (1.29) | 0.24 (0.76) | 9.60 (10.40) |
-| lg_high | −33.53 (23.53) | −22.34 (12.34) | 17.03 (2.03) | −1.53 (1.47) | 0.70 (0.30) | −65.44 (25.44) | 2.48 (1.02) | −17.65 (2.35) | 0.26 (0.74) | 9.48 (10.52) |
-| lg_low | −20.49 (10.49) | −15.83 (5.83) | 17.02 (2.02) | −1.49 (1.51) | 0.70 (0.30) | −65.41 (25.41) | 2.48 (1.02) | −17.69 (2.31) | 0.26 (0.74) | 9.48 (10.52) |
-| ls_high | −25.62 (15.62) | −18.59 (8.59) | 16.99 (1.99) | −1.51 (1.49) | 0.70 (0.30) | −65.45 (25.45) | 2.48 (1.02) | −17.64 (2.36) | 0.26 (0.74) | 9.48 (10.52) |
-| ls_low | −26.90 (16.90) | −18.87 (8.87) | 17.09 (2.09) | −1.51 (1.49) | 0.70 (0.30) | −65.39 (25.39) | 2.47 (1.03) | −17.72 (2.28) | 0.26 (0.74) | 9.48 (10.52) |
-| package_short | −16.68 (6.68) | −13.52 (3.52) | 17.11 (2.11) | −1.47 (1.53) | 0.70 (0.30) | −65.34 (25.34) | 2.49 (1.01) | −17.72 (2.28) | 0.26 (0.74) | 9.48 (10.52) |
-| package_long | −26.03 (16.03) | −18.51 (8.51) | 16.90 (1.90) | −1.55 (1.45) | 0.70 (0.30) | −65.54 (25.54) | 2.51 (0.99) | −17.60 (2.40) | 0.26 (0.74) | 9.48 (10.52) |
-| stack_high | −16.55 (6.55) | −13.35 (3.35) | 16.85 (1.85) | −2.27 (0.73) | 0.67 (0.33) | −66.94 (26.94) | 3.17 (0.33) | −17.34 (2.66) | 0.31 (0.69) | 9.47 (10.53) |
-| stack_low | −13.27 (3.27) | −11.41 (1.41) | 16.46 (1.46) | −0.92 (2.08) | 0.71 (0.29) | −63.64 (23.64) | 1.88 (1.62) | −17.85 (2.15) | 0.20 (0.80) | 9.54 (10.46) |
+| tt | −27.59 (17.59) | −19.23 (9.23) | 17.04 (2.04) | −1.51 (1.49) | 0.69 (0.31) | −66.15 (26.15) | 2.50 (1.00) | −17.95 (2.05) | 0.28 (0.72) | 9.46 (10.54) |
+| ss | −27.76 (17.76) | −20.46 (10.46) | 17.04 (2.04) | −2.21 (0.79) | 0.67 (0.33) | −67.80 (27.80) | 3.13 (0.37) | −17.79 (2.21) | 0.34 (0.66) | 9.44 (10.56) |
+| ff | −20.46 (10.46) | −17.09 (7.09) | 16.52 (1.52) | −0.97 (2.03) | 0.70 (0.30) | −64.03 (24.03) | 1.87 (1.63) | −18.12 (1.88) | 0.21 (0.79) | 9.53 (10.47) |
+| cold_ss | −24.07 (14.07) | −19.54 (9.54) | 15.06 (0.06) | −2.05 (0.95) | 0.42 (0.58) | −71.21 (31.21) | 2.41 (1.09) | −18.24 (1.76) | 0.30 (0.70) | 9.72 (10.28) |
+| hot_ff | −20.30 (10.30) | −16.62 (6.62) | 17.20 (2.20) | −1.05 (1.95) | 0.96 (0.04) | −62.42 (22.42) | 2.72 (0.78) | −16.99 (3.01) | 0.28 (0.72) | 9.34 (10.66) |
+| hot_low | −26.38 (16.38) | −20.17 (10.17) | 16.49 (1.49) | −1.05 (1.95) | 0.94 (0.06) | −63.38 (23.38) | 2.83 (0.67) | −16.92 (3.08) | 0.33 (0.67) | 9.34 (10.66) |
+| ff_high | −25.60 (15.60) | −18.23 (8.23) | 17.77 (2.77) | −2.06 (0.94) | 0.53 (0.47) | −69.62 (29.62) | 2.00 (1.50) | −18.91 (1.09) | 0.26 (0.74) | 9.59 (10.41) |
+| lg_high | −33.66 (23.66) | −21.72 (11.72) | 17.04 (2.04) | −1.53 (1.47) | 0.69 (0.31) | −66.17 (26.17) | 2.50 (1.00) | −17.92 (2.08) | 0.28 (0.72) | 9.46 (10.54) |
+| lg_low | −21.11 (11.11) | −16.16 (6.16) | 17.03 (2.03) | −1.49 (1.51) | 0.69 (0.31) | −66.14 (26.14) | 2.51 (0.99) | −17.96 (2.04) | 0.28 (0.72) | 9.46 (10.54) |
+| ls_high | −26.82 (16.82) | −19.08 (9.08) | 16.99 (1.99) | −1.51 (1.49) | 0.69 (0.31) | −66.18 (26.18) | 2.51 (0.99) | −17.91 (2.09) | 0.28 (0.72) | 9.46 (10.54) |
+| ls_low | −28.31 (18.31) | −19.36 (9.36) | 17.10 (2.10) | −1.51 (1.49) | 0.69 (0.31) | −66.12 (26.12) | 2.49 (1.01) | −17.99 (2.01) | 0.28 (0.72) | 9.46 (10.54) |
+| package_short | −17.08 (7.08) | −13.77 (3.77) | 17.12 (2.12) | −1.48 (1.52) | 0.69 (0.31) | −66.07 (26.07) | 2.51 (0.99) | −17.99 (2.01) | 0.28 (0.72) | 9.46 (10.54) |
+| package_long | −24.95 (14.95) | −18.05 (8.05) | 16.90 (1.90) | −1.55 (1.45) | 0.69 (0.31) | −66.27 (26.27) | 2.53 (0.97) | −17.87 (2.13) | 0.28 (0.72) | 9.46 (10.54) |
+| stack_high | −16.15 (6.15) | −13.08 (3.08) | 16.84 (1.84) | −2.27 (0.73) | 0.67 (0.33) | −67.91 (27.91) | 3.21 (0.29) | −17.63 (2.37) | 0.34 (0.66) | 9.44 (10.56) |
+| stack_low | −13.54 (3.54) | −11.61 (1.61) | 16.48 (1.48) | −0.92 (2.08) | 0.70 (0.30) | −64.03 (24.03) | 1.90 (1.60) | −18.09 (1.91) | 0.21 (0.79) | 9.53 (10.47) |
 | slow_ramp_tt |  |  |  |  |  |  |  |  |  | 0.00 (20.00) |
 | slow_ramp_tt_startup_removed |  |  |  |  |  |  |  |  |  | 60.00 (−40.00) **miss** |
 | slow_ramp_ss |  |  |  |  |  |  |  |  |  | 0.00 (20.00) |
@@ -82,37 +82,37 @@ Every crossing meets every row. The worst crossing of each row:
 
 | Row | Limit | Worst crossing | Figure | Margin |
 |---|---|---|---|---|
-| s11_915 (dB) | ≤ −10 | stack_low | −13.27 | 3.27 |
-| s11_band (dB) | ≤ −10 | stack_low | −11.41 | 1.41 |
-| conversion_gain (dB) | ≥ 15 | cold_ss | 15.09 | 0.09 |
+| s11_915 (dB) | ≤ −10 | stack_low | −13.54 | 3.54 |
+| s11_band (dB) | ≤ −10 | stack_low | −11.61 | 1.61 |
+| conversion_gain (dB) | ≥ 15 | cold_ss | 15.06 | 0.06 |
 | if_droop (dB) | ≥ −3 | stack_high | −2.27 | 0.73 |
-| supply_current (mA) | ≤ 1.0 | hot_ff | 0.972 | 0.028 |
-| lo_feedthrough (dBc) | ≤ −40 | hot_ff | −62.16 | 22.16 |
-| noise_figure (dB) | ≤ 3.5 | stack_high | 3.17 | 0.33 |
-| iip3 (dBm) | ≥ −20 | ff_high | −18.71 | 1.29 |
-| lo_margin (dB) | ≤ 1.0 | hot_low | 0.32 | 0.68 |
-| startup (us) | ≤ 20 | cold_ss | 9.74 | 10.26 |
+| supply_current (mA) | ≤ 1.0 | hot_ff | 0.965 | 0.035 |
+| lo_feedthrough (dBc) | ≤ −40 | hot_ff | −62.42 | 22.42 |
+| noise_figure (dB) | ≤ 3.5 | stack_high | 3.21 | 0.29 |
+| iip3 (dBm) | ≥ −20 | ff_high | −18.91 | 1.09 |
+| lo_margin (dB) | ≤ 1.0 | stack_high | 0.34 | 0.66 |
+| startup (us) | ≤ 20 | cold_ss | 9.72 | 10.28 |
 
 The sizer's IIP3 with the pair's input and its modelled bias currents moved the point to RL
-300 Ω, M1 at 0.47 mA, the tail at 0.16 mA and RD 1700 Ω, and the overrides of the mend below were
-taken out. Against the mended point of a041d66 (next section), IIP3 at ff_high gained 0.86 dB,
-while the supply current at hot_ff lost 0.021 mA of margin and the conversion gain at cold_ss
-0.08 dB. Both are thin, and the sizer models neither crossing: the tables hold ff at −40 °C and
+300 Ω, M1 at 0.47 mA, the tail at 0.16 mA and RD 1730 Ω, and the overrides of the mend below were
+taken out. Against the mended point of a041d66 (next section), IIP3 at ff_high gained 0.66 dB,
+while the supply current at hot_ff lost 0.014 mA of margin and the conversion gain at cold_ss
+0.11 dB. Both are thin, and the sizer models neither crossing: the tables hold ff at −40 °C and
 ss at 85 °C only.
 
 Beside the sizer's `[prediction.CROSSING]` tables, the same run gives the supply current at
-hot_low 0.953 mA against 0.945 mA predicted (+0.008 mA, where the point of a041d66 was 0.055 mA
-over its prediction), and the noise figure within 0.08 dB of the prediction at every crossing the
-sizer models (3.17 dB against 3.22 dB at stack_high). The S11 figures of those tables hold the
+hot_low 0.944 mA against 0.934 mA predicted (+0.010 mA, where the point of a041d66 was 0.055 mA
+over its prediction), and the noise figure within 0.07 dB of the prediction at every crossing the
+sizer models (3.21 dB against 3.23 dB at stack_high). The S11 figures of those tables hold the
 sizer's 20 fF of gate wiring, which the schematic does not have, so they differ from the
 schematic by 1 dB to 12.6 dB and are not a check of the match model (doc/frontend_schematic.md
 holds Zin without the wiring instead).
 
 `signoff sim signoff/frontend.toml convert --corner ff --at temp=85 --at vdd=1.14 --schematic --out
-build/crossings/mismatch_hot_ff -j 6` at commit d0f1842 gives a worst feedthrough of 40 samples of
-−44.18 dBc (sample 26, margin 4.18 dB) and a nominal supply current of 0.9721 mA, equal to the
-crossing's own run. Over the 40 samples the supply current spreads from 0.843 mA to 1.091 mA
-(sigma 0.063 mA), and 13 of the 40 draw more than 1.0 mA (5 of 40 at the point of a041d66). The
+build/crossings/mismatch_hot_ff -j 6` at commit f88f4d5 gives a worst feedthrough of 40 samples of
+−44.15 dBc (sample 26, margin 4.15 dB) and a nominal supply current of 0.9647 mA, equal to the
+crossing's own run. Over the 40 samples the supply current spreads from 0.835 mA to 1.083 mA
+(sigma 0.063 mA), and 9 of the 40 draw more than 1.0 mA (5 of 40 at the point of a041d66). The
 specification judges the supply current without mismatch, so this is no miss of the row, and it
 stays named under Still open.
 
@@ -326,9 +326,9 @@ rows in signoff (10 µs ramp, 60 µs run) catch it at all three corners.
 - The crossings after extraction: the front end is not laid out yet, so
   `study:crossings:extracted` stays in signoff/pending.
 - The supply current at hot_ff over mismatch (above): at the sizer's own point the row is met,
-  nominal, by 0.028 mA, and 13 of 40 samples draw more than 1.0 mA. No row of the specification
+  nominal, by 0.035 mA, and 9 of 40 samples draw more than 1.0 mA. No row of the specification
   covers it; it is named here for the layout's bias network and for the sizer, whose tables have
   no ff at 85 °C.
-- The conversion gain at cold_ss keeps 0.09 dB at the sizer's own point.
+- The conversion gain at cold_ss keeps 0.06 dB at the sizer's own point.
 - The startup_removed fault is not caught with a 1 ms ramp at 85 °C (above).
 - The study runs its decks with the schematic only, and has no layout path yet.

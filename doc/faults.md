@@ -12,19 +12,19 @@ The patches change the generator and not the generated files, so a fault follows
 
 ## Predicted and measured
 
-`signoff run signoff/frontend.toml` at commit 6039a28, the sizer's own point (faults check PASS, 3 of 3 caught in 422 s on six cores), against the sizer's predictions in the `[fault.*]` tables of design/frontend.toml at the same commit:
+`signoff run signoff/frontend.toml` at commit f88f4d5, the sizer's own point (faults check PASS, 3 of 3 caught in 425 s on six cores), against the sizer's predictions in the `[fault.*]` tables of design/frontend.toml at the same commit:
 
 | Fault | Figure | tt | ss | ff | Sizer | Limit |
 |---|---|---|---|---|---|---|
-| quad_narrowed | lo_feedthrough, worst of 40 (dBc) | −30.98 | −31.05 | −29.92 | −37.2, −37.6, −36.2 (no mismatch) | ≤ −40 |
-| quad_narrowed | lo_feedthrough, median of 40 (dBc) | −33.24 | −32.83 | −32.68 | | |
-| mirror_halved | conversion_gain (dB) | 13.59 | 13.25 | 13.38 | 12.98 at ss | ≥ 15 |
+| quad_narrowed | lo_feedthrough, worst of 40 (dBc) | −30.73 | −30.79 | −29.69 | −37.1, −37.6, −36.1 (no mismatch) | ≤ −40 |
+| quad_narrowed | lo_feedthrough, median of 40 (dBc) | −32.94 | −32.59 | −32.37 | | |
+| mirror_halved | conversion_gain (dB) | 13.59 | 13.26 | 13.38 | 12.97 at ss | ≥ 15 |
 | startup_removed | startup (µs) | 60 | 60 | 60 | 60 (the run length) | ≤ 20 |
 
-Every fault is caught at every corner. Without the faults the same rows read −43.41 dBc worst at ff, 16.52 dB at ff and 9.54 µs at ff (doc/frontend_schematic.md).
+Every fault is caught at every corner. Without the faults the same rows read −43.47 dBc worst at ff, 16.52 dB at ff and 9.53 µs at ff (doc/frontend_schematic.md).
 
-- quad_narrowed: the sizer adds two parts in amplitude. The narrow switch needs 65 mV more VGS for its share of the current, which costs its pair's commutating function part of its fundamental (−54.4 dBc at ff). The larger part is capacitive: M5 and M7 drive IF_P from LO_P and LO_N in opposite phase through their gate-drain capacitance, which no longer cancel, and that gives −37.3 dBc at ff. The median of the 40 samples lies 3.5 dB above the sizer's figure, which has no mismatch.
-- mirror_halved: M1's current falls to about half, and the gain drops by 3.1 dB to 3.8 dB on the schematic. The sizer predicts 12.98 dB at ss, 0.27 dB under the bench. At the point of 183d258 it predicted 11.43 dB against 13.60 dB, because its conversion gain then ran low without the fault too. The gain was not lowered to catch the fault (DR-11).
+- quad_narrowed: the sizer adds two parts in amplitude. The narrow switch needs 65 mV more VGS for its share of the current, which costs its pair's commutating function part of its fundamental (−54.5 dBc at ff). The larger part is capacitive: M5 and M7 drive IF_P from LO_P and LO_N in opposite phase through their gate-drain capacitance, which no longer cancel, and that gives −37.2 dBc at ff. The median of the 40 samples lies 3.7 dB above the sizer's figure, which has no mismatch.
+- mirror_halved: M1's current falls to about half, and the gain drops by 3.1 dB to 3.8 dB on the schematic. The sizer predicts 12.97 dB at ss, 0.29 dB under the bench. At the point of 183d258 it predicted 11.43 dB against 13.60 dB, because its conversion gain then ran low without the fault too. The gain was not lowered to catch the fault (DR-11).
 - startup_removed: the core stays in its zero-current state, so the bench reports the run length. At the point of 183d258 the supply current at the end of the run was 4.5 nA at tt, 15 nA at ss and 2.3 nA at ff, far under the floor of 0.34 mA, and the reference started by leakage only after about 250 µs at 85 °C with low resistors. With a 1 ms supply ramp (doc/crossings.md) the fault is caught at tt and ff, and not at ss and at 85 °C with low resistors, where the reference leaves its zero-current state during the ramp.
 
 The figures were read from the fault runs' folders under build/signoff/frontend/faults with `mouse_tuner.figures`.

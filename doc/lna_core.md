@@ -163,12 +163,12 @@ margin of 0.11 dB, where the schematic had 0.46 dB. The same study on the rc ext
 (`mouse-tuner extracted --netlist` on a copy extracted with "rc") gave 3.59 dB at ss, which
 misses the row. That figure holds only if the lumped gate network above were true.
 
-The same two commands at commit 6039a28, the sizer's own point (M1 at 0.47 mA, RL 300 Ω, the same
-lna_core layout and input network), give the same shifts within 0.3 dB: the worst band S11 at ss
-−14.70 dB with Rg, and the noise figure 2.74 dB at tt, 3.45 dB at ss and 2.04 dB at ff. The
-noise figure at ss keeps 0.05 dB of margin after extraction of lna_core alone, and the stacked
-case stack_high, 3.22 dB predicted on the schematic, would miss the row by about 0.1 dB with the
-same shift.
+The same two commands at commit f88f4d5, the sizer's own point (M1 at 0.47 mA, RL 300 Ω, the
+same lna_core layout and input network, vcas at 0.90 V), give shifts within 0.9 dB of those above:
+the worst band S11 at ss −14.40 dB with Rg, and the noise figure 2.77 dB at tt, 3.49 dB at ss and
+2.06 dB at ff. The noise figure at ss keeps 0.01 dB of margin after extraction of lna_core alone,
+and the stacked case stack_high, 3.21 dB on the schematic (doc/crossings.md), would miss the row
+by about 0.1 dB with the same shift.
 
 ## Faults
 
