@@ -19,20 +19,20 @@ The spec check itself reported 410 s, and DRC, LVS and extraction of gilbert_qua
 
 `.ci/run` on a clean clone of main, with HOME an empty folder and pinned with `taskset -c 0,1`:
 
-| Step | 695fb30 (schematic) | 12b06d0 (with the faults) | c7934bb (lna_core and reference drawn) |
-|---|---|---|---|
-| gm/ID tables (1320 runs, 2 at a time) | 298 s | 317 s | 279 s |
-| tests | 309 s (1265 passed, 23 listed misses) | 347 s (1302 passed, 23 listed misses) | 291 s (1496 passed, 23 listed misses) |
-| sizer (44 runs) | 204 s | 212 s | 204 s |
-| generated files, Touchstone and the layouts | under 30 s | under 30 s | under 30 s |
-| drc, lvs and pex of the drawn cells | under 10 s | under 10 s | 12 s (three cells) |
-| spec check of the sign-off | 483 s | 466 s | 442 s |
-| faults check of the sign-off | | 872 s | 782 s |
-| whole run, exit 0 | 22 min 5 s | 37 min 29 s | 33 min 50 s |
+| Step | 695fb30 (schematic) | 12b06d0 (with the faults) | c7934bb (lna_core and reference drawn) | 45dbae5 (the sizer's own point, compare at three corners) |
+|---|---|---|---|---|
+| gm/ID tables (1320 runs, 2 at a time) | 298 s | 317 s | 279 s | 234 s |
+| tests | 309 s (1265 passed, 23 listed misses) | 347 s (1302 passed, 23 listed misses) | 291 s (1496 passed, 23 listed misses) | 316 s (1612 passed, 19 listed misses) |
+| sizer | 204 s (44 runs) | 212 s (44 runs) | 204 s (44 runs) | 195 s (166 runs) |
+| generated files, Touchstone and the layouts | under 30 s | under 30 s | under 30 s | under 30 s |
+| drc, lvs and pex of the drawn cells | under 10 s | under 10 s | 12 s (three cells) | 15 s (three cells) |
+| spec check of the sign-off | 483 s | 466 s | 442 s | 398 s |
+| faults check of the sign-off | | 872 s | 782 s | 653 s |
+| whole run, exit 0 | 22 min 5 s | 37 min 29 s | 33 min 50 s | 30 min 23 s |
 
 The faults check plants each fault in a copy and simulates its row, 120 convert samples for quad_narrowed and three runs for each of the others, but it first runs the whole spec again on a clean copy, one run at a time, which is about half of its 872 s. At c7934bb each faulted copy also draws the three cells again (`make generate layout`), and the check took 782 s. The same check pinned to two cores alone took 16 min 3 s, and the whole sign-off with the faults on six cores 10 min 47 s.
 
-That leaves about 22 minutes under the limit. Extraction of the whole front end will make every finger of M1, M2 and the RF pair its own device, which the earlier timing below puts at two to three times the run length for convert, and the spec runs twice (once in the faults check), so the shorter feedthrough bench stays the prepared remedy and CI must be timed again then.
+At 45dbae5 the run was pinned to cores 6 and 7 while the other six cores ran the sign-off and the studies of the same point. The sizer makes more ngspice runs than before (the pair's sweeps for IIP3 and the finger width decks), and its quad solve is shorter, so its time hardly moved. That leaves about 30 minutes under the limit. Extraction of the whole front end will make every finger of M1, M2 and the RF pair its own device, which the earlier timing below puts at two to three times the run length for convert, and the spec runs twice (once in the faults check), so the shorter feedthrough bench stays the prepared remedy and CI must be timed again then.
 
 ## One convert-length run
 

@@ -24,8 +24,8 @@ The quad, the reference and lna_core are the cells that were drawn before, and `
 
 - The LNA candidates are every M1 size, M1 current and RL of the grid, each with the input network of best noise figure at ss that holds S11 at every corner and in both stacked cases. Cex is held at 0, because lna_core's layout writer draws none yet. A Cb up to a fifth under 10 pF is taken at 10 pF, and the match is judged with it.
 - The candidates are ranked by the supply current at 85 °C with low resistors (a point over its 0.95 mA budget ranks after every point within it), then by the noise figure at ss. M1 at 0.50 mA gives 0.99 mA there, so every M1 at 0.47 mA ranks first.
-- Each LNA tried gets the mixer search: three pair areas, three values of gm·Rdeg and four quad inversion levels, RD set for 17 dB of conversion gain at ss within the headroom and CIF for a 12 MHz pole at ss. IIP3 follows the LNA's gain dB for dB, so when the best mixer behind one LNA misses the IIP3 budget, the next LNA tried is the best for noise among those with at least that much less gain at their highest corner (`sizer.gain_ceiling`).
-- The search at f88f4d5 tried RL 500 Ω, whose best mixer left IIP3 1.06 dB under its limit at tt, then RL 350 Ω, whose best mixer left it 0.04 dB under the −19 dBm budget at tt, then RL 300 Ω, whose best mixer meets every budget. RL 400 Ω was skipped, because its gain was above the ceiling that the first LNA left.
+- Each LNA tried gets the mixer search: three pair areas and three values of gm·Rdeg at one quad inversion level, then the other quad levels for the best of those, with RD set for 17 dB of conversion gain at ss within the headroom and CIF for a 12 MHz pole at ss. IIP3 follows the LNA's gain dB for dB, so when the best mixer behind one LNA misses the IIP3 budget, the next LNA tried is the best for noise among those with at least that much less gain at their highest corner (`sizer.gain_ceiling`).
+- The search at f88f4d5 tried RL 500 Ω, whose best mixer left IIP3 1.06 dB under its limit at tt, then RL 350 Ω, whose best mixer met every limit but missed the least of the sizer's budgets by 0.04 dB, then RL 300 Ω, whose best mixer meets every budget. RL 400 Ω was skipped, because its gain was above the ceiling that the first LNA left.
 
 The noise figure at ss is 3.12 dB against the 3.3 dB budget and the 3.5 dB limit, and the supply current at 85 °C with low resistors 0.934 mA against the 0.95 mA budget and the 1.0 mA limit.
 
@@ -95,34 +95,38 @@ With M1's mirror ratio halved (the mirror_halved fault), the conversion gain fal
 
 The three misses are strict xfails in `tests/test_compare.py` with these numbers. doc/frontend_schematic.md gives the predicted and simulated values.
 
-- IIP3 at `lna_out` is 1.1 dB and 1.5 dB better on the bench than in the model at tt and ff, while the total and the pair's term hold within 0.92 dB at every corner. At the point of commit 45dbae5 (the same sizes, the replicas sized for 3 µA), the LO silent gave −7.76 dBm at tt, −8.63 dBm at ss and −6.49 dBm at ff on the bench, against −8.54, −7.81 and −8.32 dBm in the model, while the LO at its 0.25 V gave −6.27, −6.68 and −5.16 dBm. Moving the LO to 912 MHz, where no product of the LO and a tone falls on the IM3 bins, gave the same figures within 0.1 dB. The LO therefore makes the pair's input more linear. The quad's sources swing at twice the LO, and the pair's VDS with them (0.12 V to 0.35 V at tt on the bench), which the model holds at its DC value. A model whose pair expansion was averaged over the quasi-static swing was tried in a scratch run and moved the total 1.1 dB above the bench, so it was not kept.
+- IIP3 at `lna_out` is 1.1 dB and 1.5 dB better on the bench than in the model at tt and ff, while the total and the pair's term hold within 0.92 dB at every corner. At the point of commit 45dbae5 (RD 1.70 kΩ, the replicas sized for 3 µA), the LO silent gave −7.76 dBm at tt, −8.63 dBm at ss and −6.49 dBm at ff on the bench, against −8.54, −7.81 and −8.32 dBm in the model, while the LO at its 0.25 V gave −6.27, −6.68 and −5.16 dBm. Moving the LO to 912 MHz, where no product of the LO and a tone falls on the IM3 bins, gave the same figures within 0.1 dB. The LO therefore makes the pair's input more linear. The quad's sources swing at twice the LO, and the pair's VDS with them (0.12 V to 0.35 V at tt on the bench at the point of 53c4142), which the model holds at its DC value. A model whose pair expansion was averaged over the quasi-static swing was tried in a scratch run at that point and moved the total 1.1 dB above the bench, so it was not kept.
 - The nominal feedthrough at ff is 6.9 dB above the model's systematic part, and 20 dB under the worst of 40 samples, so the random part still sets the row.
 - At the point of 45dbae5, whose replicas were sized for 3 µA, the band S11 at ss missed by 1.11 dB. vcas sat 29 mV above its 0.9 V there, which the model did not hold.
 
 ## Trade study
 
-`mouse-tuner trade` moves one quantity at a time about the point and reports the worst corner of each row. The figures and plots below were made at commit 9938283, on the first point (RL 500 Ω, M1 0.50 mA) with the models of that commit: IIP3 from the pair's DC transfer combined with the LNA's own term, and the noise figure with the pair without the quad's noise. Both models have changed since and the study has not been run again, so its IIP3 column is about 4 dB too high, as that comparison showed.
+`mouse-tuner trade` at commit f88f4d5 moves one quantity at a time about the point and reports the worst corner of each row (194 ngspice runs, 101 s on six cores). RD stays at the point's 1.73 kΩ, so the conversion gain moves with everything else.
 
 ![Rows against the LNA's gain as RL moves from 250 Ω to 600 Ω](sizing_rl.svg)
 
 ![Rows against the pair's degeneration](sizing_degeneration.svg)
 
-| Moved | Value | LNA gain at ss (dB) | NF at ss (dB) | NF with the pair at ss (dB) | Worst IIP3 (dBm) | Least gain (dB) | Worst feedthrough (dBc) |
+| Moved | Value | LNA gain at ss (dB) | NF at ss (dB) | NF at the pair's drains at ss (dB) | Worst IIP3 (dBm) | Least gain (dB) | Worst feedthrough (dBc) |
 |---|---|---|---|---|---|---|---|
-| RL | 250 Ω | 19.42 | 3.05 | 8.53 | −13.66 | 13.23 | −45.8 |
-| RL | 350 Ω | 21.62 | 2.89 | 7.09 | −15.53 | 15.28 | −48.1 |
-| RL | 500 Ω (the point) | 23.46 | 2.76 | 6.02 | −17.40 | 16.98 | −50.2 |
-| RL | 600 Ω | 24.16 | 2.72 | 5.63 | −18.23 | 17.64 | −51.1 |
-| gm·Rdeg | 0.5 | 23.46 | 2.76 | 5.62 | −20.19 | 18.39 | −49.4 |
-| gm·Rdeg | 2.0 | 23.46 | 2.76 | 6.68 | −13.33 | 15.35 | −51.5 |
-| gm·Rdeg | 3.0 | 23.46 | 2.76 | 7.14 | −10.89 | 14.44 | −52.6 |
-| Pair area | 28 µm² | 23.46 | 2.76 | 5.77 | −17.85 | 18.16 | −48.7 |
-| Pair area | 40 µm² | 23.46 | 2.76 | 5.85 | −18.01 | 17.77 | −49.5 |
-| No twin | | 23.46 | 2.76 | 5.62 | −17.93 | 17.52 | −36.7 |
+| RL | 250 Ω | 18.85 | 3.22 | 12.34 | −16.83 | 15.52 | −45.8 |
+| RL | 300 Ω (the point) | 20.07 | 3.12 | 11.33 | −18.05 | 16.79 | −47.0 |
+| RL | 350 Ω | 21.02 | 3.05 | 10.58 | −19.04 | 17.81 | −47.9 |
+| RL | 400 Ω | 21.76 | 2.99 | 10.00 | −19.85 | 18.56 | −48.7 |
+| RL | 500 Ω | 22.82 | 2.91 | 9.19 | −21.06 | 19.55 | −49.9 |
+| RL | 600 Ω | 23.50 | 2.86 | 8.68 | −21.89 | 20.19 | −50.8 |
+| gm·Rdeg | 0.5 | 20.07 | 3.12 | 10.11 | −18.61 | 18.71 | −46.3 |
+| gm·Rdeg | 1.0 | 20.07 | 3.12 | 11.26 | −18.06 | 16.90 | −46.9 |
+| gm·Rdeg | 2.0 | 20.07 | 3.12 | 12.81 | −18.10 | 14.46 | −47.9 |
+| gm·Rdeg | 3.0 | 20.07 | 3.12 | 13.70 | −18.36 | 13.01 | −48.8 |
+| Pair area | 28 µm² | 20.07 | 3.12 | 11.95 | −19.15 | 16.71 | −44.6 |
+| Pair area | 40 µm² | 20.07 | 3.12 | 11.62 | −18.77 | 16.81 | −45.8 |
+| No twin | | 20.07 | 3.12 | 10.99 | −18.05 | 17.17 | −35.1 |
 
-- Gain taken out of the LNA buys IIP3 and costs feedthrough nearly dB for dB, which still holds with the present model, since the search moved from RL 500 Ω to 300 Ω for IIP3.
-- A larger pair lowers the random feedthrough and costs conversion gain through its input capacitance on `lna_out`.
-- Without the twin the worst feedthrough at ff failed the row at −36.7 dBc.
+- Gain taken out of the LNA buys IIP3 nearly dB for dB and costs noise figure and feedthrough. From RL 600 Ω to 250 Ω the LNA loses 4.7 dB of gain, IIP3 gains 5.1 dB, the noise figure at ss rises by 0.36 dB and the worst feedthrough by 5.0 dB. IIP3 crosses its limit between RL 400 Ω and 450 Ω, and its budget of −19 dBm just under 350 Ω, which is why the search took 300 Ω.
+- With the pair's input in the model, degeneration hardly moves IIP3: gm·Rdeg from 0.5 to 3.0 spans 0.6 dB, with 0.5 the worst and 1.5 the best. It costs conversion gain (5.7 dB over the same span) and noise at the pair's drains, and buys about 1 dB of feedthrough per unit of gm·Rdeg. The bench showed the same at commit 250fac2, where Rdeg of 900 Ω and 1200 Ω moved IIP3 by 0.5 dB.
+- A larger pair lowers the random feedthrough (−44.6 dBc at 28 µm², −47.0 dBc at 60 µm²) and costs IIP3, since it loads `lna_out` with more nonlinear input charge.
+- Without the twin the worst feedthrough at ff fails the row at −35.1 dBc.
 
 ## Checks of the model
 
@@ -138,7 +142,7 @@ The three misses are strict xfails in `tests/test_compare.py` with these numbers
 | Conversion gain | (b1/2)·gm/(1 + gm·Rdeg)·RD with the LNA's output and the quad's loss | within 1.5 dB |
 | Quad noise across the pair's drains | √(4·S_th)/\|2·y_ss + jωC_wire\| for the balanced quad alone | within 10⁻⁶ |
 | RD's noise at the IF node | √(4kT/RD)·\|Z_IF\| at 2 MHz | within 3 % |
-| Pfet copy current | the table at its VSD, by hand between grid points, and its sign above and below the reference diode | `tests/test_biasing.py` |
+| Pfet copy current | the table at its VSD, a closed-form interpolation between grid points, and its sign above and below the reference diode | `tests/test_biasing.py` |
 | Finger width factor | ngspice op of 3 µm pfet fingers against the tables' geometry | 1.133 within 2 % |
 | Zin at 915 MHz | the hand series network at 902, 915 and 928 MHz | `tests/test_lna.py` |
 | Random feedthrough, worst of 40 | the plan's table (three rows, 15 mV at the pair's gate) | within 3 dB |
@@ -159,7 +163,7 @@ The sizer's runs are 4 kit runs, 4 runs of the reference's resistor, the finger 
 
 ## Open
 
-- IIP3 at `lna_out` misses at all three corners, because the model holds the pair at its DC operating point while the LO swings its drain.
+- IIP3 at `lna_out` misses at tt and ff, because the model holds the pair at its DC operating point while the LO swings its drain.
 - The noise figure at ss reads 3.13 dB on the schematic, and 3.49 dB with lna_core extracted and its drawn Rg (doc/lna_core.md), 0.01 dB inside the row. The stacked case stack_high reads 3.21 dB on the schematic (doc/crossings.md). The plan's budgets (3.3 dB of noise figure at ss, −19 dBm of IIP3) decide this contest, and the search spent the IIP3 margin on RL 300 Ω.
 - Cex is held at 0 until lna_core can draw it.
 - The VGS stacks at −40 °C are checked on the ff tables only, because the tables hold ss at 85 °C alone. The ss crossing at −40 °C is left to the crossings.
