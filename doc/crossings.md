@@ -197,9 +197,9 @@ s11_band −11.18 dB at stack_low (1.18).
 The mend was three overrides in `design/overrides.toml`, each with that run, taken out at commit 6039a28 when the sizer's own point replaced them: M1's current 0.46 mA,
 the tail 0.15 mA and RD 1600 Ω. Less current in M1 and in the tail lowers the supply current, and
 IIP3 at ff_high rose by 0.46 dB with it, as it follows the LNA's gain into the pair
-(doc/frontend_schematic.md); the larger RD keeps the conversion gain above 15 dB at cold_ss. The sizer's own choice was kept everywhere else, and the sizer writes the point
-again with the overrides (`make size`), so every prediction in design/frontend.toml is the
-mended point's.
+(doc/frontend_schematic.md); the larger RD kept the conversion gain above 15 dB at cold_ss. The sizer's own choice was kept everywhere else, and the sizer wrote the point
+again with the overrides (`make size`), so every prediction in design/frontend.toml at a041d66
+was the mended point's.
 
 The mend costs no row at the three corners, in that every row is still met at tt, ss and ff, in the
 study above and in `signoff run signoff/frontend.toml` at commit a041d66 (doc/frontend_schematic.md).

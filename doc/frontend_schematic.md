@@ -2,7 +2,7 @@
 
 The front end is the subcircuit `frontend` in `cells/frontend.spice`. `mouse-tuner generate` writes it from `design/frontend.toml` through `mouse_tuner/templates/frontend.spice.j2`, and CI regenerates it and checks that nothing changed. It holds the mixer with its balancing twin and instantiates three cells, each in its own file so that it can be laid out on its own: the constant-gm reference (`reference`, `cells/reference.spice`), the LNA core (`lna_core`, `cells/lna_core.spice`: M1, M2, the mirror device MB and RB) and the quad (`gilbert_quad`). The reference's bias-line capacitors are written as 2 × 2 MIM units of 20 µm, as they are drawn. Every device is a kit device. Devices whose mismatch matters are written as a total width with nf, and no subcircuit of ours carries m=.
 
-The point is the sizer's own, with no override (doc/sizing.md). Earlier points carried overrides of RL, M1's current, the tail and RD, because the sizer's IIP3 and supply models missed the benches. Those models now agree with the benches, and the sizer chose RL 300 Ω for IIP3 by itself.
+The point is the sizer's own, with no override (doc/sizing.md). Earlier points carried overrides of RL, M1's current, the tail and RD, because the sizer's IIP3 and supply models missed the benches. Those models now agree with the benches, and the sizer chose RL 300 Ω for IIP3 by itself. `mouse-tuner size` at commit f88f4d5 made 198 ngspice runs to reach the point, in 177 s on two cores.
 
 ## Ports
 

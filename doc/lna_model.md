@@ -151,7 +151,7 @@ At that point the LNA's IIP3 falls from ff to ss while at the first point it ris
 
 ### Listed misses
 
-- IIP3 at ss at the first point (3.8 dB), and at ss and ff at the second point (2.2 dB and 1.9 dB). Since M2's gate sits on its decoupling MIM, the second point on the slice tables gives −8.09 dBm against −10.15 dBm at ss and −2.92 dBm against −1.56 dBm at ff, so ff now holds. The bench at ss moved by 2.2 dB between −45 dBm and −35 dBm tones in a run made during the investigation (before commit 2c29fa1, not repeated at it), so part of that miss is the bench leaving the third-order regime that the model computes.
+- IIP3 at ss at the first point (3.8 dB), and at ss and ff at the second point (2.2 dB and 1.9 dB). Since M2's gate sits on its decoupling MIM, the second point on the slice tables gives −8.09 dBm against −10.15 dBm at ss (2.06 dB) and −3.82 dBm against −2.06 dBm at ff (1.77 dB), both listed in `tests/test_lna_check.py` against the 1.5 dB allowed. The bench at ss moved by 2.2 dB between −45 dBm and −35 dBm tones in a run made during the investigation (before commit 2c29fa1, not repeated at it), so part of that miss is the bench leaving the third-order regime that the model computes.
 - The 915 MHz S11 in a null. On the slice of the tables that the tests use, the match puts 915 MHz at −48.6 dB against −41.0 dB on the bench (|S11| of 0.004 against 0.009), so that one dB comparison misses while Zin agrees within 0.4 Ω. With the full tables it holds at −44.4 dB against −43.5 dB.
 
 ## Against the schematic
@@ -177,11 +177,11 @@ We took the sizer's Zin at 915 MHz apart against `doc/touchstone/frontend_{tt,ss
 | `vcas` at its simulated DC (0.929 V, 0.918 V, 0.922 V for 0.9 V) | +0.05 − j1.19 Ω, +0.90 dB | −0.04 − j1.03 Ω, +0.93 dB | +0.10 − j0.79 Ω, +0.38 dB |
 | left, simulated less model | −0.10 + j0.10 Ω, −0.07 dB | −0.13 − j0.08 Ω, +0.13 dB | −0.08 − j0.12 Ω, +0.04 dB |
 
-The M1 current and the DC of `vcas` belong to the bias network. The cascode replica is one finger of 1.305 µm, and in the bench it carries 3.10 µA at a VGS of 0.642 V, so `vcas` sits 29 mV above the sizer's 0.9 V at tt. Runs of the front end with `vcas` or the reference's pfet drain held at AC ground by a 1 F capacitor, and with the mixer's coupling capacitor replaced by `cmix_ff` (study decks, not kept), put the mixer's load and the pfet at 0.05 Ω or less, and `vcas` at 2.75 Ω (tt), 2.22 Ω (ss) and 3.43 Ω (ff), as the MIM step above gives.
+The M1 current and the DC of `vcas` belong to the bias network. The cascode replica is one finger of 1.305 µm, and in the bench it carries 3.10 µA at a VGS of 0.642 V, so `vcas` sat 29 mV above the sizer's 0.9 V at tt. The replicas are now sized for the current of their copies (doc/sizing.md), and at commit f88f4d5 the bench puts `vcas` at 0.900 V at tt. Runs of the front end with `vcas` or the reference's pfet drain held at AC ground by a 1 F capacitor, and with the mixer's coupling capacitor replaced by `cmix_ff` (study decks, not kept), put the mixer's load and the pfet at 0.05 Ω or less, and `vcas` at 2.75 Ω (tt), 2.22 Ω (ss) and 3.43 Ω (ff), as the MIM step above gives.
 
 The MIM on `vcas` also lowers the LNA's gain by 0.28 dB and raises its noise figure by 0.06 dB at every corner. At tt the gain at `lna_out` without Rg is now 21.16 dB against 20.92 dB on the noise bench (21.45 dB before). The LNA-only testbench feeds `vcas` through 10 MΩ and holds it with the same MIM, so that it stays the model's network.
 
-With the MIM the predicted conversion gain at ss falls to 14.90 dB at the committed point (14.46 dB for the best point of the search) against the 15 dB row, while the schematic gives 17.13 dB there. `mouse-tuner size` therefore stops on that row until the conversion gain model is mended.
+With the MIM the predicted conversion gain at ss fell to 14.90 dB at the point of 53c4142 against the 15 dB row, while the schematic gave 17.13 dB there. The conversion gain model has since been mended (doc/frontend_schematic.md), and the sizer's own point of f88f4d5 predicts 17.00 dB at ss against 17.04 dB on the bench.
 
 ## What the model leaves out
 
