@@ -93,48 +93,31 @@ def tail_master_width_um(table, mixer_point, vgs_tail, tail_mirror_ratio):
     return _grid(1e-3 * mixer_point.tail_current_ma / tail_mirror_ratio / master_id_w)
 
 
-def network(ctx, point, extra, tail_mirror_ratio):
+def network(ctx, point, tail_mirror_ratio):
     """The [bias] table of the design, sized at tt so that every gate bias sits where the sizer put it.
 
     Every size follows from M1 and the tail at their design currents at tt, not from the modelled
-    currents of the states in extra, so that the sizes do not move with the model.
+    currents, so that the sizes do not move with the model. The model reads the same sizes from
+    lna_sources and mixer_sources.
     """
-    table = ctx.tables["tt"]
-    core_ua = ctx.bias["tt"].core_ua
-    lna_point, mixer_point, quad = point.lna, point.mixer, point.quad
-    lna_bias = nominal_lna_bias(ctx, lna_point, point.drawn, point.match)
-    mixer_bias = nominal_mixer_bias(ctx, mixer_point, quad)
-    current = REPLICA_UA * 1e-6
-    found = {"core_ua": round(core_ua, 4), "replica_ua": REPLICA_UA}
-
-    # PFET COPIES OF THE REFERENCE
-    sources = {"m1_source": 1e6 * lna_bias.iref_a,
-               "tail_source": 1e3 * mixer_point.tail_current_ma / tail_mirror_ratio,
-               "replica_source": REPLICA_UA}
-    for name, microamp in sources.items():
-        fingers, width = pfet_copy(ctx.reference, microamp, core_ua)
+    resistor_width = getattr(point.mixer, f"{BIAS_RESISTOR}_width_um")
+    lna_part = lna_sources(ctx, point.lna, point.drawn, point.match, resistor_width)
+    mixer_part = mixer_sources(ctx, point.mixer, point.quad, tail_mirror_ratio)
+    found = {"core_ua": round(ctx.bias["tt"].core_ua, 4), "replica_ua": REPLICA_UA}
+    for name, (fingers, width) in (("m1_source", lna_part.m1_source), ("tail_source", mixer_part.tail_source),
+                                   ("replica_source", lna_part.replica_source)):
         found[f"{name}_fingers"] = fingers
         found[f"{name}_finger_width_um"] = width
-
-    # TAIL MIRROR MASTER
-    found["tail_master_width_um"] = tail_master_width_um(table, mixer_point, mixer_bias.vgs_tail, tail_mirror_ratio)
-
-    # GATE BIAS REPLICAS
-    # Each carries the replica current at the device's own current density, so that its gate
-    # sits at the sizer's voltage at tt. Its resistor is poly like RREF, so the drop follows T.
-    replicas = {
-        "pair": (mixer_point.pair_length_um, mixer_point.pair_width_um * current / mixer_bias.i_side,
-                 mixer_bias.v_gate),
-        "quad": (quad.length_um, quad.width_um * current / (mixer_bias.i_side / 2), mixer_bias.v_lo_gate),
-        "cascode": (lna_point.m2_length_um, lna_point.m2_width_um * current / lna_bias.id_a, lna_point.vcas_v),
-    }
-    for name, (length, width, target) in replicas.items():
-        width = _grid(width)
-        if width < MIN_FINGER_WIDTH_UM:
-            raise ModelError(f"the {name} replica would be {width:g} um wide, under the kit's least finger")
-        found[f"{name}_replica_width_um"] = width
-        found[f"{name}_replica_ohm"] = round(replica_ohm(ctx, length, width, target), 1)
-    found["bias_resistor_width_um"] = getattr(mixer_point, f"{BIAS_RESISTOR}_width_um")
+    found["tail_master_width_um"] = mixer_part.tail_master_width_um
+    # the quad's replica sets no current that the model follows, so it is sized here alone
+    quad = point.quad
+    side = nominal_mixer_bias(ctx, point.mixer, quad).i_side
+    quad_part = _replica(ctx, "quad", quad.length_um, quad.width_um * REPLICA_UA * 1e-6 / (side / 2),
+                         mixer_part.quad_target_v, resistor_width)
+    for name, sized in (("pair", mixer_part.pair), ("quad", quad_part), ("cascode", lna_part.cascode)):
+        found[f"{name}_replica_width_um"] = sized.width_um
+        found[f"{name}_replica_ohm"] = sized.ohm
+    found["bias_resistor_width_um"] = resistor_width
     found["decoupling_ff"] = DECOUPLING_FF
     return found
 
@@ -335,6 +318,7 @@ def tail_current(nfet, mixer_point, rdeg_ohm, tail_ref_v, gate_v, factors=(1.0, 
 class Replica:
     length_um: float
     width_um: float  # one finger
+    ohm: float  # as the design file writes it
     resistor_length_um: float
     target_v: float  # its gate at tt
     resistor_width_um: float
@@ -357,11 +341,16 @@ class MixerSources:
     quad_target_v: float  # the quad's gate bias at tt
 
 
-def _replica(ctx, length_um, width_um, target_v, resistor_width_um):
+def _replica(ctx, part, length_um, width_um, target_v, resistor_width_um):
+    """A replica that carries the replica current at the density of the device it biases, so that
+    its gate sits at target_v at tt. Its resistor is poly like RREF, so the drop follows T."""
     width = _grid(width_um)
-    ohm = replica_ohm(ctx, length_um, width, target_v)
+    if width < MIN_FINGER_WIDTH_UM:
+        raise ModelError(f"the {part} replica would be {width:g} um wide, under the kit's least finger")
+    ohm = round(replica_ohm(ctx, length_um, width, target_v), 1)
     name = mixer.kit_name(BIAS_RESISTOR, resistor_width_um)
-    return Replica(length_um, width, lna.resistor_length(ctx.kits["tt"], name, ohm), target_v, resistor_width_um)
+    return Replica(length_um, width, ohm, lna.resistor_length(ctx.kits["tt"], name, ohm), target_v,
+                   resistor_width_um)
 
 
 def lna_sources(ctx, lna_point, drawn, match, resistor_width_um):
@@ -371,8 +360,8 @@ def lna_sources(ctx, lna_point, drawn, match, resistor_width_um):
     return LnaSources(
         m1_source=pfet_copy(ctx.reference, 1e6 * state.iref_a, core_ua),
         replica_source=pfet_copy(ctx.reference, REPLICA_UA, core_ua),
-        cascode=_replica(ctx, lna_point.m2_length_um, lna_point.m2_width_um * REPLICA_UA * 1e-6 / state.id_a,
-                         lna_point.vcas_v, resistor_width_um))
+        cascode=_replica(ctx, "cascode", lna_point.m2_length_um,
+                         lna_point.m2_width_um * REPLICA_UA * 1e-6 / state.id_a, lna_point.vcas_v, resistor_width_um))
 
 
 def mixer_sources(ctx, mixer_point, quad, tail_mirror_ratio):
@@ -385,7 +374,7 @@ def mixer_sources(ctx, mixer_point, quad, tail_mirror_ratio):
         tail_source=pfet_copy(ctx.reference, 1e3 * mixer_point.tail_current_ma / tail_mirror_ratio, core_ua),
         replica_source=pfet_copy(ctx.reference, REPLICA_UA, core_ua),
         tail_master_width_um=tail_master_width_um(ctx.tables["tt"], mixer_point, state.vgs_tail, tail_mirror_ratio),
-        pair=_replica(ctx, mixer_point.pair_length_um, mixer_point.pair_width_um * current / state.i_side,
+        pair=_replica(ctx, "pair", mixer_point.pair_length_um, mixer_point.pair_width_um * current / state.i_side,
                       state.v_gate, resistor_width),
         quad_target_v=state.v_lo_gate)
 

@@ -827,7 +827,7 @@ def crossing_tables(rows, extra):
 
 def design_text(ctx, point, rows, extra, crossings, fault, overrides, command, feasible):
     sections = sections_of(ctx, point)
-    bias = biasing.network(ctx, point, extra, TAIL_MIRROR_RATIO)
+    bias = biasing.network(ctx, point, TAIL_MIRROR_RATIO)
     sections = {**{name: table for name, table in sections.items() if name != "drawn"}, "bias": bias,
                 "drawn": {**sections["drawn"], **biasing.drawn(ctx, point, bias)}}
     for name in CORNERS:

@@ -42,17 +42,10 @@ class Port:
     frequency: np.ndarray
     zin: np.ndarray
 
-    def _index(self, hertz):
+    def s11_db(self, hertz):
         index = round((hertz - START_HZ) / STEP_HZ)
         if not 0 <= index < self.frequency.size or abs(self.frequency[index] - hertz) > FREQUENCY_TOLERANCE_HZ:
             raise TouchstoneError(f"{self.path}: no point at {hertz / 1e6:g} MHz")
-        return index
-
-    def zin_at(self, hertz):
-        return complex(self.zin[self._index(hertz)])
-
-    def s11_db(self, hertz):
-        index = self._index(hertz)
         try:
             return spectrum.s11_db(self.zin[index])
         except spectrum.SpectrumError as error:
@@ -95,20 +88,16 @@ def read_zin(path):
     if len(wave.columns) != 2:
         raise TouchstoneError(f"{path}: {len(wave.columns)} vectors, expected zin_re and zin_im")
 
-    _check_grid(path, wave.time)
-    return wave.time.copy(), wave.columns[0] + 1j * wave.columns[1]
-
-
-def _check_grid(path, frequency):
     expected = frequencies()
-    if frequency.size != POINTS:
-        raise TouchstoneError(f"{path}: {frequency.size} frequencies, expected {POINTS} from "
+    if wave.time.size != POINTS:
+        raise TouchstoneError(f"{path}: {wave.time.size} frequencies, expected {POINTS} from "
                               f"{START_HZ / 1e6:g} MHz to {expected[-1] / 1e6:g} MHz")
-    error = np.abs(frequency - expected)
+    error = np.abs(wave.time - expected)
     worst = int(np.argmax(error))
     if error[worst] > FREQUENCY_TOLERANCE_HZ:
-        raise TouchstoneError(f"{path}: frequency {worst} is {frequency[worst]:.12g} Hz, "
+        raise TouchstoneError(f"{path}: frequency {worst} is {wave.time[worst]:.12g} Hz, "
                               f"not {expected[worst]:.12g} Hz")
+    return wave.time.copy(), wave.columns[0] + 1j * wave.columns[1]
 
 
 def reflection(zin, z0=Z0_OHM):
@@ -147,29 +136,6 @@ def header(design, corner):
         f"({float(match['lg_nh']):g} nH) and Ls ({float(match['ls_nh']):g} nH) with their loss at Q {lna.Q:g} "
         f"and the package are inside.",
     ))
-
-
-def read(path, corner):
-    """A file that build wrote, as the Port of its corner with Zin on our grid."""
-    path = Path(path)
-    try:
-        net = skrf.Network(str(path))
-    except FileNotFoundError:
-        raise TouchstoneError(f"{path} does not exist") from None
-    # scikit-rf raises any of these on a file that it can't parse
-    except (OSError, EOFError, ValueError, IndexError, KeyError, TypeError) as error:
-        raise TouchstoneError(f"{path}: not a Touchstone file ({type(error).__name__}: {error})") from None
-    if net.nports != 1:
-        raise TouchstoneError(f"{path}: {net.nports} ports, expected one")
-    if not np.allclose(net.z0, Z0_OHM):
-        raise TouchstoneError(f"{path}: referred to {complex(net.z0.flat[0]):g} ohm, not {Z0_OHM:g} ohm")
-    _check_grid(path, net.f)
-    gamma = net.s[:, 0, 0]
-    bad = np.flatnonzero(~np.isfinite(gamma) | (np.abs(gamma) >= 1))
-    if bad.size:
-        raise TouchstoneError(f"{path}: S11 is {gamma[bad[0]]:.4g} at {net.f[bad[0]] / 1e6:g} MHz, "
-                              f"not a passive port's")
-    return Port(corner, path, net.f.copy(), Z0_OHM * (1 + gamma) / (1 - gamma))
 
 
 def text(net):
