@@ -346,11 +346,11 @@ def _attach_quad(net, state):
         net.capacitor(node, "vss", load)
 
 
-def build(lna_point, lna_state, match, state, quad_state, case="nominal", twin=True):
-    """The LNA's network with the pair on lna_out, so that the noise at the pair's output leaves
-    out the quad and RD."""
+def build(lna_point, lna_state, match, state, quad_state, case="nominal", twin=True, pair_conductance=None):
+    """The LNA's network with the pair on lna_out and the quad's mean source conductance on the
+    pair's drains."""
     net, gate = lna.build(replace(lna_point, cmix_ff=0.0), lna_state, match, case)
-    _attach_pair(net, lna_state, state, quad_state, twin)
+    _attach_pair(net, lna_state, state, quad_state, twin, pair_conductance)
     return net, gate
 
 
@@ -392,12 +392,12 @@ def if_impedance(state, quad_state, frequency):
 
 
 def rf_response(lna_point, lna_state, match, state, quad_state, frequency, case="nominal", twin=True):
-    """The differential RF current into the switches per unit EMF, the pair's differential gate
-    voltage per unit EMF, and the noise figure at the switches."""
+    """The differential RF current into the switches, the pair's differential gate voltage and
+    lna_out, each per unit EMF."""
     net, _ = build(lna_point, lna_state, match, state, quad_state, case, twin)
-    nf, signal = noise_figure_db(net, 2 * math.pi * frequency, {"rf_src": 1 / lna.RS_OHM}, ("x_p", "x_n"))
+    (signal,) = net.solve(2 * math.pi * frequency, {"rf_src": 1 / lna.RS_OHM})
     current = quad_state.gq * signal.across("x_p", "x_n")
-    return {"current": current, "gate": signal.across("g_p", "g_n"), "lna_out": signal["lna_out"], "nf_db": nf}
+    return {"current": current, "gate": signal.across("g_p", "g_n"), "lna_out": signal["lna_out"]}
 
 
 def conversion_gain_db(state, quad_state, response, if_hz):
@@ -447,8 +447,8 @@ def iip3(lna_point, lna_state, match, state, quad_state, lna_expansion, pair_exp
     currents and charges. The pair's gate charge loads lna_out nonlinearly, so the LNA's term is
     taken with the pair in place. The pair's own term is what the total leaves of the LNA's, as the
     benches infer it."""
-    net, gate = lna.build(replace(lna_point, cmix_ff=0.0), lna.swept_state(lna_state, lna_expansion), match, case)
-    _attach_pair(net, lna_state, state, quad_state, pair_conductance=lna.sweep_conductance(pair_expansion["id"]))
+    net, gate = build(lna_point, lna.swept_state(lna_state, lna_expansion), match, state, quad_state, case,
+                      pair_conductance=lna.sweep_conductance(pair_expansion["id"]))
     elements = (lna.fet_elements(lna_expansion["m1"], "cascode", gate, "rf_deg", "vss")
                 + lna.fet_elements(lna_expansion["m2"], "lna_out", "vcas", "cascode", "vss")
                 + lna.fet_elements(pair_expansion, "x_p", "g_p", "s_p", "vss")

@@ -9,7 +9,7 @@ import pytest
 
 from mouse_tuner import compare, design, lna, mismatch, mixer, ngspice, sizer
 from mouse_tuner.lna import ModelError
-from mouse_tuner.network import Network
+from mouse_tuner.network import Network, noise_figure_db
 from mouse_tuner.spectrum import BOLTZMANN, emf_amplitude
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -429,7 +429,8 @@ def test_quad_noise_adds_to_the_noise_factor_about_as_the_hand_form_gives(sized)
     b, table, quad, pair = state.bias, state.table, state.quad, state.mixer
     omega = 2 * math.pi * mixer.F_RF_HZ
     quad_state = mixer.gate_amplitude(state, mixer.LO_V)
-    without = mixer.rf_response(point.lna, lna_state, point.match, state, quad_state, mixer.F_RF_HZ)["nf_db"]
+    plain, _ = mixer.build(point.lna, lna_state, point.match, state, quad_state)
+    without, _ = noise_figure_db(plain, omega, {"rf_src": 1 / lna.RS_OHM}, ("x_p", "x_n"))
     found = mixer.cascade_nf_db(point.lna, lna_state, point.match, state)
 
     net, _ = mixer.build_with_quad(point.lna, lna_state, point.match, state)
