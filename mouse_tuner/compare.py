@@ -287,7 +287,7 @@ def control(kind):
     if not kind:
         return None
     if kind == "bias":
-        return decks.render(CONTROL, kind=kind, figures=BIAS_FIGURES)
+        return decks.render(CONTROL, kind=kind, printed=BIAS_FIGURES)
     if kind == "twotone":
         step, length = frontend_bench.TWOTONE_STEP_S, frontend_bench.TWOTONE_WINDOW_S
     else:
@@ -300,12 +300,19 @@ def control(kind):
 
 
 def deck(point, job):
-    """A runnable deck: the bench's title, the models, the cells and the rest of the bench."""
-    bench = frontend_bench.deck(point, job.bench, probes=job.probes, control=control(job.kind))
-    title, body = bench.split("\n", 1)
-    cells = netlist.cells_spice(point, probes=job.probes, rg_ohm=job.rg_ohm)
-    sources = GATE_SOURCES if job.kind == "gates" else ""
-    return "\n".join((title, ngspice.model_lines(job.corner), cells, sources, body))
+    """A runnable deck of the job."""
+    return bench_deck(point, job.bench, job.corner, job.probes, control(job.kind), rg_ohm=job.rg_ohm,
+                      sources=GATE_SOURCES if job.kind == "gates" else "")
+
+
+def bench_deck(point, bench, corner, probes, control_text, rg_ohm=0.0, sources="", edit=None):
+    """The bench's title, the models, the cells (through edit, if given), extra sources and the rest
+    of the bench, with its own control block replaced by control_text."""
+    title, body = frontend_bench.deck(point, bench, probes=probes, control=control_text).split("\n", 1)
+    cells = netlist.cells_spice(point, probes=probes, rg_ohm=rg_ohm)
+    if edit:
+        cells = edit(cells)
+    return "\n".join((title, ngspice.model_lines(corner), cells, sources, body))
 
 
 # FIGURES OF THE RUNS

@@ -4,7 +4,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import compare, decks, frontend_bench, netlist, ngspice, spectrum
+from . import compare, decks, frontend_bench, ngspice, spectrum
 
 WORKDIR = "build/gain_stages"
 RESULT = "stages.txt"
@@ -78,10 +78,7 @@ def control():
 
 def deck(point, corner):
     """The convert bench with the stage probes, the ammeters and a 1 us coherent window."""
-    bench = frontend_bench.deck(point, "convert", probes=PROBES, control=control())
-    title, body = bench.split("\n", 1)
-    cells = ammeters(netlist.cells_spice(point, probes=PROBES))
-    return "\n".join((title, ngspice.model_lines(corner), cells, body))
+    return compare.bench_deck(point, "convert", corner, PROBES, control(), edit=ammeters)
 
 
 @dataclass(frozen=True)

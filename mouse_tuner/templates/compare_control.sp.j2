@@ -39,12 +39,13 @@ let z{{ side }}_im = imag(z{{ side }})
 print z{{ side }}_re z{{ side }}_im
 alter @ig{{ side }}[acmag]=0
 {% endfor %}
-{% elif kind == "stages" %}
+{% elif kind in ("stages", "bias") %}
 op
 {% for name, expression in printed %}
 let {{ name }} = {{ expression }}
 echo "{{ name }} = $&{{ name }}"
 {% endfor %}
+{% if kind == "stages" %}
 * The 1 us window holds whole periods of every tone, the LO and both IFs.
 tran {{ step }} {{ stop }} {{ start }} {{ step }}
 linearize {{ raw | join(" ") }}
@@ -52,10 +53,6 @@ linearize {{ raw | join(" ") }}
 let stage_{{ name }} = {{ expression }}
 {% endfor %}
 wrdata stages.txt {% for name, expression in vectors %}stage_{{ name }}{{ " " if not loop.last }}{% endfor %}
-{% elif kind == "bias" %}
-op
-{% for name, expression in figures %}
-let {{ name }} = {{ expression }}
-echo "{{ name }} = $&{{ name }}"
-{% endfor %}
+
+{% endif %}
 {% endif %}
