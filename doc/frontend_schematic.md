@@ -213,4 +213,4 @@ What is left:
 | ss | −20.46 | −27.76 | −22.85 |
 | ff | −17.09 | −20.46 | −21.69 |
 
-S11 in dB, read back with `touchstone.read` from the files written by `make touchstone` at commit f88f4d5.
+S11 in dB, from the files written by `make touchstone` at commit f88f4d5.
