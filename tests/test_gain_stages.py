@@ -133,7 +133,6 @@ def test_model_point_needs_every_table():
 
 TABLES = ROOT / "build" / "tables"
 LIMITS = ROOT / ngspice.LIMITS
-MISSES = {}
 
 
 @pytest.fixture(scope="module")
@@ -157,12 +156,8 @@ def test_probes_leave_the_convert_benchs_gain(staged, tmp_path):
     assert simulated["tt"][0].gain_db == pytest.approx(bench, abs=0.02)
 
 
-def _corner(name):
-    return pytest.param(name, marks=pytest.mark.xfail(strict=True, reason=MISSES[name])) if name in MISSES else name
-
-
 @pytest.mark.ngspice
-@pytest.mark.parametrize("name", [_corner(name) for name in gain_stages.CORNERS])
+@pytest.mark.parametrize("name", gain_stages.CORNERS)
 def test_model_gain_against_the_probes(staged, name):
     _, _, simulated, predicted = staged
     stages = simulated[name][0]
