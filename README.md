@@ -1,8 +1,8 @@
 # mouse_tuner
 
-`mouse_tuner` sizes RF receiver front ends on sky130. We prove it on a 915 MHz wake-up receiver front end for battery tags: a cascode LNA with inductive source degeneration and a mirror bias, and a doubly balanced Gilbert-cell mixer to a 2 MHz IF, at 1.2 V. Every width it returns is drawn by its own layout writer and signed off after extraction at tt, ss and ff and over mismatch.
+`mouse_tuner` sizes RF receiver front ends on sky130. We prove it on a 915 MHz wake-up receiver front end for battery tags: a cascode LNA with inductive source degeneration and a mirror bias, and a doubly balanced Gilbert-cell mixer to a 2 MHz IF, at 1.2 V. Every width it returns is to be drawn by its own layout writer and signed off after extraction at tt, ss and ff, with lo_feedthrough judged over 40 mismatch samples.
 
-The work so far covers the mixer quad (`gilbert_quad`) from the design file to a signed-off layout, the ideal-switch testbench that checks the spectrum code against the 2/π switching gain, the gm/ID tables of the two lvt devices with their lookup, the LNA model (doc/lna_model.md), the mixer model, the constant-gm reference and the sizer that makes the first design point from them (doc/sizing.md), and the whole front end as a schematic with its six benches, signed off on the schematic at tt, ss and ff (doc/frontend_schematic.md), and the same schematic at every crossing of the ranges (doc/crossings.md). The LNA core and the reference are laid out too, and their match and noise figure are known after extraction (doc/lna_core.md). What is still open is listed in `signoff/pending`.
+The work so far covers the mixer quad (`gilbert_quad`) from the design file to a signed-off layout, the ideal-switch testbench that checks the spectrum code against the 2/π switching gain, the gm/ID tables of the two lvt devices with their lookup, the LNA model (doc/lna_model.md), the mixer model, the constant-gm reference and the sizer that makes the first design point from them (doc/sizing.md), and the whole front end as a schematic with its six benches, signed off on the schematic at tt, ss and ff (doc/frontend_schematic.md), and the same schematic at the crossings of doc/crossings.md. The LNA core and the reference are laid out too, and their match and noise figure are known after extraction (doc/lna_core.md). What is still open is listed in `signoff/pending`.
 
 ## On a fresh machine
 
@@ -24,7 +24,7 @@ Both create a Python 3.11 virtual environment in `.venv` on first use and instal
 | `mouse-tuner figures BENCH` | the figures of one finished bench run, as signoff's post script after each run |
 | `make compare` (`mouse-tuner compare`) | the sizer's predictions against simulations of the schematic at tt, ss and ff, into build/compare; `--bias` prints the supply and every bias current at tt, ss, ff and hot_low instead; its tests run in CI |
 | `mouse-tuner gain-stages` | the conversion gain split into its stages at tt, ss and ff, the model against probes and ammeters on the convert transient, into build/gain_stages (doc/frontend_schematic.md); under a minute on 2 cores, its tests run in CI |
-| `mouse-tuner crossings` | every bench of the front end schematic at each crossing of the ranges (cold ss, hot ff, hot low resistors, ff with high passives, Lg and Ls at ±2 %, each end of the package, the two stacks) and the startup bench with a 1 ms supply ramp, each figure held against every limit, into build/crossings (doc/crossings.md); about a minute on 8 cores, not run in CI |
+| `mouse-tuner crossings` | every bench of the front end schematic at each crossing of doc/crossings.md (cold ss, hot ff, hot low resistors, ff with high passives, Lg and Ls at ±2 %, each end of the package, the two stacks) and the startup bench with a 1 ms supply ramp, each figure held against every limit, into build/crossings (doc/crossings.md); about a minute on 8 cores, not run in CI |
 | `make touchstone` (`mouse-tuner touchstone`) | S11 of the input at each corner into doc/touchstone, for the board; CI checks that it is current |
 | `mouse-tuner extracted --rg-ohm OHM` | the match and noise benches at tt, ss and ff with `signoff extract`'s lna_core in place of its schematic, and again with M1's drawn gate resistance, each figure beside the schematic's with its shift, into build/extracted_study (doc/lna_core.md); seconds, not run in CI |
 | `mouse-tuner plots --commit HASH` | S11, noise figure and the feedthrough samples of a finished signoff run as SVG into doc/ |

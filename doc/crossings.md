@@ -31,6 +31,8 @@ pending files that can't be read, and the startup figure of a 1 ms ramp on synth
 | stack_low | ff | 1.26 | −40 | low | short package, Lg −2 %, Ls +2 % | the other stacked match case |
 | slow_ramp_tt, _ss, _ff, _hot_low | the corner's | 0 to the corner's over 1 ms | the corner's | the corner's | nominal | start-up with a 1 ms supply ramp (DR-25) |
 
+ff at 85 °C and 1.26 V is not among the crossings, and there the supply current is over 1 mA.
+
 The ±2 % is the plan's tolerance of Lg and Ls, and the package ranges are those of "Package and
 pads" in the plan. The corners tt, ss and ff run beside the crossings for reference; signoff
 judges them. The slow-ramp crossings run the startup bench alone, for the 1 ms ramp and 60 µs

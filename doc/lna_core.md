@@ -186,8 +186,10 @@ is not known yet.
 - The front end is not laid out whole, so no row of the specification is judged after
   extraction, and the crossings after extraction have not run (pending: cell:frontend,
   study:crossings:extracted).
-- The noise figure at ss keeps 0.11 dB after extraction of lna_core alone. The crossing
-  stack_high had 0.38 dB on the schematic, so it will likely miss after extraction.
+- With lna_core, gilbert_quad and the reference extracted, the conversion gain fails its row at
+  cold_ss, and just misses it at ss at 85 °C with low passives, which is not among the crossings.
+- The noise figure at ss keeps 0.01 dB after extraction of lna_core alone at f88f4d5, and
+  stack_high would miss the row by about 0.1 dB with the same shift (above).
 - Cex is not drawn. The writer refuses a design with one.
 - The resistance of the gate straps and the RF_DEG bus is estimated from sheet resistance, not extracted.
 - MB has no dummies of its own, and the pfet copies of the reference (MPB, MPT and the
