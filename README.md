@@ -24,7 +24,7 @@ Both create a Python 3.11 virtual environment in `.venv` on first use and instal
 | `mouse-tuner figures BENCH` | the figures of one finished bench run, as signoff's post script after each run |
 | `make compare` (`mouse-tuner compare`) | the sizer's predictions against simulations of the schematic at tt, ss and ff, into build/compare; `--bias` prints the supply and every bias current at tt, ss, ff and hot_low instead; its tests run in CI |
 | `mouse-tuner gain-stages` | the conversion gain split into its stages at tt, ss and ff, the model against probes and ammeters on the convert transient, into build/gain_stages (doc/frontend_schematic.md); under a minute on 2 cores, its tests run in CI |
-| `mouse-tuner crossings` | every bench of the front end schematic at each crossing of doc/crossings.md (cold ss, hot ff, hot low resistors, ff with high passives, Lg and Ls at ±2 %, each end of the package, the two stacks) and the startup bench with a 1 ms supply ramp, each figure held against every limit, into build/crossings (doc/crossings.md); about a minute on 8 cores, not run in CI |
+| `mouse-tuner crossings` | every bench of the front end schematic at each crossing of the study (cold ss, hot ff, hot low resistors, ff with high passives, Lg and Ls at ±2 %, each end of the package, the two stacks) and the startup bench with a 1 ms supply ramp, each figure held against every limit, into build/crossings (doc/crossings.md); about a minute on 8 cores, not run in CI |
 | `make touchstone` (`mouse-tuner touchstone`) | S11 of the input at each corner into doc/touchstone, for the board; CI checks that it is current |
 | `mouse-tuner extracted --rg-ohm OHM` | the match and noise benches at tt, ss and ff with `signoff extract`'s lna_core in place of its schematic, and again with M1's drawn gate resistance, each figure beside the schematic's with its shift, into build/extracted_study (doc/lna_core.md); seconds, not run in CI |
 | `mouse-tuner plots --commit HASH` | S11, noise figure and the feedthrough samples of a finished signoff run as SVG into doc/ |
